@@ -1,0 +1,1 @@
+"""Benches, measurements and the trim procedure of the gantry-delay cell."""
