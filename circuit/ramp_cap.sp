@@ -1,7 +1,7 @@
 * ramp capacitor
 
 .subckt ramp_cap ramp VSS
-* 119 fF of MIM; with the steering drains, comparator gate and wiring C_r is about 130 fF,
+* 106 fF of MIM; with the steering drains, comparator gate and wiring C_r is about 125 fF,
 * which puts the 40 ns delay near code 7 at typical
-XC1 ramp VSS cap_cmim w=8.9u l=8.9u
+XC1 ramp VSS cap_cmim w=8.4u l=8.4u
 .ends ramp_cap

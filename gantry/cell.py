@@ -23,14 +23,14 @@ def environment():
 
 def header_at(header, temp, vdd):
     """The corner's header with its temperature and supply replaced."""
-    text, temps = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp}", header, flags=re.MULTILINE)
-    text, vdds = re.subn(r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", text, flags=re.MULTILINE)
+    text, temps = re.subn(r"^\.temp\s+\S+\s*$", f".temp {temp}", header, flags=re.MULTILINE | re.IGNORECASE)
+    text, vdds = re.subn(r"^\.param\s+vdd\s*=\s*\S+\s*$", f".param vdd={vdd}", text, flags=re.MULTILINE | re.IGNORECASE)
     if temps != 1 or vdds != 1:
         raise ValueError(f"header has {temps} .temp and {vdds} .param vdd lines, expected one each")
     return text
 
 
-def deck(header, netlist, *, ich, code, source, stop, save, table, ihy=2e-6, extra=""):
+def deck(header, netlist, *, ich, code, source, stop, save, table, step=1e-9, ihy=2e-6, extra=""):
     """Whole cell, driven through a copy of out_buffer and loaded by the next cell's IN pin and 5 fF."""
     pins = " ".join(f"t{bit}" for bit in (3, 2, 1, 0))
     levels = trim.code_pins(code)
@@ -66,7 +66,7 @@ def deck(header, netlist, *, ich, code, source, stop, save, table, ihy=2e-6, ext
         "set wr_singlescale",
         "set wr_vecnames",
         f"save {' '.join(save)}",
-        f"tran 1n {stop:.6g}",
+        f"tran {step:.4g} {stop:.6g}",
         f"wrdata {table} {' '.join(save)}",
         ".endc",
         ".end",
@@ -92,10 +92,10 @@ def delay_run(workdir, name, header, netlist, *, ich, code, cycles=2):
     stop = first + (cycles + 0.5) * period
     table = f"{name}.txt"
     text = deck(header, netlist, ich=ich, code=code, source=clock(period, first), stop=stop,
-                save=["v(in)", "v(out)"], table=table)
+                step=nominal / 100, save=["v(in)", "v(out)"], table=table)
     spice.run(text, workdir, name)
-    columns = spice.read_table(pathlib.Path(workdir) / table, ["v(in)", "v(out)"])
-    time = columns["time"] if "time" in columns else next(iter(columns.values()))
+    columns = spice.read_table(pathlib.Path(workdir) / table, ["time", "v(in)", "v(out)"])
+    time = columns["time"]
     vdd_level = max(columns["v(in)"])
     inputs = measure.crossings(time, columns["v(in)"], vdd_level / 2)
     outputs = measure.crossings(time, columns["v(out)"], vdd_level / 2)

@@ -27,7 +27,7 @@ def crossings(time, value, level):
             raise ValueError(f"time runs backwards at sample {index}")
         if before < level <= after:
             sense = 1
-        elif before > level >= after:
+        elif before >= level > after:
             sense = -1
         else:
             continue
@@ -89,3 +89,23 @@ def is_monotonic(currents, delays_s):
     order = sorted(range(len(currents)), key=lambda index: currents[index], reverse=True)
     ordered = [delays_s[index] for index in order]
     return int(all(later > earlier for earlier, later in zip(ordered, ordered[1:])))
+
+
+def mean_over(time, value, start, end):
+    """Time average of VALUE from START to END by the trapezoid rule."""
+    if not end > start:
+        raise ValueError("the window must have a positive length")
+    if len(time) != len(value) or len(time) < 2 or time[0] > start or time[-1] < end:
+        raise ValueError("the samples do not cover the window")
+    total = 0.0
+    for index in range(1, len(time)):
+        left, right = max(time[index - 1], start), min(time[index], end)
+        if right <= left:
+            continue
+        span = time[index] - time[index - 1]
+
+        def at(moment):
+            return value[index - 1] + (value[index] - value[index - 1]) * (moment - time[index - 1]) / span
+
+        total += (at(left) + at(right)) / 2 * (right - left)
+    return total / (end - start)

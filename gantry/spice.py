@@ -65,6 +65,14 @@ def read_table(path, names=None):
     if len(lines) < 3:
         raise ValueError(f"{path}: fewer than two rows")
     header = lines[0]
+    if len(set(header)) != len(header):
+        raise ValueError(f"{path}: repeated column name in the header")
+    try:
+        float(header[0])
+    except ValueError:
+        pass
+    else:
+        raise ValueError(f"{path}: the first line is numbers, not a header")
     columns = {name: [] for name in header}
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(header):

@@ -1,0 +1,41 @@
+gantry-delay at 100 nA with a 10 MHz input
+* code 7, I_ch 100 nA, I_hy 2 uA, from an operating point
+
+.include circuit/core.sp
+.include circuit/gantry_delay.sp
+
+* trtol=1, since at the default the steps on the linear ramp grow long enough to misplace the trip
+.option method=gear reltol=1e-4 trtol=1
+
+vdd vdd 0 {vdd}
+vaux aux 0 {vdd}
+
+* control currents, 100 MOhm and 50 fF from VDD
+iich vdd ich 100n
+rich vdd ich 100meg
+cich vdd ich 50f
+iihy vdd ihy 2u
+rihy vdd ihy 100meg
+cihy vdd ihy 50f
+
+* one slow cycle of 1 us levels parks the ramp at a trip point, so the first
+* division starts from there and not from the operating point
+vslow src mid pwl(0 0 100n 0 101n {vdd} 1.1u {vdd} 1.101u 0)
+vclock mid 0 pulse(0 {vdd} 2.1u 1n 1n 49n 100n)
+xdrv src in aux 0 out_buffer
+
+* code 7
+xdut in out ich ihy 0 vdd vdd vdd vdd 0 gantry_delay
+
+* next cell's IN pin, its switch stage, and 5 fF
+xload out 0 lq lqb aux 0 0 lvonn lvonp 0 aux 0 steer
+cload out 0 5f
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(in) v(out) v(xdut.xcore.ramp) v(xdut.xcore.cmp)
+tran 10n 10u
+wrdata divide.txt v(in) v(out) v(xdut.xcore.ramp) v(xdut.xcore.cmp)
+.endc
+.end

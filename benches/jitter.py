@@ -1,0 +1,365 @@
+"""Estimated rms jitter of one delay at 1 uA and the trimmed code, from the schematic.
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the
+figure is an estimate from .noise at fixed operating points.  The cell is trimmed at the
+corner's process, 1.2 V and 27 C, and measured at the corner's own supply and temperature.
+A transient of the whole cell gives each ramp's slope and duration.  With the ramp node
+held at mid-swing by a source, .noise reads the ramp current, once with the charge path
+conducting and once with the discharge path, and the density is weighted by the ramp's
+own integration window.  With the ramp held where the comparator balances, at each tap in
+turn, .noise at the gain stage output gives the noise of the taps and the comparator,
+referred to the ramp by the stage's low-frequency gain.  Everything is integrated from
+10 kHz, since the DLL tracks slower wander.
+
+Each delay carries its ramp noise and the noise of both trips, counted as independent.
+Slow comparator and tap noise is in fact common to two trips one delay apart and partly
+cancels, so the estimate errs high.
+"""
+
+import math
+import pathlib
+import re
+import sys
+
+from gantry import cell, jitter, measure, spice, trim
+
+ICH = 1e-6
+FREQUENCIES = "dec 20 1k 10g"
+PREFIX = "xdut.xcore"
+
+
+def opened_levels():
+    """core and gantry_delay with the ramp node brought out as their last pin."""
+    texts = {level.stem: level.read_text() for level in cell.LEVELS}
+    core = _open(texts["core"], "core", [])
+    delay = _open(texts["gantry_delay"], "gantry_delay", ["core"])
+    return core + "\n" + delay
+
+
+def _open(text, name, children):
+    text, heads = re.subn(rf"^\.subckt\s+{name}\s+(.*?)\s*$", rf".subckt {name}_open \1 ramp",
+                          text, flags=re.MULTILINE | re.IGNORECASE)
+    text, ends = re.subn(rf"^\.ends\s+{name}\s*$", f".ends {name}_open", text,
+                         flags=re.MULTILINE | re.IGNORECASE)
+    if heads != 1 or ends != 1:
+        raise ValueError(f"{name}: expected one .subckt and one .ends, found {heads} and {ends}")
+    for child in children:
+        text, uses = re.subn(rf"^(X\S+\s.*?)\s+{child}\s*$", rf"\1 ramp {child}_open", text,
+                             flags=re.MULTILINE | re.IGNORECASE)
+        if uses != 1:
+            raise ValueError(f"{name}: expected one instance of {child}, found {uses}")
+    return text
+
+
+def fixture(header, netlist, *, code, input_source, hold_source, control, nodesets=None):
+    """Whole cell with its ramp node held by a source, IN driven through a copy of out_buffer."""
+    pins = " ".join(f"t{bit}" for bit in (3, 2, 1, 0))
+    levels = trim.code_pins(code)
+    names = sorted(nodesets or {})
+    lines = [
+        "gantry-delay jitter bench",
+        header.rstrip(),
+        f".include {netlist}",
+        opened_levels(),
+        "* Sparse 1.3 rather than KLU, which breaks .noise",
+        ".option method=gear reltol=1e-4 sparse",
+        "",
+        "vdd vdd 0 {vdd}",
+        "vaux aux 0 {vdd}",
+        "",
+        "* control currents, 100 MOhm and 50 fF from VDD",
+        f"iich vdd ich {ICH:.6g}",
+        "rich vdd ich 100meg",
+        "cich vdd ich 50f",
+        "iihy vdd ihy 2e-06",
+        "rihy vdd ihy 100meg",
+        "cihy vdd ihy 50f",
+        "",
+        *[f"vt{bit} t{bit} 0 {level}" for bit, level in zip((3, 2, 1, 0), levels)],
+        "",
+        f"vsrc src 0 {input_source}",
+        "xdrv src in aux 0 out_buffer",
+        f"xdut in out ich ihy {pins} vdd 0 ramp gantry_delay_open",
+        "",
+        "* ramp held by a source, its current read by a noiseless 1 Ohm CCVS",
+        f"vhold ramp 0 {hold_source}",
+        "hsense sense 0 vhold 1",
+        "",
+        "* next cell's IN pin, its switch stage, and 5 fF",
+        "xload out 0 lq lqb aux 0 0 lvonn lvonp 0 aux 0 steer",
+        "cload out 0 5f",
+        "",
+        *[".nodeset " + " ".join(f"v({name})={nodesets[name]:.9g}" for name in names[index:index + 8])
+          for index in range(0, len(names), 8)],
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def transient(workdir, header, netlist, code):
+    """Slope and duration of the rising and falling ramps, and the levels where the ramp parks."""
+    nominal = cell.NOMINAL_NS_AT_1U * 1e-9 * 1e-6 / ICH
+    period = 8 * nominal
+    first = period / 4
+    stop = first + 2.5 * period
+    ramp = f"v({PREFIX}.ramp)"
+    save = ["v(in)", "v(out)", ramp]
+    text = cell.deck(header, netlist, ich=ICH, code=code, source=cell.clock(period, first), stop=stop,
+                     step=nominal / 100, save=save, table="ramp.txt")
+    spice.run(text, workdir, "ramp")
+    columns = spice.read_table(pathlib.Path(workdir) / "ramp.txt", ["time", *save])
+    time = columns["time"]
+    level = max(columns["v(in)"]) / 2
+    inputs = measure.crossings(time, columns["v(in)"], level)
+    outputs = measure.crossings(time, columns["v(out)"], level)
+    start = first + 0.9 * period
+    if not measure.edges_ok(measure.pair_edges(inputs, outputs, start, stop)):
+        raise spice.SimulationError("the cell missed an edge in the ramp transient")
+    runs = jitter.ramp_runs(time, columns[ramp], inputs, start, stop)
+    result = {}
+    for sense, name in ((1, "rising"), (-1, "falling")):
+        chosen = [run for run in runs if run["sense"] == sense]
+        if not chosen:
+            raise ValueError(f"no {name} ramp in the transient")
+        result[name] = {key: sum(run[key] for run in chosen) / len(chosen) for key in ("slope", "ramp_time")}
+    result["bottom"] = min(run["begin"] for run in runs if run["sense"] > 0)
+    result["top"] = max(run["begin"] for run in runs if run["sense"] < 0)
+    return result
+
+
+def settle(workdir, header, netlist, name, *, code, start_level, level, input_before, input_after):
+    """Node voltages of a held state, reached by a transient from a state that is forced.
+
+    The C-element holds q while IN and the comparator disagree, so an operating point
+    alone may land in either state, and gmin stepping overpowers the weak keeper.  The
+    transient starts with the ramp beyond both taps, where q has one solution, then moves
+    IN and the ramp to their levels.  Its last point seeds every node of the .noise run.
+    """
+    vdd = supply(header)
+    before, after = (vdd if high else 0 for high in (input_before, input_after))
+    table = f"{name}_settle.txt"
+    control = [
+        "tran 1n 400n 399n 1n",
+        f"wrdata {table} all",
+    ]
+    text = fixture(header, netlist, code=code,
+                   input_source=f"pwl(0 {before:g} 20n {before:g} 21n {after:g})",
+                   hold_source=f"pwl(0 {start_level:.9g} 100n {start_level:.9g} 200n {level:.9g})",
+                   control=control)
+    spice.run(text, workdir, name + "_settle")
+    return jitter.final_levels(pathlib.Path(workdir) / table)
+
+
+def ramp_noise(workdir, header, netlist, code, levels, charging):
+    """Ramp current at mid-swing and its noise density, with one steering path conducting."""
+    name = "ramp_charge" if charging else "ramp_discharge"
+    on, off = ("xpr.nsg13_lv_pmos", "xnr.nsg13_lv_nmos") if charging else ("xnr.nsg13_lv_nmos", "xpr.nsg13_lv_pmos")
+    hold = (levels["bottom"] + levels["top"]) / 2
+    start = levels["bottom"] - 0.02 if charging else levels["top"] + 0.02
+    nodes = settle(workdir, header, netlist, name, code=code, start_level=start, level=hold,
+                   input_before=not charging, input_after=charging)
+    control = [
+        "op",
+        "let q_level = v(xdut.q)",
+        "let ramp_current = i(vhold)",
+        f"let on_device = @n.{PREFIX}.xsteer.{on}[ids]",
+        f"let off_device = @n.{PREFIX}.xsteer.{off}[ids]",
+        "print q_level ramp_current on_device off_device",
+        f"noise v(sense) vhold {FREQUENCIES}",
+        "setplot noise1",
+        f"wrdata {name}.txt onoise_spectrum",
+    ]
+    level_in = "{vdd}" if charging else "0"
+    text = fixture(header, netlist, code=code, input_source=level_in, hold_source=f"dc {hold:.9g} ac 1",
+                   control=control, nodesets=nodes)
+    log = spice.run(text, workdir, name)
+    values = spice.read_measures(log, ["q_level", "ramp_current", "on_device", "off_device"])
+    vdd = supply(header)
+    current = values["ramp_current"]
+    if (values["q_level"] > vdd / 2) == charging:
+        raise spice.SimulationError(f"{name}: q is {values['q_level']:.3g} V, the wrong state")
+    if (current > 0) != charging:
+        raise spice.SimulationError(f"{name}: ramp current {current:.3g} A flows the wrong way")
+    if not 0.8 < abs(values["on_device"]) / abs(current) < 1.25 or abs(values["off_device"]) > 0.01 * abs(current):
+        raise spice.SimulationError(f"{name}: the steering devices carry {values['on_device']:.3g} A "
+                                    f"and {values['off_device']:.3g} A for {current:.3g} A")
+    frequency, density = jitter.spectrum(pathlib.Path(workdir) / f"{name}.txt", "onoise_spectrum")
+    return abs(current), frequency, density
+
+
+def balance(workdir, header, netlist, code, tap, start, stop, q_high):
+    """Ramp level at which the comparator output crosses half the supply, from a DC sweep.
+
+    The sweep starts beyond both taps, where q has one solution, and IN is set so
+    that the C-element keeps q through the trip.
+    """
+    name = "sweep_" + tap
+    step = 5e-4 if stop > start else -5e-4
+    table = f"{name}.txt"
+    control = [
+        f"save v({PREFIX}.cmp) v(xdut.q)",
+        f"dc vhold {start:.6g} {stop:.6g} {step:.6g}",
+        f"wrdata {table} v({PREFIX}.cmp) v(xdut.q)",
+    ]
+    level_in = "{vdd}" if q_high else "0"
+    text = fixture(header, netlist, code=code, input_source=level_in, hold_source=f"dc {start:.9g}", control=control)
+    spice.run(text, workdir, name)
+    columns = spice.read_table(pathlib.Path(workdir) / table, [f"v({PREFIX}.cmp)", "v(xdut.q)"])
+    sweep = next(iter(columns.values()))
+    vdd = supply(header)
+    if any((level > vdd / 2) != q_high for level in columns["v(xdut.q)"]):
+        raise spice.SimulationError(f"{name}: q left its state during the sweep")
+    compare = columns[f"v({PREFIX}.cmp)"]
+    if step < 0:
+        sweep, compare = sweep[::-1], compare[::-1]
+    found = measure.crossings(sweep, compare, vdd / 2)
+    if len(found) != 1:
+        raise spice.SimulationError(f"{name}: the comparator crosses {len(found)} times between "
+                                    f"{start:.3g} V and {stop:.3g} V")
+    return found[0].time
+
+
+def trip_noise(workdir, header, netlist, code, tap, start, trip, q_high):
+    """Noise of the taps and the comparator at one trip, referred to the ramp in V rms.
+
+    IN is held at the level that keeps q, the opposite of a real trip, which leaves the
+    comparator, the tap select and the divider as they are at the trip.
+    """
+    name = "trip_" + tap
+    table = f"{name}.txt"
+    nodes = settle(workdir, header, netlist, name, code=code, start_level=start, level=trip,
+                   input_before=q_high, input_after=q_high)
+    control = [
+        "op",
+        f"let cmp_level = v({PREFIX}.cmp)",
+        "let q_level = v(xdut.q)",
+        "print cmp_level q_level",
+        f"noise v({PREFIX}.xcmp.out) vhold {FREQUENCIES}",
+        "setplot noise1",
+        f"wrdata {table} onoise_spectrum inoise_spectrum",
+    ]
+    level_in = "{vdd}" if q_high else "0"
+    text = fixture(header, netlist, code=code, input_source=level_in, hold_source=f"dc {trip:.9g} ac 1",
+                   control=control, nodesets=nodes)
+    log = spice.run(text, workdir, name)
+    values = spice.read_measures(log, ["cmp_level", "q_level"])
+    vdd = supply(header)
+    if (values["q_level"] > vdd / 2) != q_high:
+        raise spice.SimulationError(f"{name}: q is {values['q_level']:.3g} V, the wrong state")
+    if not 0.2 * vdd < values["cmp_level"] < 0.8 * vdd:
+        raise spice.SimulationError(f"{name}: comparator not balanced, cmp at {values['cmp_level']:.3g} V")
+    frequency, output = jitter.spectrum(pathlib.Path(workdir) / table, "onoise_spectrum")
+    _, referred = jitter.spectrum(pathlib.Path(workdir) / table, "inoise_spectrum")
+    gain = jitter.low_gain(frequency, output, referred)
+    return jitter.input_sigma(frequency, output, gain), gain
+
+
+def resistor_check(workdir, header, netlist, temp):
+    """Thermal noise of one divider rppd unit against 4kTR, as a ratio."""
+    control = [
+        "op",
+        "let unit_volts = v(a)",
+        "print unit_volts",
+        "noise v(a) ibias lin 2 1meg 2meg",
+        "setplot noise1",
+        "wrdata rppd.txt onoise_spectrum",
+    ]
+    lines = [
+        "gantry-delay rppd noise check",
+        header.rstrip(),
+        f".include {netlist}",
+        "* Sparse 1.3 rather than KLU, which breaks .noise",
+        ".option sparse",
+        "ibias 0 a dc 10u ac 1",
+        "xunit a 0 0 rppd w=1u l=12u b=0",
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        *control,
+        ".endc",
+        ".end",
+        "",
+    ]
+    log = spice.run("\n".join(lines), workdir, "rppd")
+    resistance = spice.read_measures(log, ["unit_volts"])["unit_volts"] / 10e-6
+    _, density = jitter.spectrum(pathlib.Path(workdir) / "rppd.txt", "onoise_spectrum")
+    return density[0] / jitter.thermal_density(resistance, temp)
+
+
+def supply(header):
+    found = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", header, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"header has {len(found)} .param vdd lines, expected one")
+    return float(found[0])
+
+
+def temperature(header):
+    found = re.findall(r"^\.temp\s+(\S+)\s*$", header, flags=re.MULTILINE)
+    if len(found) != 1:
+        raise ValueError(f"header has {len(found)} .temp lines, expected one")
+    return float(found[0])
+
+
+def main():
+    header, netlist, workdir = cell.environment()
+
+    pick, _ = cell.production_trim(workdir, header, netlist)
+    code = pick.code
+
+    ratio = resistor_check(workdir, header, netlist, temperature(header))
+    if not 0.8 < ratio < 1.25:
+        raise spice.SimulationError(f"rppd noise is {ratio:.3g} times 4kTR, so tap noise cannot be trusted")
+
+    ramps = transient(workdir, header, netlist, code)
+
+    # ramp current noise over each ramp
+    parts = {}
+    for name, charging in (("rising", True), ("falling", False)):
+        current, frequency, density = ramp_noise(workdir, header, netlist, code, ramps, charging)
+        slope, ramp_time = ramps[name]["slope"], ramps[name]["ramp_time"]
+        capacitance = current / slope
+        sigma_volts = math.sqrt(jitter.window_variance(frequency, density, ramp_time, capacitance))
+        parts[name] = {"ramp": sigma_volts / slope, "slope": slope, "ramp_time": ramp_time,
+                       "capacitance": capacitance}
+
+    # taps and comparator at each trip
+    trips, levels, gains = {}, {}, {}
+    below, above = ramps["bottom"] - 0.02, ramps["top"] + 0.02
+    for tap, q_high, start, stop in (("high", False, below, above + 0.1), ("low", True, above, below - 0.1)):
+        levels[tap] = balance(workdir, header, netlist, code, tap, start, stop, q_high)
+        trips[tap], gains[tap] = trip_noise(workdir, header, netlist, code, tap, start, levels[tap], q_high)
+
+    totals = {name: jitter.delay_sigma(part["ramp"], trips["high"], trips["low"], part["slope"])
+              for name, part in parts.items()}
+    worst, edge = jitter.worse(totals["rising"], totals["falling"])
+    trips_seconds = math.hypot(trips["high"], trips["low"]) / parts[edge]["slope"]
+
+    print(f"estimate from .noise on the schematic, 1 uA, code {code}; the {edge} delay is the worse")
+    print(f"rms_ps = {worst * 1e12:.2f}")
+    print(f"rise_ps = {totals['rising'] * 1e12:.2f}")
+    print(f"fall_ps = {totals['falling'] * 1e12:.2f}")
+    print(f"ramp_ps = {parts[edge]['ramp'] * 1e12:.2f}")
+    print(f"trips_ps = {trips_seconds * 1e12:.2f}")
+    for tap in ("high", "low"):
+        print(f"trip_{tap}_uv = {trips[tap] * 1e6:.1f}")
+        print(f"balance_{tap}_mv = {levels[tap] * 1e3:.2f}")
+        print(f"trip_{tap}_gain = {gains[tap]:.4g}")
+    for name, part in parts.items():
+        print(f"slope_{name}_mv_ns = {part['slope'] * 1e-6:.4f}")
+        print(f"ramp_time_{name}_ns = {part['ramp_time'] * 1e9:.3f}")
+        print(f"c_ramp_{name}_ff = {part['capacitance'] * 1e15:.2f}")
+    print(f"rppd_noise_ratio = {ratio:.3f}")
+    print(f"code = {code}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SimulationError, ValueError) as error:
+        sys.exit(f"jitter: {error}")
