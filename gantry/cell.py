@@ -39,7 +39,7 @@ def deck(header, netlist, *, ich, code, source, stop, save, table, step=1e-9, ih
         header.rstrip(),
         f".include {netlist}",
         *[f".include {level}" for level in LEVELS],
-        ".option method=gear reltol=1e-4",
+        ".option method=gear reltol=1e-4 trtol=1",
         "",
         "vdd vdd 0 {vdd}",
         "vaux aux 0 {vdd}",
