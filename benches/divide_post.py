@@ -1,7 +1,5 @@
 """OUT edges of the divide bench counted against the division that the ramp slope and swing predict."""
 
-import os
-import pathlib
 import statistics
 import sys
 
@@ -82,13 +80,7 @@ def evaluate(table):
 
 
 def main():
-    table = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "divide.txt"
-    try:
-        figures = evaluate(table)
-    except ValueError as error:
-        sys.exit(f"divide: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    count.report("divide", evaluate)
 
 
 if __name__ == "__main__":

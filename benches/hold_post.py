@@ -1,8 +1,5 @@
 """Edges of the hold bench: one output edge of the same sense for every input edge, none during the holds."""
 
-import os
-import pathlib
-import sys
 
 from gantry import count, measure, spice
 
@@ -56,13 +53,7 @@ def evaluate(table):
 
 
 def main():
-    table = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "hold.txt"
-    try:
-        figures = evaluate(table)
-    except ValueError as error:
-        sys.exit(f"hold: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    count.report("hold", evaluate)
 
 
 if __name__ == "__main__":

@@ -2,6 +2,9 @@
 
 import bisect
 import math
+import os
+import pathlib
+import sys
 
 
 def value_at(time, value, moment):
@@ -108,3 +111,14 @@ def levels_needed(swing, gain):
     if not (math.isfinite(swing) and math.isfinite(gain)) or gain <= 0 or swing <= 0:
         raise ValueError(f"swing {swing!r} and gain {gain!r} must be positive")
     return math.ceil(swing / gain)
+
+
+def report(name, evaluate):
+    """Run a post script's EVALUATE on NAME.txt in the run folder and print its figures."""
+    table = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / f"{name}.txt"
+    try:
+        figures = evaluate(table)
+    except ValueError as error:
+        sys.exit(f"{name}: {error}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")

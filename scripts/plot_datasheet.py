@@ -48,6 +48,7 @@ def main():
         axes.loglog(currents, delays, marker="o", markersize=3, label=corner)
     axes.axhline(4.0, color="grey", linestyle=":", linewidth=1)
     axes.axhline(200.0, color="grey", linestyle=":", linewidth=1)
+    axes.set_ylim(3, 500)
     axes.set_xlabel("I_ch (uA)")
     axes.set_ylabel("delay (ns)")
     axes.set_title("Delay against I_ch, trimmed code (schematic)")
@@ -62,7 +63,7 @@ def main():
         axes.axvline(limit, color="grey", linestyle=":", linewidth=1)
     axes.set_xlabel("rising minus falling delay over the mean (%)")
     axes.set_ylabel("samples")
-    axes.set_title("Rise-to-fall error at 1 uA, 30 mismatch samples (schematic)")
+    axes.set_title("Rise-to-fall error, 1 uA, 30 samples (schematic)")
     figure.tight_layout()
     figure.savefig(OUT / "rise_fall_mismatch.png")
 
