@@ -41,3 +41,18 @@ The delay at 20 uA was 5.77 ns against the limit of 4 ns. The comparator took 1.
 1. Transmission-gate pair drivers (above), a ramp-side discharge device of W/L 40 and a push-pull gain stage copying each branch at twice its current: 5.14 ns.
 2. A 1 uA bleed into each load diode of the first stage, so that neither gate collapses while the pair is switched hard: 5.1 ns, with the comparator still at 1.2 ns per trip.
 3. Analysis of the first stage: the pair works in weak inversion, needs about 100 mV of overdrive to switch fully, and the ramp moves 0.14 V/ns, so the first stage alone takes about 0.7 ns. Meeting 4 ns needs a faster way to stop the ramp (a clamp just past each tap, or a tail current that grows with I_ch) and is left for the comparator work.
+
+On-levels pumped by the pair drivers
+------------------------------------
+
+The divide bench (100 nA, 10 MHz input) gave two OUT edges and then none. Each edge of the pair drivers moves a steering gate between its rail and ``von_p`` or ``von_n``, and that gate charge goes into ``von_p`` and out of ``von_n``. At 100 nA the replicas restored them with I_ch / 7 only, about 14 nA, against several tens of nA pumped at 10 MHz. ``von_p`` rose from 0.78 V to 1.06 V within 4 us, Pc left saturation and the ramp stalled. The replica currents were doubled to about I_ch / 3.7, which serves normal operation at 100 nA, but the divided mode still fails, and the supply current at 20 uA rose to 145.5 uA. A fix needs the rails driven by a buffer whose strength does not scale with I_ch, and is left open.
+
+Operating point at slow_cold
+----------------------------
+
+The first whole run stopped at slow_cold: the operating point at -30 C failed after gmin and source stepping, with every node at NaN, in the sweep and the jitter bench. The run converged without the next cell's load, or with the trapezoidal method, so the failure was marginal rather than a wrong circuit. A 1 TOhm shunt on every node (``rshunt=1e12`` in the sign-off options) fixed it, and adds at most about 1 pA to any node.
+
+Time step at 100 nA
+-------------------
+
+At slow_cold and 100 nA the sweep's transient stopped at 5.9 us with a time step too small at the I_ch pin. With ``trtol=1`` in the whole-cell testbench it runs, and at typical it moved the delay at 1 uA by 0.04 ns and at 20 uA by less than 0.01 ns against the default.

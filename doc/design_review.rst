@@ -26,11 +26,11 @@ The plan was reviewed before design work by reading it against the specification
      - slow_cold, 20 uA: the comparator trips in about 0.9 ns, so delay_20u nears 4 ns before extraction
      - high
      - Push-pull gain stage copying each branch at twice its current, bleed into both load diodes
-     - Sweep bench (exists; delay_20u is 5.1 ns at typical and unmet). Comparator block transient in each direction (not built)
+     - Sweep bench (exists; delay_20u is 4.8 ns to 6.0 ns over the corners in run 615b4f3, unmet). Comparator block transient in each direction (not built)
    * - R4
      - ss with wcs R and C: even the top code leaves the trimmed delay long
      - high
-     - k = (18 + code) / 22; C_r was set after the whole cell had been simulated, putting typical at code 8
+     - k = (18 + code) / 22; C_r was set after the whole cell had been simulated; run 615b4f3 picked codes 7 (typical), 11 (slow corners) and 4 (fast_hot)
      - Trim bench at every corner prints its code (exists)
    * - R5
      - The ramp starts where the last trip froze it, so both trips' noise enters each delay
@@ -40,7 +40,7 @@ The plan was reviewed before design work by reading it against the specification
    * - R6
      - 0.75 % systematic plus 3 times 0.75 % sits on the 3 % limit
      - medium
-     - Not yet met: the first cut has a systematic error near 7 % (see the design notes) and small units
+     - Not yet met: the first cut has a systematic error near -6 % (see the design notes) and small units
      - Mismatch bench, 30 samples (exists, unmet). 300-sample run off CI (not built)
    * - R7
      - typical, 1 uA: DAC B near the edge of saturation while DAC A is not
@@ -66,16 +66,16 @@ The plan was reviewed before design work by reading it against the specification
      - fast_hot, IN held high: leakage takes the parked ramp across the other tap and the cell oscillates
      - high
      - q is a C-element of IN and the comparator output, with a keeper, so q only moves the way IN asks
-     - Hold bench at typical (exists). fast_hot, slow_hot and 1 nA forced onto the ramp (not built)
+     - Hold bench at typical (exists, met in run 615b4f3). fast_hot, slow_hot and 1 nA forced onto the ramp (not built)
    * - R12
      - typical, 100 nA, 10 MHz: input levels shorter than the delay make the cell divide
      - medium
      - The mode is stated in the datasheet
-     - Divide bench at typical (exists)
+     - Divide bench at typical (exists, unmet in run 615b4f3: the on-levels drift)
    * - S1
      - fast_hot, 20 uA: no block makes the steering pairs' low-swing gate levels, and no fixed level serves 100 nA to 20 uA
      - high
-     - ``von_n`` and ``von_p`` come from replicas of the steering devices at a higher current density, fed by a copy of I_ch and decoupled by 0.5 pF each. Their current (about I_ch / 7 each) is counted in the supply bench. At typical the operating point puts ``dn`` at 0.16 V at 1 uA and 0.24 V at 20 uA
+     - ``von_n`` and ``von_p`` come from replicas of the steering devices at a higher current density, fed by a copy of I_ch and decoupled by 0.5 pF each. Their current (about I_ch / 7 each) is counted in the supply bench. At typical the operating point puts ``dn`` at 0.17 V at 1 uA and 0.25 V at 20 uA. The replicas do not yet restore the levels fast enough at 100 nA with a 10 MHz input (R12)
      - Supply bench (exists). DC check of ``dn`` and ``pc`` from 100 nA to 20 uA at fast_hot and slow_cold (not built)
    * - S2
      - typical, 1 uA, 10 MHz: after power-up or a long hold the ramp may sit near a rail, and the first level that lasts only longer than the delay leaves one or more output pulses out
