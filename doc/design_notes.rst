@@ -45,7 +45,7 @@ The delay at 20 uA was 5.77 ns against the limit of 4 ns. The comparator took 1.
 On-levels pumped by the pair drivers
 ------------------------------------
 
-The divide bench (100 nA, 10 MHz input) gave two OUT edges and then none. Each edge of the pair drivers moves a steering gate between its rail and ``von_p`` or ``von_n``, and that gate charge goes into ``von_p`` and out of ``von_n``. At 100 nA the replicas restored them with I_ch / 7 only, about 14 nA, against several tens of nA pumped at 10 MHz. ``von_p`` rose from 0.78 V to 1.06 V within 4 us, Pc left saturation and the ramp stalled. The replica currents were doubled to about I_ch / 3.7, which serves normal operation at 100 nA, but the divided mode still fails, and the supply current at 20 uA rose to 145.5 uA. A fix needs the rails driven by a buffer whose strength does not scale with I_ch, and is left open.
+The divide bench (100 nA, 10 MHz input) gave two OUT edges and then none. Each edge of the pair drivers moves a steering gate between its rail and ``von_p`` or ``von_n``, and that gate charge goes into ``von_p`` and out of ``von_n``. At 100 nA the replicas restored them with I_ch / 7 only, about 14 nA, against several tens of nA pumped at 10 MHz. ``von_p`` rose from 0.78 V to 1.06 V within 4 us, Pc left saturation and the ramp stalled. The replica currents were doubled to about I_ch / 3.7. The sweep's runs at 100 nA (two and a half input periods from an operating point) still work, but no longer run at 100 nA has been made, and the divided mode still fails. With this and the comparator's doubled gain stage, the supply current at 20 uA is 145.5 uA in run 615b4f3. A fix needs the rails driven by a buffer whose strength does not scale with I_ch, and is left open.
 
 Operating point at slow_cold
 ----------------------------
