@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reading it against the specification, with hand calculation and no simulation. The findings R1 to R12 came from that review. A second reading of the plan and the specification added the cases S1 and S2. The table gives each finding with its failing case, its severity, the fix taken in the first cut, and the test or run that covers it. "Exists" means that the test is in the project and runs in CI; "not built" means that the finding stays open and is listed in ``signoff/pending``.
+Before design work the plan was read against the specification, with hand calculation and no simulation, and the findings R1 to R12 came from that reading. A second reading of the plan and the specification added the cases S1 and S2. The table gives each finding with its failing case, its severity, the fix taken in the first cut, and the test or run that covers it. "Exists" means that the test is in the project and runs in CI; "not built" means that the finding stays open and is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
