@@ -20,7 +20,7 @@ Pins
    * - IN
      - input
      - CMOS levels
-     - each level held longer than the delay; the first level after power-up or after a hold must outlast a full-rail ramp, C_r VDD / (k I_ch), about 140 ns at 1 uA
+     - each level held longer than the delay; the first level after power-up or after a hold must outlast a full-rail ramp, C_r VDD / (k I_ch), about 140 ns at 1 uA by calculation with C_r of 130 fF
    * - OUT
      - output
      - CMOS levels
@@ -159,5 +159,5 @@ These are unmet or not built, and each is listed in ``signoff/pending``:
 
 * Delay at 20 uA: 4.8 ns to 6.0 ns against 4 ns. The comparator takes about 1.2 ns per trip, and the ramp runs about 0.2 V past each tap before it stops.
 * Rise-to-fall error: the first cut has a systematic error of about -6 % (the rising delay is the shorter) and DAC units too small for matching. In run 615b4f3 the jitter bench, which divides each ramp's DC current by its slope, found the apparent ramp capacitance 5 % to 7 % larger while discharging than while charging at every corner (133 fF against 140 fF at typical). Either the ramp's load depends on its direction, or the discharge current sags during the ramp as the pair drivers draw charge from ``von_n``; the runs do not separate the two.
-* Divided mode at 100 nA: each switching edge of the pair drivers pumps gate charge into ``von_p`` and out of ``von_n``, and at 100 nA the replicas restore them with about 27 nA only. With a 10 MHz input the on-levels drift until the ramp stalls.
+* Divided mode at 100 nA: each switching edge of the pair drivers pumps gate charge into ``von_p`` and out of ``von_n``, and at 100 nA the replicas restore them with about 27 nA only (I_ch / 3.7, by design ratio). With a 10 MHz input the on-levels drift until the ramp stalls.
 * The Python model, the drawn and extracted core, the rule scripts, and the tests that the design review names for R1 to R3, R6 to R12 and S1 and S2.

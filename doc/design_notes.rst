@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while designing the first cut on the schematic, with its cause and the fix. The runs named are ngspice runs of the whole cell or of a block at the typical corner (tt, 1.2 V, 27 C) unless stated otherwise.
+Each entry is a failure met while designing the first cut, with its cause and the fix. Unless a CI run is named, the figures come from ngspice runs made by hand on the schematic, of the whole cell or of one block, at the typical corner (tt, 1.2 V, 27 C); those runs are not kept.
 
 Discharge dump tied to ground by a net name
 -------------------------------------------
@@ -17,6 +17,11 @@ I_ch diode and DAC units of different width
 -------------------------------------------
 
 With the I_ch diode drawn as one 11 um wide stack, the DAC delivered 0.30 uA instead of 1.14 uA at 1 uA and code 7. The threshold of these short devices depends on width, and the 0.5 um units sat well above the 11 um diode. The diode is now 22 fingers of the unit's width (``ng=22``), and the DAC output came to 0.98 uA at the same point. The rest of the shortfall is the units' drain conductance (below) and is absorbed by the trim.
+
+Delay 25 % long at the middle code
+----------------------------------
+
+With 170 fF of MIM the first whole-cell run gave 50.4 ns rising and 53.3 ns falling at 1 uA and code 7, which left the trim no room at the slow corners. The MIM was cut to 119 fF and then 106 fF once the comparator's delay was known, and run 615b4f3 picked code 7 at typical, 11 at the slow corners and 4 at fast_hot.
 
 Divider current 25 % high
 -------------------------

@@ -75,10 +75,10 @@ Before design work the plan was read against the specification, with hand calcul
    * - S1
      - fast_hot, 20 uA: no block makes the steering pairs' low-swing gate levels, and no fixed level serves 100 nA to 20 uA
      - high
-     - ``von_n`` and ``von_p`` come from replicas of the steering devices at a higher current density, fed by a copy of I_ch and decoupled by 0.5 pF each. Their current (about I_ch / 7 each) is counted in the supply bench. At typical the operating point puts ``dn`` at 0.17 V at 1 uA and 0.25 V at 20 uA. The replicas do not yet restore the levels fast enough at 100 nA with a 10 MHz input (R12)
+     - ``von_n`` and ``von_p`` come from replicas of the steering devices at a higher current density, fed by a copy of I_ch and decoupled by 0.5 pF each. Their current (about I_ch / 7 each) is counted in the supply bench. Operating points run by hand at typical on the schematic put ``dn`` at 0.17 V at 1 uA and 0.25 V at 20 uA. The replicas do not yet restore the levels fast enough at 100 nA with a 10 MHz input (R12)
      - Supply bench (exists). DC check of ``dn`` and ``pc`` from 100 nA to 20 uA at fast_hot and slow_cold (not built)
    * - S2
      - typical, 1 uA, 10 MHz: after power-up or a long hold the ramp may sit near a rail, and the first level that lasts only longer than the delay leaves one or more output pulses out
      - medium
-     - The port rule: the first level after power-up or a hold must outlast a full-rail ramp, C_r times VDD over k I_ch (about 140 ns at 1 uA)
+     - The port rule: the first level after power-up or a hold must outlast a full-rail ramp, C_r times VDD over k I_ch (about 140 ns at 1 uA by calculation)
      - Bench from both rails (not built)
