@@ -10,13 +10,13 @@ gantry-delay at 100 nA with a 10 MHz input
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
 
-* control currents, 100 MOhm and 50 fF from VDD
-iich vdd ich 100n
-rich vdd ich 100meg
-cich vdd ich 50f
-iihy vdd ihy 2u
-rihy vdd ihy 100meg
-cihy vdd ihy 50f
+* control currents drawn out of the pins, 100 MOhm and 50 fF to VSS
+iich ich 0 100n
+rich ich 0 100meg
+cich ich 0 50f
+iihy ihy 0 2u
+rihy ihy 0 100meg
+cihy ihy 0 50f
 
 * one slow cycle of 1 us levels parks the ramp at a trip point, so the first
 * division starts from there and not from the operating point
@@ -28,7 +28,7 @@ xdrv src in aux 0 out_buffer
 xdut in out ich ihy 0 vdd vdd vdd vdd 0 gantry_delay
 
 * next cell's IN pin, its switch stage, and 5 fF
-xload out 0 lq lqb aux 0 0 lvonn lvonp 0 aux 0 steer
+xload out 0 aux lq lqb aux 0 0 lvonn lvonp aux aux aux 0 aux 0 steer
 cload out 0 5f
 
 .control

@@ -1,21 +1,23 @@
 gantry-delay function from a supply ramp
 * code 7, I_ch 1 uA, I_hy 2 uA; supply, control currents and clock start from 0
+* judged after 24 us, because DAC B alone charges the 40 pF gate line of N0 and Nc from 0 V,
+* which takes about 15 us at 1 uA
 
 .include circuit/core.sp
 .include circuit/gantry_delay.sp
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 .param tramp=2u
 
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vaux aux 0 pwl(0 0 {tramp} {vdd})
 
-* control currents, 100 MOhm and 50 fF from VDD, rising with the supply
-iich vdd ich pwl(0 0 {tramp} 1u)
-rich vdd ich 100meg
-cich vdd ich 50f
-iihy vdd ihy pwl(0 0 {tramp} 2u)
-rihy vdd ihy 100meg
-cihy vdd ihy 50f
+* control currents drawn out of the pins, 100 MOhm and 50 fF to VSS, rising with the supply
+iich ich 0 pwl(0 0 {tramp} 1u)
+rich ich 0 100meg
+cich ich 0 50f
+iihy ihy 0 pwl(0 0 {tramp} 2u)
+rihy ihy 0 100meg
+cihy ihy 0 50f
 
 * clock of 320 ns, eight nominal delays, through a copy of the output buffer
 vsrc src 0 pulse(0 {vdd} 1u 1n 1n 159n 320n)
@@ -25,14 +27,14 @@ xdrv src in aux 0 out_buffer
 xdut in out ich ihy 0 vdd vdd vdd vdd 0 gantry_delay
 
 * next cell's IN pin, its switch stage, and 5 fF
-xload out 0 lq lqb aux 0 0 lvonn lvonp 0 aux 0 steer
+xload out 0 aux lq lqb aux 0 0 lvonn lvonp aux aux aux 0 aux 0 steer
 cload out 0 5f
 
 .control
 set wr_singlescale
 set wr_vecnames
 save v(in) v(out)
-tran 1n 7.3u
+tran 1n 25.3u
 wrdata function.txt v(in) v(out)
 .endc
 .end

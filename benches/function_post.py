@@ -6,7 +6,7 @@ import sys
 
 from gantry import measure, spice
 
-SETTLED = 6e-6
+SETTLED = 24e-6
 
 
 def main():

@@ -12,13 +12,13 @@ gantry-delay with IN held 200 us high and 200 us low
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
 
-* control currents, 100 MOhm and 50 fF from VDD
-iich vdd ich 1u
-rich vdd ich 100meg
-cich vdd ich 50f
-iihy vdd ihy 2u
-rihy vdd ihy 100meg
-cihy vdd ihy 50f
+* control currents drawn out of the pins, 100 MOhm and 50 fF to VSS
+iich ich 0 1u
+rich ich 0 100meg
+cich ich 0 50f
+iihy ihy 0 2u
+rihy ihy 0 100meg
+cihy ihy 0 50f
 
 * three cycles of 320 ns, 200 us high, 200 us low, then one more cycle
 vsrc src 0 pwl(
@@ -35,7 +35,7 @@ xdrv src in aux 0 out_buffer
 xdut in out ich ihy 0 vdd vdd vdd vdd 0 gantry_delay
 
 * next cell's IN pin, its switch stage, and 5 fF
-xload out 0 lq lqb aux 0 0 lvonn lvonp 0 aux 0 steer
+xload out 0 aux lq lqb aux 0 0 lvonn lvonp aux aux aux 0 aux 0 steer
 cload out 0 5f
 
 .control

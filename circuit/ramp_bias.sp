@@ -1,19 +1,14 @@
-* control current inputs
+* control current pins
 
-.subckt ramp_bias ICH IHY pbh VDD VSS
+.subckt ramp_bias ICH IHY VDD VSS
 
-* I_ch diode, 22 trim units wide, fingers as wide as a unit because the threshold depends on width
-* four 0.13 um segments keep the high short-channel threshold, so the diode still
-* sits 0.14 V above VSS at 100 nA and 125 C where a long device would need VGS < 0
-XM0a ICH ICH m0_1 VSS sg13_lv_nmos w=11u l=0.13u ng=22
-XM0b m0_1 ICH m0_2 VSS sg13_lv_nmos w=11u l=0.13u ng=22
-XM0c m0_2 ICH m0_3 VSS sg13_lv_nmos w=11u l=0.13u ng=22
-XM0d m0_3 ICH VSS VSS sg13_lv_nmos w=11u l=0.13u ng=22
+* PR, the I_ch diode at its pin, 22 units of the trim DACs
+* W/L 4.4: 23 nA a square at 100 nA keeps V_SG near 0.15 V at ff and 125 C,
+* with 4.4 nA of leakage, and 0.72 V at 20 uA and slow_cold
+XPR ICH ICH VDD VDD sg13_lv_pmos w=44u l=10u ng=22
 
-* I_hy diode and its copy into the PMOS diode
-* fixed 2 uA, so long devices for output resistance, and no leakage concern
-XH0 IHY IHY VSS VSS sg13_lv_nmos w=4u l=8u ng=1
-XH1 pbh IHY VSS VSS sg13_lv_nmos w=4u l=8u ng=1
-XHP0 pbh pbh VDD VDD sg13_lv_pmos w=8u l=4u ng=1
+* HP0, the I_hy diode at its pin
+* W/L 8 keeps its copies in weak inversion, so the comparator tail saturates at about 0.1 V
+XHP0 IHY IHY VDD VDD sg13_lv_pmos w=16u l=2u ng=1
 
 .ends ramp_bias

@@ -1,45 +1,160 @@
 Design notes
 ============
 
+Plan for the matched, fast-stopping cell
+----------------------------------------
+
+The architecture stands. The review of the first cut changes the mirrors, the stop path, the on-levels and the supply. The plan below is the one built; the first version of it was reviewed as it stood, and the changes made after that review are listed at its end.
+
+Pins. ICH and IHY are current outputs: the user draws I_ch and I_hy out of the pins to VSS, and each pin is the gate and drain of a PMOS diode (PR for I_ch, HP0 for I_hy). This removes the NMOS input diodes and their PMOS copies, 22 uA at 20 uA.
+
+Mirrors. The ramp currents come from long PMOS units and from large stacks of 0.13 um NMOS segments drawn as 0.5 um fingers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Size
+     - Reason
+   * - PR (in ramp_bias)
+     - 22 fingers of 2 um by 10 um, W/L 4.4
+     - fast_hot, 100 nA: 23 nA a square, V_SG about 0.15 V, leakage 4.4 nA (1/23 of I_ch); slow_cold, 20 uA: V_SG about 0.72 V
+   * - DAC A, DAC B units
+     - PMOS 2 um by 10 um, one instance a unit, 18 fixed and 1, 2, 4, 8 switched at the gate
+     - same density as PR, 500 um2 of used units at code 7; an unused unit has its gate at VDD and its drain on the output (0.2 nA at ff and 125 C)
+   * - N0 (diode), Nc (discharge copy)
+     - stacks of 79 segments 145 um wide and one top segment 9 um wide, all 0.13 um long in 0.5 um fingers, W/L 14, 1500 um2 each
+     - fast_hot, 100 nA: V_GS about 0.16 V; the narrow top segment keeps dn's capacitance small and the stack's inner node still
+   * - copies of the conducting steering devices
+     - XMR (as XPR, gate von_p), XMN (as XNR, gate von_n)
+     - DAC B feeds N0 through both, so DAC B's drain sits at pc like DAC A's, and N0's drain at dn like Nc's
+
+The rise-to-fall sigma at 1 uA is estimated at 0.28 % from the DAC pair and 0.34 % from N0 and Nc, 0.44 % together.
+
+Switch stage. Both steering pairs stay in saturation on low-swing gate levels set by replicas of XNR and XPR at their own density, whose sources sit on divider taps: vd (five R_1 units above VSS) for dn and vt (the top of the string, 11 R_3 units above vh) for pc. The replicas carry two and three PR units' current. The dump side of the discharge pair drains from a follower one V_GS below vh, near vl, and the dump side of the charge pair drains into a follower near vh, so each pair's dump holds dn and pc where the ramp side will hold them at the end of a traverse.
+
+Stop path. The enables take the comparator output directly: charge is IN and not q and not cmp, discharge is not IN and q and cmp, each a 3-input NAND ahead of the pair drivers. The comparator has a 16 uA tail (eight copies of HP0), a PMOS pair of 2 um by 0.3 um with its n-well on the common source, an NMOS mirror load of 2 um by 0.5 um whose output is the only high-impedance node, and two 0.13 um inverters, the first skewed low because the load's output rises no higher than the common source. The tap switches are 4 um wide.
+
+Supply at 20 uA, 10 MHz, typical, code 7 (k = 1.14), by branch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Branch
+     - uA
+   * - I_ch through PR
+     - 20.0
+   * - DAC A, DAC B into N0, Nc (Nc's dump current comes from VDD through its follower)
+     - 68.2
+   * - I_hy through HP0, divider and comparator tail
+     - 26.6
+   * - on-level replicas (eight PR units)
+     - 7.3
+   * - logic, drivers and output buffer at 10 MHz, by difference
+     - about -3
+   * - total, simulated (schematic, 10 MHz, typical, code 7)
+     - 119.2
+
+Changes after the review of the first version. The ramp and tap followers of the first version were dropped, because a 0.3 V shift leaves no room below vl (review finding H2). The pair's output drives a skewed inverter rather than a rail-to-rail stage (H3 stays open for fast_hot). Unused DAC units are switched off at the gate (H4). The NMOS segments are drawn as 0.5 um fingers (H5). C_r was sized after the comparator (H1). The on-level followers were replaced by the divider-tap replicas and the dump followers, the taps moved up (vl about 0.28 V, vh about 0.46 V), the divider gained R_3 and the tap vd, and the NMOS stacks gained their narrow top segment.
+
+Failures met on the matched cell
+--------------------------------
+
+Each entry below is a failure met while building the plan above, with its cause and the fix. The figures come from ngspice runs of the schematic made outside the sign-off, with the sign-off's corner models and options, at the corner named (typical unless said) and at 1 uA and the code named; those runs are not kept. The figures of the sign-off run are in the datasheet.
+
+Stack segments with the wrong body
+    The first transient with the new mirrors gave a rise-to-fall error of -30 %, although the DC currents onto a held ramp agreed within 0.2 %. Each segment of the NMOS stacks had its body on its own source, so the upper segments ran with a forward body bias. The stacks now take the body as a port, tied to VSS.
+
+N0 at another drain voltage than Nc
+    With N0 as a plain diode at 0.33 V and Nc at dn (0.12 V to 0.15 V), Nc carried 3 % less than N0. N0's diode now runs through copies of both conducting steering devices (XMR and XMN), so its drain sits at dn like Nc's. The DC currents then agree within 0.2 % at typical.
+
+Dump side at VDD
+    With the dump device of the discharge pair draining from VDD, dn sat 24 mV higher while dumping than while discharging, and every traverse began by moving that charge. The dump devices now drain from followers (XDF, XPF), and the rise-to-fall error went from -30 % to -15 %.
+
+Wide drain on dn
+    Nc's top segment was 145 um wide, so dn carried about 150 fF and the 16 mV that dn drifted over a traverse took about 8 % of the charge. The top segment of each stack is now 9 um wide. It holds the inner node still, dn carries a few tens of fF, and the error fell to about -2 %.
+
+Replica sink starved at fast_hot
+    At fast_hot and 100 nA, pc rose to 1.24 V and both DACs left saturation. The charge replica's sink was a copy of N0's gate line, which collapses once DAC B leaves saturation, so the state held itself. The replicas are now fed by PR units, and the charge replica has its own sink mirror. The off pull-ups of the charge pair drivers leaked 12 nA into von_p at 0.13 um, more than the replica's 14 nA, so they are 0.26 um long.
+
+Replica current lifting the taps
+    With three PR units into vd, the taps rose by 0.1 V at 20 uA, pc followed vt to 0.98 V at slow_cold and the charge current fell 15 %. The discharge replica now takes two units (35 mV at 20 uA) and the charge replica is sunk to VSS.
+
+Dump level of the discharge pair
+    With dn's dump one V_GS below vt, near the top of the ramp, dn moved about 9 mV a traverse. Adding 50 fF to dn moved the rise-to-fall error by -1.7 %, 50 fF on pc by +0.6 %. The follower's gate is now vh, so the dump sits near vl, where the discharge ends, and the error at typical is -0.1 %. Replica followers that put the dumps exactly at vl and vh made it worse (-1.0 % at typical): the follower and its replica work at drain voltages 0.6 V apart, and their V_GS differ by 70 mV.
+
+Ramp load in each direction
+    With 0 V probes at the ramp side of XPR and XNR, the charge that each traverse takes, over the voltage it moves, came to 155.9 fF charging and 155.9 fF discharging at 1 uA and code 7. The comparator's direction-dependent load is below what this measurement resolves, so the remaining rise-to-fall error comes from dn and from timing, not from the ramp's capacitance.
+
+Kick cancellers
+    The charge pair's gate swing kicks the ramp by about 25 mV at each switch, the discharge pair's by about 15 mV. Half-width MOS dummies driven by the other gate of each pair were tried. They added a load that depends on the state and moved the error from -3.5 % to -4.0 %, and were removed. Every traverse takes one start kick and one stop kick of each pair, so the kicks lengthen the rising and the falling delay alike.
+
+Regenerative comparator load
+    A weak NMOS across the comparator's diode load, driven by its output, was tried for speed. It added 100 mV of hysteresis at 5 mV/ns and held the comparator in one state at 120 mV/ns, and was removed.
+
+Operating point of a loaded cell
+    At slow_cold and 100 nA a cell driving the next one found no operating point with 1 TOhm on every node, and with 10 GOhm it found one with the ramp at -0.09 V and the charge pair off. Transients at slow_cold stopped with a time step too small at the I_ch pin. The sign-off options are now 100 GOhm on every node (at most 5 pA onto the ramp), a current tolerance of 10 fA and a gmin of 10 fS; each of these alone did not serve. The cell itself still needs the shunt, so the requirement that a line of cells converges without options is not met.
+
+Start-up of the NMOS gate line
+    The function bench from a supply ramp lost every edge after power-up in its 7.3 us window. DAC B alone charges the 40 pF gate line of N0 and Nc from 0 V, which takes about 15 us at 1 uA and ten times as long at 100 nA. The bench now runs for 25.3 us and judges the edges after 24 us, and the datasheet states the start-up time.
+
+Comparator flicker noise
+    With a mirror load of 0.5 um by 0.13 um the jitter estimate at fast_hot was 286 ps, the trip at vl carrying 1.14 mV rms. The load is now 2 um by 0.5 um (237 ps at fast_hot), which slowed the vh trip from 0.9 ns to 1.2 ns at 120 mV/ns and typical, and sped the vl trip from 0.8 ns to 0.6 ns.
+
+Delay at 20 uA
+    The delay at 20 uA misses its limit of 4 ns at every corner but fast_hot. Three attempts were made, and then the comparator was analysed.
+
+    1. Enables taken from cmp directly, a single-stage comparator with an NMOS mirror load and an 8 uA tail: 4.1 ns to 6.3 ns over the corners, the comparator taking 1.2 ns to 1.4 ns at 120 mV/ns.
+    2. Tail raised to 16 uA: 3.8 ns to 4.6 ns, 5.1 ns to 5.3 ns at the slow corners.
+    3. Minimum load, mirror and inverter devices, 4 um tap switches: 3.9 ns (fast_hot) to 5.1 ns (slow_cold), the comparator taking 0.8 ns to 1.0 ns at 120 mV/ns.
+
+    At the vh trip at slow_cold the pair carries its tail with its gates at 0.50 V, so the common source rises to within 0.1 V of VDD and the tail loses its current just when the output must slew. A wider pair makes the output node slower (8 um: 2.8 ns at slow_cold). The first stage needs about sqrt(2 C V / (g_m s)), 0.45 ns at 10 fF and 120 mV/ns, before the logic, so the remaining levers are a preamplifier with a regenerative second stage or a comparator bias that grows with I_ch, which the plan excludes.
+
+Rise-to-fall error
+    Three recorded attempts on the matched mirrors, at 1 uA and typical on the schematic: the V_DS-matched mirrors (-30 %, DC currents within 0.2 %), the dump followers and the narrow top segment (-2 % to -3.5 %), and the dump near vl (-0.1 % at typical, -0.05 % at slow_cold, +1.7 % at fast_hot, -3.0 % at slow_hot). The remaining spread over the corners follows how far each dump sits from its tap, which depends on the followers' V_GS at each corner.
+
+Failures met on the first cut
+-----------------------------
+
 Each entry is a failure met while designing the first cut, with its cause and the fix. Unless a CI run is named, the figures come from ngspice runs made by hand on the schematic, of the whole cell or of one block, at the typical corner (tt, 1.2 V, 27 C); those runs are not kept.
 
 Discharge dump tied to ground by a net name
--------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first transient showed the ramp stuck at the bottom and no output edge. The gate net of the dump-side discharge device was called ``gnd``, which ngspice takes as the global ground even inside a subcircuit, so that device never conducted. The gate nets of the steering pairs are now ``gate_nr``, ``gate_nd``, ``gate_pr`` and ``gate_pd``.
 
 Zero-current state of the discharge on-level
---------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The operating point at 1 uA came out with ``von_n``, ``dn`` and ``da`` at 0 V and ``pb`` at 1.10 V. The replica that makes ``von_n`` was fed from P0's mirror, and P0 only conducts once ``von_n`` has turned on the copy of the steering device in its branch, so both stayed off. The replica is now fed from a PMOS copy of the charge-side replica, which the I_ch diode feeds directly.
 
 I_ch diode and DAC units of different width
--------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With the I_ch diode drawn as one 11 um wide stack, the DAC delivered 0.30 uA instead of 1.14 uA at 1 uA and code 7. The threshold of these short devices depends on width, and the 0.5 um units sat well above the 11 um diode. The diode is now 22 fingers of the unit's width (``ng=22``), and the DAC output came to 0.98 uA at the same point. The rest of the shortfall is the units' drain conductance (below) and is absorbed by the trim.
 
 Delay 25 % long at the middle code
-----------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With 170 fF of MIM the first whole-cell run gave 50.4 ns rising and 53.3 ns falling at 1 uA and code 7, which left the trim no room at the slow corners. The MIM was cut to 119 fF and then 106 fF once the comparator's delay was known, and run 615b4f3 picked code 7 at typical, 11 at the slow corners and 4 at fast_hot.
 
 Divider current 25 % high
--------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The taps came out at 0.564 V and 0.313 V against 0.45 V and 0.25 V. The I_hy mirror (2 um NMOS pair, 2 um PMOS copies) carried 10 uA into the string instead of 8 uA, because its copy works at 0.69 V of drain voltage against 0.27 V at the diode. The NMOS pair is now 8 um long and the PMOS copies 4 um. The string current is 8.7 uA (taps 0.495 V and 0.275 V), and the trim takes up the rest.
 
 Charge pair drive stuck above its rail
---------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At 20 uA the charge copy Pc was left with 0.16 V across it and the ramp slope fell from 0.175 V/ns to 0.13 V/ns. The gate of the ramp-side PMOS was pulled to ``von_p`` through a PMOS switch with its gate at 0 V, which cannot pass a level below its own threshold (0.53 V here), while ``von_p`` sits near 0.08 V at 20 uA. The four pair drivers are now inverters whose low-swing rail is reached through a transmission gate.
 
 Steering devices at 0.13 um
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 With 0.13 um steering devices the rising delay at 1 uA was 50.4 ns and the falling 53.3 ns. ``dn`` moved by 30 mV between the dump side conducting (drain at VDD) and the ramp side conducting (drain at the ramp), because of the drain-induced threshold shift, and the DAC units' own drain conductance turned that into current. The steering devices are now 0.3 um long. The difference remains at about 7 % (rising faster), so the rise-to-fall row is unmet. The charge-side DAC sees the drain voltage of a steering copy whose drain is at ``pb`` (about 0.8 V), the discharge-side DAC that of a device whose drain is the ramp (0.24 V to 0.5 V), and the stacked short units have a drain conductance of about 0.5 % per 10 mV. The fix needs the two DAC drains held equal, and is left for the rise-to-fall work.
 
 Comparator too slow at 20 uA
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The delay at 20 uA was 5.77 ns against the limit of 4 ns. The comparator took 1.45 ns from the ramp crossing the tap to ``cmp``, and the ramp ran on for 0.24 V past each tap before the steering stopped it, so the next ramp had that much further to go. Two attempts were made and the first stage was then analysed; the row stays unmet.
 
@@ -48,16 +163,16 @@ The delay at 20 uA was 5.77 ns against the limit of 4 ns. The comparator took 1.
 3. Analysis of the first stage: the pair works in weak inversion, needs about 100 mV of overdrive to switch fully, and the ramp moves 0.14 V/ns, so the first stage alone takes about 0.7 ns. Meeting 4 ns needs a faster way to stop the ramp (a clamp just past each tap, or a tail current that grows with I_ch) and is left for the comparator work.
 
 On-levels pumped by the pair drivers
-------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The divide bench (100 nA, 10 MHz input) gave two OUT edges and then none. Each edge of the pair drivers moves a steering gate between its rail and ``von_p`` or ``von_n``, and that gate charge goes into ``von_p`` and out of ``von_n``. At 100 nA the replicas restored them with I_ch / 7 only, about 14 nA, against several tens of nA pumped at 10 MHz. ``von_p`` rose from 0.78 V to 1.06 V within 4 us, Pc left saturation and the ramp stalled. The replica currents were doubled to about I_ch / 3.7. The sweep's runs at 100 nA (two and a half input periods from an operating point) still work, but no longer run at 100 nA has been made, and the divided mode still fails. With this and the comparator's doubled gain stage, the supply current at 20 uA is 145.5 uA in run 615b4f3. A fix needs the rails driven by a buffer whose strength does not scale with I_ch, and is left open.
 
 Operating point at slow_cold
-----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The first whole run stopped at slow_cold: the operating point at -30 C failed after gmin and source stepping, with every node at NaN, in the sweep and the jitter bench. The run converged without the next cell's load, or with the trapezoidal method, so the failure was marginal rather than a wrong circuit. A 1 TOhm shunt on every node (``rshunt=1e12`` in the sign-off options) fixed it, and adds at most about 1 pA to any node.
 
 Time step at 100 nA
--------------------
+~~~~~~~~~~~~~~~~~~~
 
 At slow_cold and 100 nA the sweep's transient stopped at 5.9 us with a time step too small at the I_ch pin. With ``trtol=1`` in the whole-cell testbench it runs, and at typical it moved the delay at 1 uA by 0.04 ns and at 20 uA by less than 0.01 ns against the default.

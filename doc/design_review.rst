@@ -1,7 +1,12 @@
 Design review
 =============
 
-Before design work the plan was read against the specification, with hand calculation and no simulation, and the findings R1 to R12 came from that reading. A second reading of the plan and the specification added the cases S1 and S2. The table gives each finding with its failing case, its severity, the fix taken in the first cut, and the test or run that covers it. "Exists" means that the test is in the project and runs in CI; "not built" means that the finding stays open and is listed in ``signoff/pending``.
+The plan was read against the specification before any design work, with hand calculation and no simulation, and the findings R1 to R12 came from that reading. A second reading added the cases S1 and S2. The first cut on transistors was then read as netlists and waveforms, which gave F1 to F11. The plan for the matched, fast-stopping cell (in the design notes) was read by a reviewer who had no part in it and got only the specification, the plan, the netlists and the kit's device data; that reading gave H1 to H5. The cell as built was read the same way, which gave B1 to B5.
+
+Each table gives the failing case, its severity, the fix taken, and the test or run that covers it. A row of the sign-off configuration is named by its key; "open" means that the test is not built yet and the finding is listed in ``signoff/pending``.
+
+Review of the plan
+------------------
 
 .. list-table::
    :header-rows: 1
@@ -15,70 +20,181 @@ Before design work the plan was read against the specification, with hand calcul
    * - R1
      - fast_hot, 100 nA: a long lv NMOS carries more at zero V_GS than a unit's share, so the I_ch diode leaves saturation and the copies run 2 to 5 times high
      - high
-     - Mirror and DAC units are stacks of four 0.13 um segments, whose threshold holds up at 125 C (zero-V_GS leakage 0.28 nA at ff and 125 C against a 4.5 nA share)
-     - Sweep bench at every corner (exists; delay_100n). DC run of the mirrors at fast_hot and slow_hot (not built)
+     - PMOS DAC units of W/L 0.2 and PR of W/L 4.4; NMOS copies are stacks of 0.13 um segments in 0.5 um fingers
+     - rows copy_ratio and zero_input at fast_hot and slow_hot; delay_100n at every corner
    * - R2
      - fast_hot, 100 nA, code 2: off trim switches leak 10 to 30 nA each
      - medium
-     - Unused units are steered to a dump at VDD, so each off switch has a reverse gate bias
-     - DC run of both DACs at fast_hot for codes 0, 2 and 15 (not built)
+     - unused units are switched off at the gate, with the gate at VDD and the drain left on the output
+     - rows dac_steps and dac_match at fast_hot
    * - R3
      - slow_cold, 20 uA: the comparator trips in about 0.9 ns, so delay_20u nears 4 ns before extraction
      - high
-     - Push-pull gain stage copying each branch at twice its current, bleed into both load diodes
-     - Sweep bench (exists; delay_20u is 4.8 ns to 6.0 ns over the corners in run 615b4f3, unmet). Comparator block transient in each direction (not built)
+     - 16 uA tail, mirror load and inverters at 0.13 um, enables taken from cmp directly; still too slow (design notes, delay at 20 uA)
+     - row comparator_trip at slow_cold and slow_hot (comparator bench, both directions at 120 and 5 mV/ns); delay_20u
    * - R4
      - ss with wcs R and C: even the top code leaves the trimmed delay long
      - high
-     - k = (18 + code) / 22; C_r was set after the whole cell had been simulated; run 615b4f3 picked codes 7 (typical), 11 (slow corners) and 4 (fast_hot)
-     - Trim bench at every corner prints its code (exists)
+     - C_r set after the comparator was simulated
+     - trim bench at every corner prints its code
    * - R5
-     - The ramp starts where the last trip froze it, so both trips' noise enters each delay
+     - the ramp starts where the last trip froze it, so both trips' noise enters each delay
      - high
-     - Both trips counted in the estimate; 2 pF bypass on each tap
-     - Known-answer test of the two-trip sum and the jitter bench at every corner (exist)
+     - both trips counted; 2 pF bypass on each tap
+     - known-answer test of the two-trip sum; jitter row at every corner
    * - R6
      - 0.75 % systematic plus 3 times 0.75 % sits on the 3 % limit
      - medium
-     - Not yet met: the first cut has a systematic error near -6 % (see the design notes) and small units
-     - Mismatch bench, 30 samples (exists, unmet). 300-sample run off CI (not built)
+     - larger matched units (F1, F9); systematic error cut by the dumps and the narrow top segment
+     - rise_fall row, 30 samples; the 300-sample run is open
    * - R7
      - typical, 1 uA: DAC B near the edge of saturation while DAC A is not
      - medium
-     - P0 is fed through a copy of the conducting discharge steering device
-     - DC run comparing charge and discharge current (not built); the first cut still differs by about 9 %
+     - DAC B feeds N0 through copies of both conducting steering devices, so both DACs sit at pc and N0 at dn
+     - row charge_discharge at typical
    * - R8
-     - The ramp-side input device loads the ramp only while it conducts
+     - the ramp-side input device loads the ramp only while it conducts
      - medium
-     - Input pair kept small (2 um by 0.3 um)
-     - C_r from the charge slope against the discharge slope (not built)
+     - pair kept at 2 um by 0.3 um; the charge taken by each traverse was measured equal in both directions at typical (design notes)
+     - row slopes at every corner
    * - R9
      - slow_cold: discharge stack and comparator input window do not fit 1.14 V
      - medium
-     - Wide steering devices, pair n-well tied to its common source, on-levels from replicas (S1)
-     - DC runs at slow_cold and fast_hot (not built)
+     - taps moved to about 0.28 V and 0.46 V, dn held at vd, pc at vt, pair n-well on its common source
+     - row headroom_20u at slow_cold and fast_hot; the tail's V_SD check is open
    * - R10
      - ss, -30 C, 1.14 V with bcs R and C: worst discharge headroom
      - medium
-     - Discharge stack to be sized at this crossing
-     - DC check and sweep at the crossing, off CI (not built)
+     - as R9
+     - open (the crossings are not run)
    * - R11
      - fast_hot, IN held high: leakage takes the parked ramp across the other tap and the cell oscillates
      - high
-     - q is a C-element of IN and the comparator output, with a keeper, so q only moves the way IN asks
-     - Hold bench at typical (exists, met in run 615b4f3). fast_hot, slow_hot and 1 nA forced onto the ramp (not built)
+     - q is a C-element of IN and the comparator output
+     - row hold at every corner (1 uA); 20 uA and 1 nA forced onto the ramp are open
    * - R12
      - typical, 100 nA, 10 MHz: input levels shorter than the delay make the cell divide
      - medium
-     - The mode is stated in the datasheet
-     - Divide bench at typical (exists, unmet in run 615b4f3: the on-levels drift)
+     - the mode is stated in the datasheet
+     - row divide at every corner
    * - S1
-     - fast_hot, 20 uA: no block makes the steering pairs' low-swing gate levels, and no fixed level serves 100 nA to 20 uA
+     - fast_hot, 20 uA: no block makes the steering pairs' low-swing gate levels
      - high
-     - ``von_n`` and ``von_p`` come from replicas of the steering devices at a higher current density, fed by a copy of I_ch and decoupled by 0.5 pF each. Their current (about I_ch / 7 each) is counted in the supply bench. Operating points run by hand at typical on the schematic put ``dn`` at 0.17 V at 1 uA and 0.25 V at 20 uA. The replicas do not yet restore the levels fast enough at 100 nA with a 10 MHz input (R12)
-     - Supply bench (exists). DC check of ``dn`` and ``pc`` from 100 nA to 20 uA at fast_hot and slow_cold (not built)
+     - replicas of XNR and XPR at their density with sources on the divider taps vd and vt
+     - rows headroom_20u and copy_ratio; the DC check of dn and pc from 100 nA to 20 uA is open
    * - S2
-     - typical, 1 uA, 10 MHz: after power-up or a long hold the ramp may sit near a rail, and the first level that lasts only longer than the delay leaves one or more output pulses out
+     - after power-up or a long hold the ramp may sit near a rail, and a first level that is only longer than the delay leaves an output pulse out
      - medium
-     - The port rule: the first level after power-up or a hold must outlast a full-rail ramp, C_r times VDD over k I_ch (about 140 ns at 1 uA by calculation)
-     - Bench from both rails (not built)
+     - port rule in the datasheet
+     - open
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - typical, 1 uA, 30 samples: rise-to-fall sigma 7.0 %; DAC units of 0.26 um2
+     - high
+     - PMOS DAC units of 20 um2 (500 um2 used at code 7), N0 and Nc of 1500 um2 each, one instance a unit
+     - rise_fall row; the 300-sample run is open
+   * - F2
+     - typical, 20 uA: 1.9 ns from tap crossing to ramp stop
+     - high
+     - enables from cmp, faster comparator; three attempts recorded, still about 1 ns
+     - rows stop_20u at every corner, comparator_trip, delay_20u
+   * - F3
+     - typical, 1 uA: charge and discharge slopes 8 % apart
+     - high
+     - V_DS-matched mirrors, dumps near the ends of each traverse, narrow top segment on dn
+     - row slopes at every corner
+   * - F4
+     - typical, 20 uA, 10 MHz: 145.5 uA against 150
+     - medium
+     - ICH and IHY as current outputs; unused units off at the gate; the comparator rests at its tail current
+     - supply row; branch table in the design notes
+   * - F5
+     - the trim law leaves out t_int, so fast_hot landed at 38.2 ns
+     - medium
+     - not changed; the trim procedure with t_int goes with the model
+     - trimmed_delay_1u row; the model's trim tests are open
+   * - F6
+     - the supply cannot pay for a faster stop path as first proposed
+     - high
+     - branch table before sizing; 119 uA simulated at typical
+     - supply row
+   * - F7
+     - each turn-on takes about 25 fC from a 0.5 pF on-level, and every mV on dn is charge
+     - high
+     - 3 pF on each on-level, dumps that leave dn where the ramp side holds it, small dn capacitance; the sensitivity was measured as -1.7 % of rise-to-fall error per 50 fF on dn
+     - row slopes; a row for the charge moved at dn and pc is open
+   * - F8
+     - slow_cold: a pair wide enough for headroom loads the ramp with its overlap only while discharging
+     - high
+     - pair kept small; charge per traverse measured equal in both directions at typical
+     - row slopes at every corner; comparator_trip shows the headroom cost
+   * - F9
+     - a sigma of 0.7 % leaves no room for systematic error
+     - medium
+     - areas sized for 0.44 % by calculation
+     - rise_fall row; 300-sample run open
+   * - F10
+     - a diode at a fifth of its zero-bias current leaves saturation when hot
+     - medium
+     - PR at 23 nA a square at fast_hot and 100 nA; NMOS stacks in 0.5 um fingers
+     - row copy_ratio at fast_hot and slow_hot
+   * - F11
+     - slow_cold: a line of four cells finds no operating point
+     - medium
+     - not fixed; a loaded cell needs 100 GOhm on every node and a 10 fA current tolerance (design notes)
+     - open (the line of eight cells is not run)
+
+Review of the plan for the matched cell
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - tt, 1 uA: the planned 125 fF of C_r gives a ramp term of 22 ns at code 7 and 31 ns at code 0, so the trim cannot reach 37.6 ns
+     - high
+     - C_r sized after the comparator (MIM 10 um by 10 um)
+     - trim bench and trimmed_delay_1u row at every corner
+   * - H2
+     - a 0.3 V follower shift puts the low tap below VSS; at tt the low trip never fires, at slow_cold the follower carries 0.08 uA of its 4 uA
+     - high
+     - followers dropped; the pair is driven from the ramp and the taps directly
+     - function row at every corner
+   * - H3
+     - fast_hot: a mirror-load output rises no higher than the tail node (0.63 V at vl), so a plain first inverter draws 30 uA and may not switch
+     - high
+     - first inverter skewed low (weak PMOS); no rail-to-rail stage
+     - function row at fast_hot; supply at typical only, so the crowbar at fast_hot is not measured (open)
+   * - H4
+     - the dumped DAC units cost 14.5 uA at code 7; an off drain switch leaks 6.5 % to 11 % into pc at fast_hot and 100 nA
+     - medium
+     - unused units switched off at the gate
+     - supply row; dac_steps and dac_match at fast_hot
+   * - H5
+     - fast_hot, 90 nA: 145 um wide single fingers lose the halo threshold (V_GS 0.08 V, Nc/N0 1.15)
+     - low
+     - segments drawn as 0.5 um fingers
+     - copy_ratio and delay_100n at fast_hot
+
+Review of the cell as built
+---------------------------
+
+The findings B1 to B5 are being worked through; this table is filled in with the reviewer's report.

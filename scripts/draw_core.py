@@ -1,0 +1,817 @@
+import itertools
+
+import klayout.db as db
+
+LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "pSD": 14, "NWell": 31, "Metal1": 8, "Via1": 19, "Metal2": 10,
+          "Via2": 29, "Metal3": 30, "Via3": 49, "Metal4": 50, "Via4": 66, "Metal5": 67, "TopVia1": 125,
+          "TopMetal1": 126}
+LABEL = 25
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+# cut between METALS[i] and METALS[i + 1]: name, size, space, enclosure
+CUTS = [("Via1", 0.19, 0.29, 0.05), ("Via2", 0.19, 0.29, 0.05), ("Via3", 0.19, 0.29, 0.05),
+        ("Via4", 0.19, 0.29, 0.05), ("TopVia1", 0.42, 0.42, 0.42)]
+GRID = 0.005
+# mos PCell with ng=1: source strip 0.07 to 0.23, gate from 0.34, drain strip from l + 0.45, active l + 0.68 wide
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    cell.shapes(layout.layer(LAYERS[name], 0)).insert(db.DBox(x1, y1, x2, y2))
+
+
+def place(cell, device, x, y, **params):
+    master = layout.create_cell(device, "SG13_dev", {key: str(value) for key, value in params.items()})
+    cell.insert(db.DCellInstArray(master.cell_index(), db.DTrans(x, y)))
+    return master
+
+
+def wire(cell, metal, points, width):
+    path = db.DPath([db.DPoint(x, y) for x, y in points], width, width / 2, width / 2)
+    cell.shapes(layout.layer(LAYERS[metal], 0)).insert(path.polygon())
+
+
+def cut_array(cell, name, box, size, space):
+    columns = max(1, int((box.width() - size) / (size + space) + 1e-6) + 1)
+    rows = max(1, int((box.height() - size) / (size + space) + 1e-6) + 1)
+    left = snap(box.center().x - (columns * size + (columns - 1) * space) / 2)
+    bottom = snap(box.center().y - (rows * size + (rows - 1) * space) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x, y = left + i * (size + space), bottom + j * (size + space)
+            rect(cell, name, x, y, x + size, y + size)
+
+
+def via(cell, x1, y1, x2, y2, bottom="Metal1", top="Metal2"):
+    # a box side too short for the 0.05 um end cap keeps the side enclosure of 0.01 um instead
+    box = db.DBox(x1, y1, x2, y2)
+    for index in range(METALS.index(bottom), METALS.index(top)):
+        name, size, space, enclosure = CUTS[index]
+        margin_x = min(enclosure, (box.width() - size) / 2)
+        margin_y = min(enclosure, (box.height() - size) / 2)
+        cut_array(cell, name, box.enlarged(-margin_x, -margin_y), size, space)
+        rect(cell, METALS[index], x1, y1, x2, y2)
+        rect(cell, METALS[index + 1], x1, y1, x2, y2)
+
+
+def port(cell, metal, name, x, y):
+    cell.shapes(layout.layer(LAYERS[metal], LABEL)).insert(db.DText(name, x, y))
+
+
+def frame(cell, name, outer, inner):
+    ring = db.Region(outer.to_itype(layout.dbu)) - db.Region(inner.to_itype(layout.dbu))
+    cell.shapes(layout.layer(LAYERS[name], 0)).insert(ring)
+
+
+def tie_ring(cell, x1, y1, x2, y2, width=1.0):
+    # the side strips stop 0.3 um short of the others, since abutted strips would put their contacts 0.16 um apart;
+    # the pSD and Metal1 frames close the corners
+    gap = 0.3
+    place(cell, "ptap1", x1, y1, w=f"{x2 - x1:.3f}u", l=f"{width}u")
+    place(cell, "ptap1", x1, y2 - width, w=f"{x2 - x1:.3f}u", l=f"{width}u")
+    side = y2 - y1 - 2 * (width + gap)
+    place(cell, "ptap1", x1, y1 + width + gap, w=f"{width}u", l=f"{side:.3f}u")
+    place(cell, "ptap1", x2 - width, y1 + width + gap, w=f"{width}u", l=f"{side:.3f}u")
+    outer, inner = db.DBox(x1, y1, x2, y2), db.DBox(x1 + width, y1 + width, x2 - width, y2 - width)
+    frame(cell, "pSD", outer.enlarged(0.03, 0.03), inner.enlarged(-0.03, -0.03))
+    frame(cell, "Metal1", outer, inner)
+
+
+def well(cell, x1, y1, x2, y2, ties):
+    rect(cell, "NWell", x1, y1, x2, y2)
+    for tx1, ty1, tx2, ty2 in ties:
+        place(cell, "ntap1", tx1, ty1, w=f"{tx2 - tx1:.3f}u", l=f"{ty2 - ty1:.3f}u")
+        rect(cell, "Metal1", tx1, ty1, tx2, ty2)
+
+
+def band(edge, near, far, below=False):
+    return (edge - far, edge - near) if below else (edge + near, edge + far)
+
+
+def gate_bar(cell, x1, x2, edge, below=False):
+    # edge is the active's upper edge, or its lower one for a bar below; contacts 0.2 um off it keep the
+    # bar's Metal1 clear of the strips
+    poly, metal = band(edge, 0.07, 0.43, below), band(edge, 0.2, 0.36, below)
+    rect(cell, "GatPoly", x1, poly[0], x2, poly[1])
+    cut_array(cell, "Cont", db.DBox(x1 + 0.07, metal[0], x2 - 0.07, metal[1]), 0.16, 0.18)
+    rect(cell, "Metal1", x1, metal[0], x2, metal[1])
+
+
+def cap(cell, x, y, side):
+    master = place(cell, "cmim", x, y, w=f"{side}u", l=f"{side}u")
+    return y + master.dbbox(layout.layer(LAYERS["TopMetal1"], 0)).top
+
+
+def cap_tab(cell, x, plate_top, stack_y):
+    # top plate down to Metal2
+    rect(cell, "TopMetal1", x, plate_top - 0.5, x + 2.0, stack_y + 1.7)
+    via(cell, x, stack_y, x + 2.0, stack_y + 1.7, "Metal2", "TopMetal1")
+
+
+UNIT_W, UNIT_L = 2.0, 10.0
+UNIT_PITCH, ROW_PITCH = UNIT_L + 0.98, 4.44
+
+
+def unit_array(cell, x, y, rows, spines, drains):
+    # rows holds each unit's (drain, gate), bottom row first, and a ring of dummies goes around them. Gates
+    # drop on Metal2 to Metal3 buses over their own row, which end on the Metal2 spines. Drains rise to
+    # Metal4 lines down the columns, over the strip for drains[0] and 5 um to its left for drains[1].
+    columns = max(map(len, rows)) + 2
+    right = x + UNIT_PITCH * (columns - 1) + UNIT_L + 0.68
+    buses, lines, ties = {}, {}, []
+    for index, row in enumerate([[]] + rows + [[]]):
+        cursor = y + ROW_PITCH * index
+        yu, top, stack = cursor + 1.4, cursor + 1.4 + UNIT_W, cursor + 2.35
+        ties.append((x - 1.6, cursor, right, cursor + 1.0))
+        gates = dict.fromkeys(unit[1] for unit in row)
+        levels = {net: cursor + offset for net, offset in zip(gates, (0, 0.55, 1.1, 1.65, 3.0, 3.55))}
+        start = {}
+        for column in range(columns):
+            ux = x + UNIT_PITCH * column
+            unit = row[column - 1] if 0 < column <= len(row) else None
+            place(cell, "pmos", ux, yu, w=f"{UNIT_W}u", l=f"{UNIT_L}u", ng=1)
+            gate_bar(cell, ux + 0.34, ux + UNIT_L + 0.34, top)
+            rect(cell, "Metal1", ux + 0.07, yu - 0.4, ux + 0.23, yu)
+            drain = ux + UNIT_L + 0.53
+            if unit is None:
+                rect(cell, "Metal1", ux + 0.07, top - 0.2, ux + UNIT_L + 0.61, top + 0.36)
+                rect(cell, "Metal1", drain - 0.08, yu - 0.4, drain + 0.08, yu)
+                continue
+
+            # drain up to its column line
+            line = drain if unit[0] == drains[0] else ux + 5.5
+            via(cell, drain - 0.105, yu + 0.3, drain + 0.105, top - 0.3)
+            rect(cell, "Metal2", line - 0.15, stack, drain + 0.15, stack + 0.3)
+            via(cell, line - 0.25, stack, line + 0.25, stack + 0.3, "Metal2", "Metal4")
+            lines.setdefault((unit[0], line), []).append(stack)
+
+            # gate down to its bus
+            gate, bus = ux + 1.0, levels[unit[1]]
+            via(cell, gate - 0.145, top + 0.18, gate + 0.145, top + 0.44)
+            rect(cell, "Metal2", gate - 0.1, bus, gate + 0.1, top + 0.44)
+            via(cell, gate - 0.15, bus, gate + 0.15, bus + 0.3, "Metal2", "Metal3")
+            start.setdefault(unit[1], gate)
+        for net, bus in levels.items():
+            rect(cell, "Metal3", start[net] - 0.15, bus, spines[net] + 0.15, bus + 0.3)
+            via(cell, spines[net] - 0.15, bus, spines[net] + 0.15, bus + 0.3, "Metal2", "Metal3")
+            buses.setdefault(net, []).append(bus)
+
+    # drain lines and their collectors over the top and bottom dummy rows. Drain buses among the gate
+    # buses had put 240 fF of wiring on pc, against 50 fF this way.
+    collectors = {drains[0]: ties[-1][1] + 2.35, drains[1]: y + 2.35}
+    for (net, line), stacks in lines.items():
+        ends = stacks + [collectors[net]]
+        rect(cell, "Metal4", line - 0.15, min(ends), line + 0.15, max(ends) + 0.3)
+    for net, level in collectors.items():
+        first = min(line for name, line in lines if name == net)
+        rect(cell, "Metal4", first - 0.15, level, spines[net] + 0.15, level + 0.3)
+
+    # ties and well
+    rect(cell, "Metal1", x - 1.6, y, x - 1.2, ties[-1][3])
+    well(cell, x - 1.84, y - 0.24, right + 0.31, ties[-1][1] + 1.4 + UNIT_W + 0.31, ties)
+    return right, buses, collectors
+
+
+def switch(cell, x, y):
+    # one bit of one DAC: the gate switch XGN with XGP, the pull-up XGU and the inverter XIN, XIP; y is the
+    # bottom of the NMOS row. The gate g and pb leave on Metal2 at x + 0.66 and x + 0.15, TRIM on Metal3.
+    top = y + 1.25
+    place(cell, "nmos", x, y, w="0.3u", l="0.13u", ng=1)
+    place(cell, "nmos", x + 1.53, y, w="0.3u", l="0.13u", ng=1)
+    place(cell, "pmos", x, top, w="0.6u", l="0.13u", ng=2)
+    place(cell, "pmos", x + 1.53, top, w="0.6u", l="0.13u", ng=1)
+
+    # TRIM on a poly bar under the split transmission gate
+    rect(cell, "GatPoly", x + 0.34, y + 0.4, x + 2.8, y + 0.58)
+    rect(cell, "GatPoly", x + 0.85, y + 0.5, x + 0.98, top)
+    rect(cell, "GatPoly", x + 1.87, y + 0.45, x + 2.0, top)
+    rect(cell, "GatPoly", x + 2.5, y + 0.34, x + 2.8, y + 0.64)
+    rect(cell, "Cont", x + 2.57, y + 0.41, x + 2.73, y + 0.57)
+    via(cell, x + 2.5, y + 0.34, x + 2.8, y + 0.64, "Metal1", "Metal3")
+    rect(cell, "Metal2", x + 2.5, y + 0.34, x + 3.0, y + 0.64)
+
+    # inverted TRIM to the PMOS half
+    rect(cell, "GatPoly", x + 0.34, y + 1.0, x + 0.47, top)
+    rect(cell, "GatPoly", x + 0.255, y + 0.78, x + 0.555, y + 1.08)
+    rect(cell, "Cont", x + 0.325, y + 0.85, x + 0.485, y + 1.01)
+    rect(cell, "Metal1", x + 0.275, y + 0.85, x + 2.27, y + 1.01)
+    rect(cell, "Metal1", x + 2.11, y, x + 2.27, top + 0.6)
+
+    # rails, then g and pb across both rows
+    rect(cell, "Metal1", x + 1.6, y - 0.4, x + 1.76, y)
+    rect(cell, "Metal1", x + 1.09, top + 0.3, x + 1.25, top + 1.3)
+    rect(cell, "Metal1", x + 1.6, top + 0.6, x + 1.76, top + 1.3)
+    for strip in (x + 0.15, x + 0.66):
+        via(cell, strip - 0.105, y - 0.15, strip + 0.105, y + 0.3)
+        via(cell, strip - 0.105, top, strip + 0.105, top + 0.45)
+    rect(cell, "Metal2", x, y - 0.15, x + 0.3, top + 0.45)
+    via(cell, x, y + 0.9, x + 0.3, y + 1.2, "Metal2", "Metal3")
+
+
+def divider(copy_w=16.0, copy_l=2.0):
+    cell = layout.create_cell("divider")
+    width, height = 76.2, 37.7
+    tie_ring(cell, 0, 0, width, height)
+
+    # bypass caps over the string
+    plate_top = max(cap(cell, x, 0.6, 36.5) for x in (0.6, 39.1))
+    rect(cell, "Metal5", 0, 0, width, height)
+    for x in (10, 30, 50, 66):
+        via(cell, x, 0.1, x + 2, 0.9, "Metal1", "Metal5")
+        via(cell, x, height - 0.9, x + 2, height - 0.1, "Metal1", "Metal5")
+
+    # resistor string in one row, vt at the free end of unit 1 and a tap after every listed unit
+    units, rx, ry, pitch = 29, 3.0, 3.4, 2.0
+    taps = {11: "vh", 18: "vl", 24: "vd"}
+    low, high = (ry - 0.43, ry - 0.13), (ry + 12.13, ry + 12.43)
+    for column in range(units + 2):
+        place(cell, "rppd", rx + pitch * column, ry, w="1u", l="12u", b=0)
+    for k in range(1, units):
+        y1, y2 = high if k % 2 else low
+        rect(cell, "Metal1", rx + pitch * k + 0.02, y1, rx + pitch * (k + 1) + 0.98, y2)
+
+    # dummies shorted to VSS
+    last, spine = rx + pitch * units, rx + pitch * (units + 1) + 1.5
+    free = high if units % 2 else low
+    for y1, y2 in (low, high):
+        rect(cell, "Metal1", 0.5, y1, rx + 0.98, y2)
+        rect(cell, "Metal1", (last if (y1, y2) == free else last + pitch) + 0.02, y1, spine + 0.4, y2)
+    rect(cell, "Metal1", spine, 0.5, spine + 0.4, high[1])
+
+    # HP0 copies feeding vt, above the string
+    px, py, device_pitch = 6.0, 19.5, copy_l + 1.5
+    for i in range(4):
+        x = px + device_pitch * i
+        drain = x + copy_l + 0.53
+        place(cell, "pmos", x, py, w=f"{copy_w}u", l=f"{copy_l}u", ng=1)
+        gate_bar(cell, x + 0.34, x + copy_l + 0.34, py + copy_w)
+        rect(cell, "Metal1", x + 0.07, py - 0.4, x + 0.23, py)
+        via(cell, drain - 0.105, py + 0.3, drain + 0.105, py + copy_w - 0.3)
+        rect(cell, "Metal2", drain - 0.1, 17.2, drain + 0.1, py + copy_w - 0.3)
+    end = px + device_pitch * 3 + copy_l
+    rect(cell, "Metal1", px + 0.34, py + copy_w + 0.2, end + 0.34, py + copy_w + 0.36)
+    well(cell, px - 0.31, py - 1.64, end + 0.99, py + copy_w + 0.31, [(px, py - 1.4, end + 0.68, py - 0.4)])
+
+    # vt, then the taps, on Metal2; vh and vl rise to their caps
+    via(cell, rx + pitch + 0.1, low[0], rx + pitch + 0.9, low[1])
+    start = (rx + pitch + 0.5, low[0] + 0.15)
+    wire(cell, "Metal2", [start, (4.5, start[1]), (4.5, 17.4), (end + 0.63, 17.4)], 0.4)
+    port(cell, "Metal2", "vt", 4.5, 10.0)
+    for k, net in taps.items():
+        tap, (y1, y2) = rx + pitch * k + 1.5, high if k % 2 else low
+        via(cell, tap - 0.5, y1, tap + 0.5, y2)
+        if net == "vd":
+            port(cell, "Metal2", net, tap, y1 + 0.15)
+            continue
+        wire(cell, "Metal2", [(tap, y1), (tap, height + 0.5)], 0.4)
+        cap_tab(cell, tap - 1.0, plate_top, height + 0.3)
+        port(cell, "Metal2", net, tap, 25.0)
+
+    port(cell, "Metal1", "pbh", px + 1.0, py + copy_w + 0.28)
+    port(cell, "Metal1", "VDD", px + 1.0, py - 0.9)
+    port(cell, "Metal1", "VSS", 0.5, 10.0)
+    return cell
+
+
+def ramp_cap(side=10.0):
+    cell = layout.create_cell("ramp_cap")
+    size = side + 1.2
+    tie_ring(cell, 0, 0, size, size)
+    plate_top = cap(cell, 0.6, 0.6, side)
+    via(cell, 1.5, 0.1, size - 1.5, 0.9, "Metal1", "Metal5")
+    cap_tab(cell, size / 2 - 1.0, plate_top, size + 0.3)
+    port(cell, "Metal2", "ramp", size / 2, size + 1.15)
+    port(cell, "Metal1", "VSS", 0.5, size / 2)
+    return cell
+
+
+DAC_ROWS = ["Af Bf Af B3 A3 Bf A3 B3 Af Bf Af", "Bf Af Bf A2 B2 A1 B2 A2 Bf Af Bf", "A3 B3 Af Bf A0 B1 Af Bf Af B3 A3"]
+
+
+def dac_pair():
+    # A token names the DAC and the bit, f for a fixed unit. The upper three rows are the point reflection
+    # of the lower three, so every group but bit 0 has its centroid in the middle; A0 reflects into B0,
+    # which leaves each LSB half a row and a column off it.
+    cell = layout.create_cell("dac_pair")
+    lower = [row.split() for row in DAC_ROWS]
+    upper = [[token.replace("A0", "B0") for token in reversed(row)] for row in reversed(lower)]
+    rows = [[("pc" if token[0] == "A" else "db", "pb" if token[1] == "f" else "g" + token.lower()) for token in row]
+            for row in lower + upper]
+
+    # switch bank right of the array, under the spines. Its tie stays 2 um clear of the array's, because
+    # ntap1 draws nBuLay, which wants 1.5 um of space, and joined wells leave a notch in the derived one.
+    x, y = 2.0, 4.0
+    bank = x + UNIT_PITCH * (len(rows[0]) + 1) + UNIT_L + 0.68 + 2.0
+    slices = [f"g{dac}{bit}" for bit in range(4) for dac in "ab"]
+    spines = {"pb": bank + 0.15} | {net: bank + 3.6 * i + 0.66 for i, net in enumerate(slices)}
+    spines |= {"pc": bank + 29.0, "db": bank + 29.6}  # where the drain collectors end
+    right, buses, collectors = unit_array(cell, x, y, rows, spines, ("pc", "db"))
+    for i in range(len(slices)):
+        switch(cell, bank + 3.6 * i, y - 2.55)
+
+    # TRIM buses, each to its bit in both DACs, and the pb bus
+    for bit in range(4):
+        rect(cell, "Metal3", bank + 7.2 * bit + 2.5, y - 2.21, bank + 7.2 * bit + 6.4, y - 1.91)
+        port(cell, "Metal3", f"TRIM{bit}", bank + 7.2 * bit + 4.5, y - 2.06)
+    rect(cell, "Metal3", bank, y - 1.65, bank + 3.6 * 7 + 0.3, y - 1.35)
+
+    # bank well and ties
+    well(cell, bank - 0.31, y - 1.61, bank + 28.8, y + 1.24, [(bank, y, bank + 28.8, y + 1.0)])
+    rect(cell, "Metal1", right - 0.1, y, bank + 0.1, y + 1.0)
+    place(cell, "ptap1", bank, y - 3.95, w="28.8u", l="1u")
+    rect(cell, "Metal1", bank, y - 3.95, bank + 28.8, y - 2.95)
+
+    # gate and pb spines down into the bank
+    for net in buses:
+        rect(cell, "Metal2", spines[net] - 0.1, y - 2.55, spines[net] + 0.1, max(buses[net]) + 0.3)
+    port(cell, "Metal2", "ICH", spines["pb"], max(buses["pb"]) + 0.15)
+    port(cell, "Metal4", "pc", spines["pc"], collectors["pc"] + 0.15)
+    port(cell, "Metal4", "db", spines["db"], collectors["db"] + 0.15)
+    port(cell, "Metal1", "VDD", x - 1.4, y + 0.5)
+    port(cell, "Metal1", "VSS", bank + 14.4, y - 3.45)
+    return cell
+
+
+MIRROR_LOWER = ([("A", 1, 1)] * 4 + [("A", 0, 1)] + [("A", 0, 0)] * 68
+                + [("B", 0, 0)] * 68 + [("B", 0, 1)] + [("B", 1, 1)] * 4)
+MIRROR_UPPER = ([("B", 1, 1)] * 4 + [("B", 1, 0)] + [("B", 0, 0)] * 67
+                + [("A", 0, 0)] * 67 + [("A", 1, 0)] + [("A", 1, 1)] * 4)
+
+
+def ramp_mirror():
+    # N0 (A) and Nc (B) in rows of 0.5 um fingers, each row the two mirrored halves of one stack with VSS in
+    # the middle: strip 0 is the drain, strip i the node t(i - 1) and strip 80 VSS. A sits above and below B.
+    # A row flagged at an end carries the top segment there; 4 full rows and a half one give its 18 fingers.
+    cell = layout.create_cell("ramp_mirror")
+    x, y = 6.0, 2.0
+    strip = [x + 0.15 + 0.51 * i for i in range(161)]
+
+    # rows, with the middle bar that feeds the top segments of B. A top-segment gate that ends beside a
+    # row needs 0.3 um rather than 0.21 um there, or its end cap comes within 0.07 um of that row's active.
+    rows, cursor, previous = [], y, None
+    for row in MIRROR_LOWER + [None] + MIRROR_UPPER:
+        if row is None:
+            middle, cursor = cursor - 0.11, cursor + 0.19
+        else:
+            if previous and (row[1] != row[2] or previous[1] != previous[2]):
+                cursor += 0.09
+            ng = 158 + row[1] + row[2]
+            place(cell, "nmos", x + 0.51 * (1 - row[1]), cursor, w=f"{0.5 * ng}u", l="0.13u", ng=ng)
+            rows.append((cursor, *row))
+            cursor += 0.71
+        previous = row
+    top = cursor - 0.21
+    rect(cell, "GatPoly", strip[0] + 0.19, middle, strip[-1] - 0.19, middle + 0.2)
+
+    # gate bars, open where VSS passes
+    for edge, below in ((y, True), (top, False)):
+        gate_bar(cell, x - 1.3, strip[80] - 0.4, edge, below)
+        gate_bar(cell, strip[80] + 0.4, strip[-1] - 0.19, edge, below)
+        low, high = band(edge, 0.07, 0.43, below)
+        rect(cell, "GatPoly", strip[80] - 0.5, low, strip[80] + 0.5, high)
+        low, high = band(edge, 0.14, 0.42, below)
+        via(cell, x - 1.3, low, x - 0.8, high)
+    rect(cell, "Metal2", x - 1.2, y - 0.44, x - 0.9, top + 0.44)
+
+    # strips of each block, and the links between its halves
+    blocks = [list(block) for _, block in itertools.groupby(rows, key=lambda row: row[1])]
+    links = {}
+    for block in blocks:
+        stack = block[0][1]
+        for i in range(161):
+            if i == 80:
+                continue
+            spanned = [row[0] for row in block if (i > 0 or row[2]) and (i < 160 or row[3])]
+            rect(cell, "Metal1", strip[i] - 0.08, min(spanned), strip[i] + 0.08, max(spanned) + 0.5)
+        full = [row[0] for row in block if row[2] and row[3]]
+        plain = [row[0] for row in block if not (row[2] or row[3])]
+        if stack == "B":
+            # B links over its upper half, which leaves Metal3 beside its lower half free for n0d
+            plain = [row for row in plain if row > middle]
+            full = [row for row in full if row > middle]
+        tracks = [(min(full) + max(full) + 0.5) / 2 - 0.125] + [min(plain) + 0.3 + 0.55 * k for k in range(79)]
+        for k, track in enumerate(tracks):
+            for i in (k, 160 - k):
+                via(cell, strip[i] - 0.13, track - 0.155, strip[i] + 0.13, track + 0.405)
+                via(cell, strip[i] - 0.13, track, strip[i] + 0.13, track + 0.25, "Metal2", "Metal3")
+            rect(cell, "Metal3", strip[k] - 0.15, track, strip[160 - k] + 0.15, track + 0.25)
+            if stack == "A":
+                via(cell, strip[k] - 0.13, track, strip[k] + 0.13, track + 0.25, "Metal3", "Metal4")
+                links.setdefault(k, []).append(track)
+        if stack == "B":
+            port(cell, "Metal3", "dn", strip[120], tracks[0] + 0.125)
+
+    # N0's halves above and below B, joined on Metal4
+    for k, (low, high) in links.items():
+        rect(cell, "Metal4", strip[k] - 0.1, low - 0.05, strip[k] + 0.1, high + 0.3)
+
+    # ring and the middle strip
+    width, height = strip[-1] + 0.15 + 1.6, top + 1.7
+    tie_ring(cell, 0, 0, width, height)
+    rect(cell, "Metal1", strip[80] - 0.08, 0.5, strip[80] + 0.08, height - 0.5)
+
+    # XMN under XMR, left of B's lower half
+    xm, yn, yp = 2.0, blocks[1][20][0], blocks[1][20][0] + 16.0
+    place(cell, "nmos", xm, yn, w="12u", l="0.3u", ng=1)
+    gate_bar(cell, xm + 0.1, xm + 0.88, yn + 12.0)
+    place(cell, "pmos", xm, yp, w="9u", l="0.3u", ng=1)
+    gate_bar(cell, xm + 0.1, xm + 0.88, yp + 9.0)
+    well(cell, xm - 0.31, yp - 1.64, xm + 1.29, yp + 9.31, [(xm, yp - 1.4, xm + 1.0, yp - 0.4)])
+    for drain_y in (yn + 5.0, yp + 4.0):
+        via(cell, xm + 0.725, drain_y, xm + 0.935, drain_y + 1.0)
+        rect(cell, "Metal2", xm + 0.725, drain_y + 0.35, x - 0.9, drain_y + 0.65)
+
+    # n0d from the Metal4 drain strip to XMN's source
+    jump = yn + 8.0
+    via(cell, strip[0] - 0.13, jump, strip[0] + 0.13, jump + 0.3, "Metal3", "Metal4")
+    rect(cell, "Metal3", xm, jump, strip[0] + 0.13, jump + 0.3)
+    via(cell, xm - 0.05, jump - 0.1, xm + 0.35, jump + 0.4, "Metal1", "Metal3")
+
+    port(cell, "Metal2", "nn", x - 1.05, (y + top) / 2)
+    port(cell, "Metal1", "von_n", xm + 0.5, yn + 12.28)
+    port(cell, "Metal1", "von_p", xm + 0.5, yp + 9.28)
+    port(cell, "Metal1", "db", xm + 0.15, yp + 4.5)
+    port(cell, "Metal1", "VDD", xm + 0.5, yp - 0.9)
+    port(cell, "Metal1", "VSS", 0.5, height / 2)
+    return cell
+
+
+def comparator():
+    cell = layout.create_cell("comparator")
+    width, height = 35.0, 31.2
+    tie_ring(cell, 0, 0, width, height)
+
+    # tail, gate bar below and the VDD tie above; drains down to the cs bus under the bar
+    tx, ty, pitch = 2.0, 12.0, 3.5
+    end = tx + pitch * 7 + 2.68
+    for i in range(8):
+        x = tx + pitch * i
+        drain = x + 2.53
+        place(cell, "pmos", x, ty, w="16u", l="2u", ng=1)
+        gate_bar(cell, x + 0.34, x + 2.34, ty, below=True)
+        rect(cell, "Metal1", x + 0.07, ty + 16.0, x + 0.23, ty + 16.4)
+        via(cell, drain - 0.105, ty + 0.3, drain + 0.105, ty + 15.7)
+        rect(cell, "Metal2", drain - 0.1, ty - 1.2, drain + 0.1, ty + 15.7)
+    rect(cell, "Metal1", 1.3, ty - 0.36, end - 0.34, ty - 0.2)
+    via(cell, 1.3, ty - 0.48, 1.7, ty - 0.08)
+    rect(cell, "Metal2", tx + 2.43, ty - 1.2, end - 0.05, ty - 0.9)
+    well(cell, tx - 0.31, ty - 0.31, 33.3, ty + 17.64, [(tx, ty + 16.4, 33.0, ty + 17.4)])
+
+    # input pair on one active, sharing cs; its well is tied to cs on the right
+    xp, yp = 24.0, 6.0
+    place(cell, "pmos", xp, yp, w="4u", l="0.3u", ng=2)
+    gate_bar(cell, xp - 0.6, xp + 0.64, yp + 2.0)
+    gate_bar(cell, xp + 1.02, xp + 1.9, yp + 2.0)
+    well(cell, xp - 0.31, yp - 0.74, xp + 3.54, yp + 2.31, [(xp + 2.3, yp - 0.5, xp + 3.3, yp + 2.0)])
+    rect(cell, "Metal1", xp + 0.75, yp - 0.5, xp + 0.91, yp)
+    rect(cell, "Metal1", xp + 0.75, yp - 0.5, xp + 2.4, yp - 0.3)
+    via(cell, xp + 2.5, yp + 1.2, xp + 3.1, yp + 1.8)
+    rect(cell, "Metal2", xp + 2.7, yp + 1.2, xp + 2.9, ty - 0.9)
+
+    # mirror load under the pair, d1 strips straight down and d2 with a jog
+    xm, ym = xp, yp - 2.5
+    place(cell, "nmos", xm, ym, w="1u", l="0.13u", ng=2)
+    gate_bar(cell, xm + 0.07, xm + 1.065, ym + 0.5)
+    rect(cell, "Metal1", xm + 0.07, ym + 0.5, xm + 0.23, ym + 0.86)
+    rect(cell, "Metal1", xm + 0.58, 1.0, xm + 0.74, ym)
+    for strip, base in ((xp + 0.15, yp), (xp + 1.51, yp), (xm + 0.15, ym), (xm + 1.17, ym)):
+        via(cell, strip - 0.105, base + 0.05, strip + 0.105, base + 0.45)
+    rect(cell, "Metal2", xp + 0.05, ym + 0.05, xp + 0.25, yp + 0.45)
+    wire(cell, "Metal2", [(xm + 1.17, ym + 0.25), (xm + 1.17, yp - 1.0), (xp + 1.51, yp - 1.0), (xp + 1.51, yp + 0.25)], 0.2)
+
+    # d2 up to the first inverter
+    wire(cell, "Metal2", [(xp + 1.51, yp + 0.25), (29.6, yp + 0.25), (29.6, ty - 0.31)], 0.2)
+    via(cell, 29.4, ty - 0.51, 29.8, ty - 0.11)
+
+    # inverters beside the tail, gates joined across the well edge
+    yn = ty - 0.31 - 0.31 - 0.5
+    gap = ty - 0.31
+    for xi, w in ((30.0, "0.3u"), (31.5, "1u")):
+        place(cell, "nmos", xi, yn, w="0.5u", l="0.13u", ng=1)
+        place(cell, "pmos", xi, ty, w=w, l="0.13u", ng=1)
+        rect(cell, "GatPoly", xi + 0.34, yn + 0.5, xi + 0.47, ty)
+        rect(cell, "GatPoly", xi, gap - 0.15, xi + 0.47, gap + 0.15)
+        rect(cell, "Cont", xi + 0.07, gap - 0.08, xi + 0.23, gap + 0.08)
+        rect(cell, "Metal1", xi + 0.58, yn + 0.5, xi + 0.74, ty)
+        rect(cell, "Metal1", xi + 0.07, 10.2, xi + 0.23, yn)
+        rect(cell, "Metal1", xi + 0.07, ty + 0.3, xi + 0.23, ty + 16.4)
+        via(cell, xi + 0.555, yn + 0.05, xi + 0.765, yn + 0.45)
+        rect(cell, "Metal2", xi + 0.56, 1.2, xi + 0.76, yn + 0.45)
+    rect(cell, "Metal1", 29.4, gap - 0.08, 30.28, gap + 0.08)
+    rect(cell, "Metal1", 30.58, gap - 0.08, 31.78, gap + 0.08)
+    rect(cell, "Metal1", 30.07, 10.2, width - 1.0, 10.4)
+
+    # tap switches sharing ref, qb gate above and q below
+    xs, ys = 19.0, 2.0
+    place(cell, "nmos", xs, ys, w="8u", l="0.13u", ng=2)
+    gate_bar(cell, xs - 0.7, xs + 0.555, ys + 4.0)
+    gate_bar(cell, xs + 0.765, xs + 2.0, ys, below=True)
+    via(cell, xs - 0.7, ys + 4.2, xs - 0.3, ys + 4.6)
+    rect(cell, "Metal2", xs - 0.6, 1.2, xs - 0.4, ys + 4.6)
+    via(cell, xs + 1.6, ys - 0.6, xs + 2.0, ys - 0.2)
+    rect(cell, "Metal2", xs + 1.6, 1.2, xs + 2.0, ys - 0.2)
+    via(cell, xs + 0.045, ys + 2.5, xs + 0.255, ys + 3.7, "Metal1", "Metal3")
+    rect(cell, "Metal3", 1.3, ys + 2.95, xs + 0.255, ys + 3.25)
+    via(cell, xs + 1.065, ys + 0.3, xs + 1.275, ys + 1.3, "Metal1", "Metal3")
+    rect(cell, "Metal3", 1.3, ys + 0.65, xs + 1.275, ys + 0.95)
+    via(cell, xs + 0.555, ys + 1.5, xs + 0.765, ys + 2.5)
+    wire(cell, "Metal2", [(xs + 0.66, ys + 1.95), (21.5, ys + 1.95), (21.5, yp + 3.05), (xp + 1.7, yp + 3.05),
+                          (xp + 1.7, yp + 2.4)], 0.2)
+    via(cell, xp + 1.5, yp + 2.2, xp + 1.9, yp + 2.6)
+
+    # ramp down to the lower edge on Metal3
+    via(cell, xp - 0.7, yp + 2.2, xp - 0.2, yp + 2.6, "Metal1", "Metal3")
+    rect(cell, "Metal3", xp - 0.55, 1.2, xp - 0.35, yp + 2.6)
+
+    port(cell, "Metal3", "ramp", xp - 0.45, 1.5)
+    port(cell, "Metal2", "ref", 21.5, 5.0)
+    port(cell, "Metal3", "vh", 1.5, ys + 3.1)
+    port(cell, "Metal3", "vl", 1.5, ys + 0.8)
+    port(cell, "Metal2", "qb", xs - 0.5, 1.5)
+    port(cell, "Metal2", "q", xs + 1.8, 1.5)
+    port(cell, "Metal2", "cmpb", 30.66, 1.5)
+    port(cell, "Metal2", "cmp", 32.16, 1.5)
+    port(cell, "Metal2", "pbh", 1.5, ty - 0.28)
+    port(cell, "Metal1", "VDD", tx + 1.0, ty + 16.9)
+    port(cell, "Metal1", "VSS", 0.5, height / 2)
+    return cell
+
+
+def boxes(master, name):
+    region = db.Region(master.begin_shapes_rec(layout.layer(LAYERS[name], 0))).merged()
+    return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda box: box.left)
+
+
+def drop(cell, taps, net, x, y):
+    # M2 from a terminal to its net's Metal3 bus; a net with no bus leaves on a wire of its own
+    bus = STEER_BUSES.get(net)
+    if bus is None:
+        return
+    rect(cell, "Metal2", x - 0.1, min(y, bus), x + 0.1, max(y, bus + 0.3))
+    taps.setdefault(net, []).append(x)
+
+
+def buses(cell, taps):
+    for net, xs in taps.items():
+        bus = STEER_BUSES[net]
+        rect(cell, "Metal3", min(xs) - 0.105, bus, max(xs) + 0.105, bus + 0.3)
+        for x in xs:
+            via(cell, x - 0.105, bus, x + 0.105, bus + 0.3, "Metal2", "Metal3")
+
+
+def stage(cell, taps, y, devices, tracks, vias):
+    # one gate stage: NMOS tops at y, PMOS bottoms 1.92 higher, the gap between them holding one Metal1
+    # track per input, each gate contacted on its net's track; devices are (kind, x, w, l, strips, gates)
+    # with w per finger, and a strip named None is left unconnected
+    levels = {net: y + 0.33 + 0.42 * k for k, net in enumerate(tracks)}
+    spans = {net: [x] for net, x in vias}
+    contacts = {net: [] for net in tracks}
+    for kind, x, w, l, strips, gates in devices:
+        nmos = kind == "nmos"
+        base = y - max(w, 0.3) if nmos else y + 1.92
+        master = place(cell, kind, x, base, w=f"{w * len(gates):.3f}u", l=f"{l}u", ng=len(gates))
+        for box, net in zip(boxes(master, "GatPoly"), gates):
+            box, level, center = box.moved(db.DVector(x, base)), levels[net], box.center().x + x
+            end = box.top if nmos else box.bottom
+            rect(cell, "GatPoly", box.left, min(end, level - 0.15), box.right, max(end, level + 0.15))
+            rect(cell, "GatPoly", min(box.left, center - 0.15), level - 0.15, max(box.right, center + 0.15),
+                 level + 0.15)
+            contacts[net].append(center)
+            spans.setdefault(net, []).append(center)
+        # strip pads are 0.36 um long from the gap end, which clears the Metal1 area rule on short strips
+        for box, net in zip(boxes(master, "Metal1"), strips):
+            box = box.moved(db.DVector(x, base))
+            middle = box.center().x
+            low, high = (box.top - 0.36, box.top) if nmos else (box.bottom, box.bottom + 0.36)
+            if net == "VSS":
+                rect(cell, "Metal1", box.left, y - 1.6, box.right, box.bottom)
+            elif net == "VDD":
+                rect(cell, "Metal1", box.left, box.top, box.right, y + 4.5)
+            elif net:
+                via(cell, middle - 0.13, low, middle + 0.13, high)
+                drop(cell, taps, net, middle, (low + high) / 2)
+            else:
+                rect(cell, "Metal1", middle - 0.13, low, middle + 0.13, high)
+    for net, xs in spans.items():
+        rect(cell, "Metal1", min(xs) - 0.13, levels[net] - 0.08, max(xs) + 0.13, levels[net] + 0.08)
+
+    # a PMOS and an NMOS gate on one column share a contact
+    for net, centers in contacts.items():
+        drawn = []
+        for center in sorted(centers):
+            if not drawn or center - drawn[-1] > 0.34:
+                rect(cell, "Cont", center - 0.08, levels[net] - 0.08, center + 0.08, levels[net] + 0.08)
+                drawn.append(center)
+    for net, x in vias:
+        via(cell, x - 0.105, levels[net] - 0.145, x + 0.105, levels[net] + 0.145)
+        drop(cell, taps, net, x, levels[net])
+
+
+STEER_BUSES = {"nandc": 24.0, "inb": 24.0, "chg": 24.55, "cmp": 24.55, "IN": 25.1, "qb": 25.65, "q": 26.2,
+               "gate_pr": 33.3, "gate_pd": 33.85, "nandd": 14.8, "dis": 14.25, "von_n": 13.7, "von_p": 13.15,
+               "gate_nr": 12.6, "gate_nd": 12.05, "vt": 6.3, "sg": 6.3}
+
+
+def steer():
+    cell = layout.create_cell("steer")
+    width, height = 94.8, 47.4
+    tie_ring(cell, 0, 0, width, height)
+    taps = {}
+
+    # caps over everything, VSS under von_n and VDD under von_p; the top plates come down south of the ring
+    for x, tab in ((1.2, 40.0), (48.0, 70.0)):
+        cap(cell, x, 1.2, 45)
+        rect(cell, "TopMetal1", tab, -2.0, tab + 2.0, 2.2)
+        via(cell, tab, -2.0, tab + 2.0, -0.3, "Metal2", "TopMetal1")
+    for box in ((8.0, 0.1, 10.0, 0.9), (28.0, 0.1, 30.0, 0.9), (0.1, 36.0, 0.9, 38.0)):
+        via(cell, *box, "Metal1", "Metal5")
+    for x in (73.0, 84.0):
+        via(cell, x, 1.9, x + 2.0, 2.7, "Metal1", "Metal5")
+    via(cell, 44.0, 15.5, 46.0, 16.3, "Metal1", "Metal5")
+    via(cell, 7.9, 26.0, 8.9, 28.0, "Metal1", "Metal5")
+    drop(cell, taps, "von_n", 41.0, -1.0)
+    drop(cell, taps, "von_p", 71.0, -1.0)
+
+    # replica sources: eight PR units on pb, drains to vt, von_n and sg
+    units = ["vt"] * 3 + ["von_n"] * 2 + ["sg"] * 3
+    for i, net in enumerate(units):
+        x = 2.0 + 10.98 * i
+        drain = x + UNIT_L + 0.53
+        place(cell, "pmos", x, 3.2, w=f"{UNIT_W}u", l=f"{UNIT_L}u", ng=1)
+        gate_bar(cell, x + 0.34, x + UNIT_L + 0.34, 3.2 + UNIT_W)
+        rect(cell, "Metal1", x + 0.07, 2.8, x + 0.23, 3.2)
+        via(cell, drain - 0.105, 3.5, drain + 0.105, 4.9)
+        drop(cell, taps, net, drain, 4.2)
+    rect(cell, "Metal1", 1.3, 5.4, 2.0 + 10.98 * 7 + UNIT_L + 0.34, 5.56)
+    via(cell, 1.3, 5.28, 1.7, 5.68)
+    well(cell, 1.76, 1.56, 89.84, 5.51, [(2.0, 1.8, 89.6, 2.8)])
+
+    # replicas: XBN from von_n to vd, XBP from vt to von_p in its own tied well
+    place(cell, "nmos", 47.0, 8.0, w="0.96u", l="0.3u", ng=1)
+    gate_bar(cell, 47.07, 47.64, 8.96)
+    rect(cell, "Metal1", 47.07, 8.96, 47.23, 9.32)
+    place(cell, "pmos", 52.0, 8.0, w="1.08u", l="0.3u", ng=1)
+    gate_bar(cell, 52.34, 52.91, 9.08)
+    rect(cell, "Metal1", 52.75, 9.08, 52.91, 9.44)
+    well(cell, 51.69, 7.69, 54.74, 9.39, [(53.5, 8.0, 54.5, 9.08)])
+    via(cell, 53.7, 8.2, 54.3, 8.8)
+    rect(cell, "Metal2", 53.85, 2.0, 54.15, 8.8)
+    via(cell, 53.7, 2.0, 54.3, 2.6)
+    for x, y, net in ((47.15, 8.48, "von_n"), (52.15, 8.54, "vt"), (52.83, 8.54, "von_p")):
+        via(cell, x - 0.105, y - 0.3, x + 0.105, y + 0.3)
+        drop(cell, taps, net, x, y)
+    via(cell, 47.725, 8.18, 47.935, 8.78)
+    rect(cell, "Metal2", 47.73, 0.2, 47.93, 8.78)
+
+    # replica sinks, each stack folded into two rows whose strips meet across the gap
+    # strips run sg or von_p, then the three inner nodes and VSS
+    for x in (60.0, 64.0):
+        for y in (8.0, 9.3):
+            place(cell, "nmos", x, y, w="2u", l="0.13u", ng=4)
+        for i in range(5):
+            rect(cell, "Metal1", x + 0.07 + 0.51 * i, 8.5, x + 0.23 + 0.51 * i, 9.3)
+        via(cell, x + 2.085, 8.05, x + 2.295, 8.45)
+        rect(cell, "Metal2", x + 2.09, 0.3, x + 2.29, 8.45)
+        via(cell, x + 2.04, 0.3, x + 2.34, 0.7)
+    gate_bar(cell, 59.5, 66.0, 8.0, below=True)
+    gate_bar(cell, 60.07, 66.0, 9.8)
+    rect(cell, "Metal1", 60.07, 7.8, 60.23, 8.0)
+    rect(cell, "Metal1", 60.07, 9.8, 60.23, 10.16)
+    via(cell, 59.5, 7.4, 59.9, 7.8)
+    drop(cell, taps, "sg", 59.7, 7.6)
+    via(cell, 64.045, 9.35, 64.255, 9.75)
+    drop(cell, taps, "von_p", 64.15, 9.55)
+
+    # steering pairs on the left, ramp strips joined between them, with the dump followers beside
+    xl, yn, yp = 2.0, 9.0, 21.62
+    place(cell, "nmos", xl, yn, w="24u", l="0.3u", ng=2)
+    place(cell, "pmos", xl, yp, w="18u", l="0.3u", ng=2)
+    rect(cell, "Metal1", xl + 0.07, yn + 12.0, xl + 0.23, yp)
+    via(cell, xl + 0.045, yp + 7.5, xl + 0.255, yp + 8.5, "Metal1", "Metal4")
+    rect(cell, "Metal4", xl, yp + 7.5, xl + 0.3, height - 0.2)
+    via(cell, xl + 0.725, yp + 4.9, xl + 0.935, yp + 5.5)
+    rect(cell, "Metal2", 1.2, yp + 5.05, xl + 0.935, yp + 5.35)
+    via(cell, xl + 0.725, yn + 1.5, xl + 0.935, yn + 2.5, "Metal1", "Metal4")
+    rect(cell, "Metal4", xl + 0.68, 0.2, xl + 0.98, yn + 2.5)
+    for edge, below, left, right in ((yn, True, "gate_nr", "gate_nd"), (yp + 9.0, False, "gate_pr", "gate_pd")):
+        gate_bar(cell, 1.5, xl + 0.64, edge, below)
+        gate_bar(cell, xl + 1.02, xl + 2.2, edge, below)
+        pad = edge - 0.5 if below else edge + 0.08
+        via(cell, 1.3, pad, 1.7, pad + 0.4)
+        via(cell, xl + 1.8, pad, xl + 2.2, pad + 0.4)
+        drop(cell, taps, left, 1.5, pad + 0.2)
+        drop(cell, taps, right, xl + 2.0, pad + 0.2)
+
+    # XPF beside the charge pair in its well, with the well tie on its far side and the VSS tie past that
+    xf = 4.5
+    place(cell, "pmos", xf, yp + 9.0 - 20.0, w="20u", l="0.5u", ng=1)
+    rect(cell, "Metal1", xl + 1.43, yp + 4.0, xf + 0.23, yp + 4.2)
+    gate_bar(cell, xf + 0.34, xf + 1.5, yp - 11.0, below=True)
+    rect(cell, "Metal1", xf + 0.34, yp - 11.36, 8.0, yp - 11.2)
+    rect(cell, "Metal1", xf + 0.95, yp - 11.2, xf + 1.11, yp - 11.0)
+    well(cell, xl - 0.31, yp - 0.31, xf + 0.3, yp + 9.31, [])
+    well(cell, xf - 0.31, yp - 11.31, 7.34, yp + 9.31, [(6.1, 11.0, 7.1, 30.0)])
+    place(cell, "ptap1", 7.9, 10.0, w="1u", l="20u")
+    rect(cell, "Metal1", 7.9, 10.0, 8.9, 30.0)
+
+    # XDF on vh, drain to VDD, source to the discharge pair's dump strip
+    xd = 9.3
+    place(cell, "nmos", xd, yn, w="20u", l="0.5u", ng=1)
+    gate_bar(cell, xd + 0.34, xd + 0.84, yn + 20.0)
+    via(cell, xd + 0.34, yn + 20.2, xd + 0.84, yn + 20.6)
+    rect(cell, "Metal2", xd + 0.49, yn + 20.2, xd + 0.69, height - 0.2)
+    for strip in (xl + 1.51, xd + 0.15):
+        via(cell, strip - 0.105, 14.7, strip + 0.105, 15.3)
+    rect(cell, "Metal2", xl + 1.41, 14.85, xd + 0.25, 15.15)
+    via(cell, 6.3, 22.7, 6.9, 23.3)
+    via(cell, xd + 0.925, 22.7, xd + 1.135, 23.3)
+    rect(cell, "Metal2", 6.3, 22.85, xd + 1.135, 23.15)
+    rect(cell, "Metal1", xd + 0.95, 22.6, 12.6, 23.4)
+
+    # logic row: ties, then the stages from the drivers out to the C-element
+    y = 18.0
+    place(cell, "ptap1", 12.5, y - 2.6, w="35u", l="1u")
+    rect(cell, "Metal1", 12.5, y - 2.6, 47.5, y - 1.6)
+    well(cell, 12.26, y + 1.61, 49.74, y + 5.74, [(12.5, y + 4.5, 49.5, y + 5.5)])
+    via(cell, 48.85, y + 4.6, 49.15, y + 5.4)
+    rect(cell, "Metal2", 48.85, 2.0, 49.15, y + 5.4)
+    via(cell, 48.7, 2.0, 49.3, 2.6)
+    stage(cell, taps, y, [("pmos", 14.37, 2, 0.26, ("VDD", "gate_pr"), ("chg",)),
+                          ("pmos", 16.0, 1, 0.13, ("gate_pr", "von_p", "gate_pd"), ("nandc", "chg")),
+                          ("pmos", 18.0, 2, 0.26, ("gate_pd", "VDD"), ("nandc",)),
+                          ("nmos", 14.5, 1, 0.13, ("gate_pr", "von_p", "gate_pd"), ("chg", "nandc"))],
+          ["chg", "nandc"], [("chg", 14.0), ("nandc", 13.58)])
+    stage(cell, taps, y, [("pmos", 21.5, 1, 0.13, ("gate_nr", "von_n", "gate_nd"), ("nandd", "dis")),
+                          ("nmos", 21.5, 1, 0.13, ("gate_nr", "VSS", "gate_nd"), ("nandd", "dis")),
+                          ("nmos", 23.3, 1, 0.13, ("gate_nr", "von_n", "gate_nd"), ("dis", "nandd"))],
+          ["nandd", "dis"], [("nandd", 21.0), ("dis", 20.58)])
+    for x, inputs, out, inner, first in ((27.5, ("cmpb", "IN", "qb"), "nandc", "chg", 27.65),
+                                         (33.0, ("cmp", "inb", "q"), "nandd", "dis", 31.24)):
+        stage(cell, taps, y, [("pmos", x, 0.6, 0.13, ("VDD", out, "VDD", out), inputs),
+                              ("nmos", x, 1, 0.13, (out, None, None, "VSS"), inputs),
+                              ("pmos", x + 2.5, 1, 0.13, ("VDD", inner), (out,)),
+                              ("nmos", x + 2.5, 0.5, 0.13, ("VSS", inner), (out,))],
+              [*inputs, out], [(net, x - 0.5 - 0.42 * k) for k, net in enumerate(inputs)] + [(out, first)])
+    stage(cell, taps, y, [("pmos", 38.5, 0.6, 0.13, ("VDD", "inb"), ("IN",)),
+                          ("nmos", 38.5, 0.3, 0.13, ("VSS", "inb"), ("IN",))], ["IN"], [("IN", 38.0)])
+    stage(cell, taps, y, [("pmos", 42.0, 1, 0.13, ("VDD", None, "qb"), ("IN", "cmp")),
+                          ("nmos", 42.0, 0.5, 0.13, ("VSS", None, "qb"), ("IN", "cmp")),
+                          ("pmos", 44.0, 1, 0.13, ("VDD", "q"), ("qb",)),
+                          ("nmos", 44.0, 0.5, 0.13, ("VSS", "q"), ("qb",)),
+                          ("pmos", 45.5, 0.15, 1, ("VDD", "qb"), ("q",)),
+                          ("nmos", 45.5, 0.15, 1, ("VSS", "qb"), ("q",))],
+          ["IN", "cmp", "qb", "q"], [("IN", 41.5), ("cmp", 41.08), ("qb", 43.17), ("q", 45.15)])
+    buses(cell, taps)
+    rect(cell, "Metal3", 1.3, STEER_BUSES["vt"], 12.6, STEER_BUSES["vt"] + 0.3)
+
+    # comparator and clock ports fan out on their way to the north edge
+    for net, x, jog, end in (("qb", 26.16, 38.0, 22.0), ("IN", 26.58, 38.0, 26.58), ("cmpb", 27.0, 39.0, 29.5),
+                             ("q", 31.66, 40.0, 33.5), ("cmp", 32.5, 38.0, 36.0)):
+        wire(cell, "Metal2", [(x, y + 0.43), (x, jog), (end, jog), (end, height - 0.2)], 0.2)
+        port(cell, "Metal2", net, end, height - 1.5)
+
+    port(cell, "Metal2", "pc", 1.5, yp + 5.2)
+    port(cell, "Metal4", "ramp", xl + 0.15, height - 1.5)
+    port(cell, "Metal4", "dn", xl + 0.83, 0.5)
+    port(cell, "Metal2", "von_n", 41.0, -1.0)
+    port(cell, "Metal2", "von_p", 71.0, -1.0)
+    port(cell, "Metal2", "pb", 1.5, 5.48)
+    port(cell, "Metal3", "vt", 1.5, 6.45)
+    port(cell, "Metal2", "vh", xd + 0.59, height - 1.5)
+    port(cell, "Metal2", "vd", 47.83, 0.5)
+    port(cell, "Metal1", "VDD", 10.0, 2.3)
+    port(cell, "Metal1", "VSS", 0.5, height / 2)
+    return cell
+
+
+# lower left corner and quarter turns of each drawn block in the core; still open are the steer in
+# (190, 108) to (222, 147), beside pc and under the cap, and the comparator in (150, 151) to (190, 191)
+CORE_PLAN = {"ramp_mirror": (10, 10, 3), "dac_pair": (10, 108, 0), "divider": (70, 151, 0), "ramp_cap": (196, 160, 0)}
+
+
+def core_plan():
+    # placement only, nothing routed. The mirror lies on its side with the XMR and XMN column on top, so db,
+    # von_n, von_p and dn come up into the 8 um channel under the DAC row.
+    cell = layout.create_cell("core_plan")
+    for name, (x, y, turns) in CORE_PLAN.items():
+        block = layout.cell(name)
+        rotation = db.DTrans(turns, False, 0, 0)
+        box = block.dbbox().transformed(rotation)
+        cell.insert(db.DCellInstArray(block.cell_index(), db.DTrans(x - box.left, y - box.bottom) * rotation))
+    return cell
+
+
+divider()
+ramp_cap()
+dac_pair()
+ramp_mirror()
+comparator()
+steer()
+core_plan()
+layout.write(out)
