@@ -2,7 +2,7 @@ SHELL := /bin/bash
 CONFIG := signoff/gantry_delay.toml
 PYTHON ?= python3
 
-.PHONY: test generated pytest signoff trim-dac plots
+.PHONY: test generated pytest signoff trim-dac plots layout
 
 # the whole check: generated netlists, unit tests, then the sign-off run
 test: generated pytest signoff
@@ -34,3 +34,9 @@ plots:
 
 build:
 	mkdir -p build
+
+# the core's blocks drawn with the kit's PCells, then the rule measurement; not in CI yet
+layout: | build
+	mkdir -p build/layout
+	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_core.py -rd out=build/layout/core.gds
+	$(PYTHON) scripts/rule_check.py build/layout/core.gds --cell core_plan

@@ -93,7 +93,7 @@ Regenerative comparator load
     A weak NMOS across the comparator's diode load, driven by its output, was tried for speed. It added 100 mV of hysteresis at 5 mV/ns and held the comparator in one state at 120 mV/ns, and was removed.
 
 Operating point of a loaded cell
-    At slow_cold and 100 nA a cell driving the next one found no operating point with 1 TOhm on every node, and with 10 GOhm it found one with the ramp at -0.09 V and the charge pair off. Transients at slow_cold stopped with a time step too small at the I_ch pin. The sign-off options are now 100 GOhm on every node (at most 5 pA onto the ramp), a current tolerance of 10 fA and a gmin of 10 fS; each of these alone did not serve. The cell itself still needs the shunt, so the requirement that a line of cells converges without options is not met.
+    At slow_cold and 100 nA a cell driving the next one found no operating point with 1 TOhm on every node, and with 10 GOhm it found one with the ramp at -0.09 V and the charge pair off. Transients at slow_cold stopped with a time step too small at the I_ch pin. The sign-off options are now 10 GOhm on every node (at most 50 pA onto the ramp, 0.05 % of the ramp current at 100 nA), a current tolerance of 10 fA, a gmin of 10 fS and a charge tolerance of 0.1 aC; with 100 GOhm the sweep at slow_cold still failed its operating point at 2 uA in the CI run of commit 54266f5, and no smaller set of these served in the runs made. Nodesets on the pins' gate lines converged for some values and not for others 10 mV away. The cell itself still needs the shunt, so the requirement that a line of cells converges without options is not met.
 
 Start-up of the NMOS gate line
     The function bench from a supply ramp lost every edge after power-up in its 7.3 us window. DAC B alone charges the 40 pF gate line of N0 and Nc from 0 V, which takes about 15 us at 1 uA and ten times as long at 100 nA. The bench now runs for 25.3 us and judges the edges after 24 us, and the datasheet states the start-up time.

@@ -624,7 +624,7 @@ def steer():
     tie_ring(cell, 0, 0, width, height)
     taps = {}
 
-    # caps over everything, VSS under von_n and VDD under von_p; the top plates come down south of the ring
+    # caps over everything, VSS under von_p and VDD under von_n; the top plates come down south of the ring
     for x, tab in ((1.2, 40.0), (48.0, 70.0)):
         cap(cell, x, 1.2, 45)
         rect(cell, "TopMetal1", tab, -2.0, tab + 2.0, 2.2)
@@ -635,8 +635,8 @@ def steer():
         via(cell, x, 1.9, x + 2.0, 2.7, "Metal1", "Metal5")
     via(cell, 44.0, 15.5, 46.0, 16.3, "Metal1", "Metal5")
     via(cell, 7.9, 26.0, 8.9, 28.0, "Metal1", "Metal5")
-    drop(cell, taps, "von_n", 41.0, -1.0)
-    drop(cell, taps, "von_p", 71.0, -1.0)
+    drop(cell, taps, "von_p", 41.0, -1.0)
+    drop(cell, taps, "von_n", 71.0, -1.0)
 
     # replica sources: eight PR units on pb, drains to vt, von_n and sg
     units = ["vt"] * 3 + ["von_n"] * 2 + ["sg"] * 3
@@ -779,8 +779,8 @@ def steer():
     port(cell, "Metal2", "pc", 1.5, yp + 5.2)
     port(cell, "Metal4", "ramp", xl + 0.15, height - 1.5)
     port(cell, "Metal4", "dn", xl + 0.83, 0.5)
-    port(cell, "Metal2", "von_n", 41.0, -1.0)
-    port(cell, "Metal2", "von_p", 71.0, -1.0)
+    port(cell, "Metal2", "von_p", 41.0, -1.0)
+    port(cell, "Metal2", "von_n", 71.0, -1.0)
     port(cell, "Metal2", "pb", 1.5, 5.48)
     port(cell, "Metal3", "vt", 1.5, 6.45)
     port(cell, "Metal2", "vh", xd + 0.59, height - 1.5)
@@ -790,20 +790,158 @@ def steer():
     return cell
 
 
-# lower left corner and quarter turns of each drawn block in the core; still open are the steer in
-# (190, 108) to (222, 147), beside pc and under the cap, and the comparator in (150, 151) to (190, 191)
-CORE_PLAN = {"ramp_mirror": (10, 10, 3), "dac_pair": (10, 108, 0), "divider": (70, 151, 0), "ramp_cap": (196, 160, 0)}
+# lower left corner and quarter turns of each block's bounding box in the core
+CORE_PLAN = {"ramp_mirror": (10, 10, 3), "dac_pair": (10, 108, 0), "steer": (190, 108, 0),
+             "comparator": (168.6, 165, 0), "ramp_cap": (177, 148.5, 0), "divider": (88, 151, 0)}
+
+
+def placement(name):
+    x, y, turns = CORE_PLAN[name]
+    rotation = db.DTrans(turns, False, 0, 0)
+    box = layout.cell(name).dbbox().transformed(rotation)
+    return db.DTrans(x - box.left, y - box.bottom) * rotation
 
 
 def core_plan():
-    # placement only, nothing routed. The mirror lies on its side with the XMR and XMN column on top, so db,
-    # von_n, von_p and dn come up into the 8 um channel under the DAC row.
+    # placement only. The mirror lies on its side with the XMR and XMN column on top, so db, von_n and von_p
+    # come up into the 8 um channel under the DAC row.
     cell = layout.create_cell("core_plan")
-    for name, (x, y, turns) in CORE_PLAN.items():
-        block = layout.cell(name)
-        rotation = db.DTrans(turns, False, 0, 0)
-        box = block.dbbox().transformed(rotation)
-        cell.insert(db.DCellInstArray(block.cell_index(), db.DTrans(x - box.left, y - box.bottom) * rotation))
+    for name in CORE_PLAN:
+        cell.insert(db.DCellInstArray(layout.cell(name).cell_index(), placement(name)))
+    return cell
+
+
+def core():
+    # the plan is fixed, so the wires below are in core coordinates
+    cell = layout.create_cell("core")
+    for name in CORE_PLAN:
+        cell.insert(db.DCellInstArray(layout.cell(name).cell_index(), placement(name)))
+
+    # mirror column up into the channel: db on Metal3, von_n on Metal4, von_p on Metal3, each on its own track
+    via(cell, 90.44, 96.9, 90.65, 97.19)
+    rect(cell, "Metal2", 90.445, 96.9, 90.645, 101.65)
+    via(cell, 90.3, 101.35, 90.9, 101.65, "Metal2", "Metal4")
+    rect(cell, "Metal4", 90.3, 101.35, 261.33, 101.65)
+    via(cell, 260.73, 101.35, 261.33, 101.65, "Metal2", "Metal4")
+    rect(cell, "Metal2", 260.88, 101.35, 261.18, 108.3)
+    via(cell, 103.44, 96.9, 103.65, 97.19)
+    rect(cell, "Metal2", 103.445, 96.9, 103.645, 102.65)
+    via(cell, 103.3, 102.35, 103.9, 102.65, "Metal2", "Metal3")
+    rect(cell, "Metal3", 103.3, 102.35, 231.33, 102.65)
+    rect(cell, "Metal3", 230.88, 102.35, 231.18, 108.3)
+    via(cell, 99.6, 97.275, 99.9, 97.485)
+    rect(cell, "Metal2", 99.65, 97.275, 99.85, 100.65)
+    via(cell, 99.6, 100.35, 99.9, 100.65, "Metal2", "Metal3")
+    rect(cell, "Metal3", 99.6, 100.35, 188.15, 100.65)
+    via(cell, 187.85, 100.35, 188.15, 100.65, "Metal2", "Metal3")
+    rect(cell, "Metal2", 187.9, 100.35, 188.1, 114.63)
+    via(cell, 187.7, 114.33, 188.3, 114.63, "Metal2", "Metal4")
+    rect(cell, "Metal4", 185.0, 114.33, 188.3, 114.63)
+
+    # dn leaves the mirror's Metal3 track where the N0 links leave Metal4 free, and crosses over on Metal5
+    via(cell, 117.43, 49.7, 117.68, 50.3, "Metal3", "Metal5")
+    wire(cell, "Metal5", [(117.555, 50.0), (192.86, 50.0), (192.86, 107.3)], 0.3)
+    via(cell, 192.56, 107.0, 193.16, 107.3, "Metal4", "Metal5")
+    rect(cell, "Metal4", 192.71, 107.0, 193.01, 110.5)
+
+    # divider taps vd and vt down over the DAC on Metal5, then along the channel on Metal4
+    via(cell, 140.03, 154.0, 141.03, 154.3, "Metal2", "Metal4")
+    rect(cell, "Metal4", 140.38, 149.4, 140.68, 154.3)
+    via(cell, 140.23, 149.4, 140.83, 149.8, "Metal4", "Metal5")
+    rect(cell, "Metal5", 140.38, 103.35, 140.68, 149.8)
+    via(cell, 140.23, 103.35, 140.83, 103.65, "Metal4", "Metal5")
+    rect(cell, "Metal4", 140.23, 103.35, 238.16, 103.65)
+    via(cell, 237.56, 103.35, 238.16, 103.65, "Metal2", "Metal4")
+    rect(cell, "Metal2", 237.76, 103.35, 237.96, 110.5)
+    via(cell, 92.33, 160.5, 92.73, 161.5, "Metal2", "Metal4")
+    rect(cell, "Metal4", 92.38, 149.6, 92.68, 161.5)
+    via(cell, 92.23, 149.6, 92.83, 150.0, "Metal4", "Metal5")
+    rect(cell, "Metal5", 92.38, 106.35, 92.68, 150.0)
+    via(cell, 92.23, 106.35, 92.83, 106.65, "Metal4", "Metal5")
+    rect(cell, "Metal4", 92.23, 106.35, 189.8, 106.65)
+    via(cell, 189.2, 106.35, 189.8, 106.65, "Metal4", "Metal5")
+    rect(cell, "Metal5", 189.35, 106.35, 189.65, 116.6)
+    via(cell, 189.2, 116.3, 189.8, 116.6, "Metal3", "Metal5")
+    rect(cell, "Metal3", 189.2, 116.3, 191.6, 116.6)
+
+    # ICH from the DAC's pb spine, and pc from its collector, down the gap beside the steer
+    via(cell, 155.7, 138.62, 156.58, 138.92, "Metal3", "Metal5")
+    wire(cell, "Metal5", [(156.1, 138.77), (188.6, 138.77), (188.6, 115.48)], 0.3)
+    via(cell, 188.4, 115.28, 188.8, 115.68, "Metal2", "Metal5")
+    rect(cell, "Metal2", 188.4, 115.33, 191.73, 115.63)
+    wire(cell, "Metal4", [(185.3, 145.56), (188.0, 145.56), (188.0, 136.87), (192.0, 136.87)], 0.3)
+    via(cell, 191.4, 136.72, 192.0, 137.02, "Metal2", "Metal4")
+
+    # ramp straight up from the steer to the comparator input, with a branch to the cap
+    rect(cell, "Metal4", 192.03, 157.0, 192.33, 157.95)
+    via(cell, 192.03, 157.4, 192.33, 157.95, "Metal2", "Metal4")
+    rect(cell, "Metal2", 192.08, 157.4, 192.28, 166.6)
+    via(cell, 192.08, 166.2, 192.28, 166.6, "Metal2", "Metal3")
+    via(cell, 192.03, 160.7, 192.33, 161.0, "Metal2", "Metal3")
+    rect(cell, "Metal3", 182.6, 160.7, 192.33, 161.0)
+
+    # vh, vl and pbh from the divider round the comparator's west side; vh goes on under it to the steer
+    rect(cell, "Metal3", 114.38, 190.0, 114.68, 191.75)
+    rect(cell, "Metal3", 114.38, 191.45, 166.55, 191.75)
+    via(cell, 166.25, 191.25, 166.55, 191.75, "Metal3", "Metal4")
+    rect(cell, "Metal4", 166.25, 158.35, 166.55, 191.75)
+    via(cell, 166.25, 169.88, 166.55, 170.38, "Metal3", "Metal4")
+    rect(cell, "Metal3", 166.25, 169.98, 170.2, 170.28)
+    via(cell, 166.25, 158.35, 166.55, 158.85, "Metal3", "Metal4")
+    rect(cell, "Metal3", 166.25, 158.35, 200.07, 158.65)
+    via(cell, 199.77, 158.35, 200.07, 158.65, "Metal2", "Metal3")
+    rect(cell, "Metal2", 199.82, 157.0, 200.02, 158.65)
+    rect(cell, "Metal4", 128.38, 190.0, 128.68, 192.75)
+    rect(cell, "Metal4", 128.38, 192.45, 167.45, 192.75)
+    rect(cell, "Metal4", 167.15, 167.68, 167.45, 192.75)
+    via(cell, 167.15, 167.58, 167.45, 168.08, "Metal3", "Metal4")
+    rect(cell, "Metal3", 167.15, 167.68, 170.2, 167.98)
+    via(cell, 95.0, 186.6, 95.4, 187.0, "Metal1", "Metal4")
+    rect(cell, "Metal4", 95.05, 186.6, 95.35, 193.75)
+    rect(cell, "Metal4", 95.05, 193.45, 168.35, 193.75)
+    rect(cell, "Metal4", 168.05, 176.6, 168.35, 193.75)
+    via(cell, 168.0, 176.55, 168.4, 176.95, "Metal2", "Metal4")
+    rect(cell, "Metal2", 168.0, 176.6, 170.3, 176.9)
+
+    # comparator to steer across the channel between them, Metal2 stubs onto alternate Metal3 and Metal4
+    for net, low_x, high_x, track, metal in (("qb", 187.1, 212.03, 161.45, "Metal4"), ("q", 189.4, 223.53, 162.45, "Metal3"),
+                                             ("cmpb", 199.26, 219.53, 163.45, "Metal4"),
+                                             ("cmp", 200.76, 226.03, 164.45, "Metal3")):
+        for x, low, high in ((low_x, track, 166.6), (high_x, 157.0, track + 0.3)):
+            rect(cell, "Metal2", x - 0.1, low, x + 0.1, high)
+            via(cell, x - 0.15, track - 0.2 * (metal == "Metal4"), x + 0.15, track + 0.3, "Metal2", metal)
+        rect(cell, metal, low_x - 0.15, track, high_x + 0.15, track + 0.3)
+    rect(cell, "Metal2", 216.51, 157.0, 216.71, 197.0)
+
+    # VDD on TopMetal1: a trunk along the channel and a riser from each block
+    rect(cell, "TopMetal1", 10.2, 103.9, 286.64, 105.9)
+    via(cell, 10.4, 129.2, 11.4, 130.8, "Metal1", "Metal5")
+    via(cell, 10.2, 129.2, 11.84, 130.84, "Metal5", "TopMetal1")
+    rect(cell, "TopMetal1", 10.2, 103.9, 11.84, 130.84)
+    via(cell, 93.0, 96.7, 93.7, 97.4, "Metal1", "Metal5")
+    rect(cell, "Metal5", 92.6, 96.7, 94.24, 98.64)
+    via(cell, 92.6, 97.0, 94.24, 98.64, "Metal5", "TopMetal1")
+    rect(cell, "TopMetal1", 92.6, 97.0, 94.24, 105.9)
+    via(cell, 94.5, 169.4, 95.7, 170.6, "Metal1", "Metal4")
+    rect(cell, "Metal4", 84.8, 169.85, 95.7, 170.15)
+    via(cell, 84.8, 169.2, 86.44, 170.84, "Metal4", "TopMetal1")
+    rect(cell, "TopMetal1", 84.8, 103.9, 86.44, 170.84)
+    via(cell, 171.6, 193.53, 172.6, 194.33, "Metal1", "Metal5")
+    via(cell, 171.0, 193.1, 172.64, 194.74, "Metal5", "TopMetal1")
+    rect(cell, "TopMetal1", 165.3, 193.1, 172.64, 194.74)
+    rect(cell, "TopMetal1", 165.3, 103.9, 166.94, 194.74)
+    rect(cell, "Metal5", 283.4, 119.8, 287.0, 121.84)
+    via(cell, 285.0, 120.0, 286.64, 121.64, "Metal5", "TopMetal1")
+    rect(cell, "TopMetal1", 285.0, 103.9, 286.64, 121.64)
+
+    for bit, x in enumerate((160.78, 167.98, 175.18, 182.38)):
+        rect(cell, "Metal3", x - 2.0, 109.77, x + 1.9, 110.07)
+        port(cell, "Metal3", f"TRIM{bit}", x, 109.92)
+    port(cell, "Metal2", "IN", 216.61, 196.5)
+    port(cell, "Metal3", "q", 205.0, 162.6)
+    port(cell, "Metal5", "ICH", 170.0, 138.77)
+    port(cell, "Metal4", "IHY", 130.0, 193.6)
+    port(cell, "TopMetal1", "VDD", 50.0, 104.9)
     return cell
 
 
@@ -814,4 +952,5 @@ ramp_mirror()
 comparator()
 steer()
 core_plan()
+core()
 layout.write(out)
