@@ -197,4 +197,39 @@ Review of the plan for the matched cell
 Review of the cell as built
 ---------------------------
 
-The findings B1 to B5 are being worked through; this table is filled in with the reviewer's report.
+The reviewer ran the netlists in ngspice with the kit's corner libraries, one cell driven through an out_buffer and loaded by a second one. None of the fixes below has been built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - 20 uA: the ramp overshoots each tap by more than the tap difference (0.15 V to 0.77 V at slow_cold against taps at 0.34 V and 0.53 V), so each traverse first recovers the last overshoot; 4.3 ns to 4.4 ns at tt, 4.9 ns to 5.9 ns at slow_cold
+     - high
+     - none taken. The reviewer proposed holding the ramp at the tap just crossed, but a ramp reset to a tap no longer cancels the comparator's offset between the two trips, which the architecture relies on, so a faster comparator is needed instead
+     - delay_20u, stop_20u, comparator_trip (all unmet)
+   * - B2
+     - slow_cold: while both pairs dump, only leakage sets the ramp, and the operating point fails (node ich); with 1 GOhm from ramp to VSS it converges
+     - high
+     - sign-off options of 10 GOhm on every node and tightened tolerances (design notes); no DC level is built into the cell
+     - every bench at slow_cold; the line of eight cells is open
+   * - B3
+     - fast_hot: XNR, with its gate at VSS, leaks 4.8 nA to 6.5 nA off the held ramp; at 1 uA and a 1 us period the rise-to-fall error is 10 %, and at 100 nA and a 14 us period the fall delay is 172 ns
+     - high
+     - none taken; the reviewer proposed stacking XNR and XND as three 0.13 um segments (0.40 nA in a single-device run)
+     - hold at every corner shows the drift; a row on the held ramp's leakage is open
+   * - B4
+     - tt, 1 uA: a 20 ns high pulse is swallowed but leaves the ramp at 0.372 V, so the next rising delay is 19.1 ns instead of 39.0 ns
+     - medium
+     - none taken; the divided mode is stated in the datasheet
+     - divide (unmet); a row for short pulses is open
+   * - B5
+     - slow_cold, 26.4 uA: Nc at dn of 0.14 V to 0.17 V is out of saturation (20.1 uA at 0.10 V against 24.7 uA at 0.30 V), and at each discharge start XND turns off before gate_nr rises, so dn falls to 0.069 V
+     - medium
+     - none taken
+     - delay_20u; headroom_20u measures the ramp side only

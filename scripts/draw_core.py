@@ -942,6 +942,8 @@ def core():
     port(cell, "Metal5", "ICH", 170.0, 138.77)
     port(cell, "Metal4", "IHY", 130.0, 193.6)
     port(cell, "TopMetal1", "VDD", 50.0, 104.9)
+    rect(cell, "Metal1", 14.5, 10.1, 15.5, 10.9)
+    port(cell, "Metal1", "VSS", 15.0, 10.5)
     return cell
 
 
