@@ -63,7 +63,184 @@ The production trim runs once per part at 1.2 V and 27 C. It measures one mean d
 Results
 -------
 
-RESULTS_TEXT
+All figures are from the schematic with estimated wire loads, made by the CI run of ``signoff run signoff/gantry_delay.toml`` on commit b646bf5 in a clean clone (run b646bf5 below). The corners are those of the locked limits: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -30 C, wcs R and C), slow_hot (ss, 1.14 V, 125 C, wcs R and C) and fast_hot (ff, 1.26 V, 125 C, bcs R and C). The rows below the jitter row are the design review's own checks; some hold at fewer corners, as named in the limit column.
+
+.. list-table:: Run b646bf5, schematic
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Trim code picked
+     - 0 to 15
+     - 6
+     - 10
+     - 10
+     - 2
+   * - Trimmed delay at 1 uA, 1.2 V, 27 C (ns)
+     - 37.6 to 42.4
+     - 39.83
+     - 40.96
+     - 40.96
+     - 39.62
+   * - Delay at 20 uA (ns)
+     - 4.0 or less (stretch 2.5)
+     - 4.72
+     - 5.87
+     - 5.64
+     - 4.35
+   * - Delay at 1 uA, corner's supply and temperature (ns)
+     - 
+     - 39.83
+     - 42.67
+     - 42.01
+     - 38.36
+   * - Delay at 100 nA (ns)
+     - 200 or more
+     - 298.9
+     - 305.1
+     - 286.1
+     - 309.3
+   * - Delay monotonic from 20 uA to 100 nA
+     - yes
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Estimated rms jitter at 1 uA (ps)
+     - 250 or less
+     - 168.3
+     - 144.9
+     - 172.9
+     - 236.2
+   * - Function from a supply ramp (edges_ok)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Hold, 200 us each way (edges_ok)
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - Divided mode at 100 nA, 10 MHz (division_ok)
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Slope ratio at 1 uA (%)
+     - -0.3 to 0.3
+     - 0.30
+     - 0.26
+     - 0.78
+     - 0.58
+   * - Crossing to ramp stop at 20 uA (ns)
+     - 0.5 or less
+     - 1.74
+     - 2.29
+     - 2.16
+     - 1.78
+   * - Comparator, crossing to cmp at 120 mV/ns (ns)
+     - 0.5 or less (slow corners)
+     - 
+     - 1.46
+     - 1.53
+     - 
+   * - Copy ratio change, 1 uA to 100 nA (%)
+     - 2 or less (hot corners)
+     - 13.1
+     - 11.8
+     - 14.7
+     - 3.0
+   * - Ramp current with no I_ch (nA)
+     - 5 or less (hot corners)
+     - 17.0
+     - 17.5
+     - 22.9
+     - 6.5
+   * - Trim step error at 100 nA (%)
+     - 2 or less (fast_hot)
+     - 3.23
+     - 3.72
+     - 1.87
+     - 1.63
+   * - Discharge against charge at 100 nA (%)
+     - 1 or less (fast_hot)
+     - 6.19
+     - 8.40
+     - 6.20
+     - 5.50
+   * - Discharge at vl against charge at vh, 1 uA (%)
+     - 0.2 or less (typical)
+     - 1.17
+     - 1.15
+     - 1.13
+     - 1.42
+   * - Current lost 50 mV past a tap, 20 uA (%)
+     - 2 or less (slow_cold, fast_hot)
+     - 0.56
+     - 0.22
+     - 0.60
+     - 1.69
+
+.. list-table:: Run b646bf5, schematic, typical only
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Value
+   * - Supply current, 20 uA, 10 MHz, control currents included (uA)
+     - 150 or less
+     - 116.3
+   * - Rise-to-fall error at 1 uA, 30 trimmed mismatch samples (%)
+     - -3 to 3 as mean plus and minus 3 sigma
+     - mean 0.81, sigma 2.02, mean and 3 sigma from -5.25 to 6.87, samples from -4.71 to 4.23 (unmet)
+
+.. list-table:: Run b646bf5, hold bench at 1 uA, 200 us each way
+   :header-rows: 1
+
+   * - Corner
+     - First delay after the high hold (ns)
+     - First delay after the low hold (ns)
+     - Ramp drift over the high hold (mV)
+     - Ramp drift over the low hold (mV)
+   * - typical
+     - 14.8
+     - 49.3
+     - -155.9
+     - -76.8
+   * - slow_cold
+     - 22.4
+     - 57.3
+     - -146.6
+     - -71.8
+   * - slow_hot
+     - 55.3
+     - 0.59
+     - +59.8
+     - +263.9
+   * - fast_hot
+     - 0.36
+     - 46.0
+     - -317.3
+     - -1.4
+
+The steady delay at 1 uA is 38.5 ns (typical) to 47.1 ns (slow_cold) in the same runs. A hold of 200 us moves the first delay after it by up to the whole delay, because the parked ramp drifts by up to 0.32 V (fast_hot); a DLL should not take the first edge after a long hold as a measurement.
+
+.. figure:: delay_vs_ich.png
+
+   Delay against I_ch at the trimmed code, each corner, run b646bf5 (schematic). The dotted lines are the 4 ns and 200 ns limits.
+
+.. figure:: rise_fall_mismatch.png
+
+   Rise-to-fall error of 30 mismatch samples at typical and 1 uA, each trimmed, run b646bf5 (schematic).
+
 
 The jitter figures are estimates from .noise at fixed operating points, because ngspice has no periodic noise analysis and its devices are silent in transient. The cell is trimmed at the corner's process, 1.2 V and 27 C, and a transient at the corner's own supply and temperature gives each ramp's slope and duration. With the ramp node held at mid-swing by a source, .noise reads the ramp current, once with the charge path conducting and once with the discharge path, and the density is weighted by the ramp's own integration window. With the ramp held where the comparator balances, at each tap in turn, .noise at the comparator's gain node gives the noise of the taps and the comparator, referred to the ramp by the stage's low-frequency gain. Everything is integrated from 10 kHz, since the DLL tracks slower wander. Each delay carries its ramp noise and the noise of both trips, counted as independent, so the estimate errs high.
 
@@ -96,4 +273,8 @@ Open items
 
 These are unmet or not built, and each is listed in ``signoff/pending``:
 
-OPEN_ITEMS
+* Delay at 20 uA: 4.35 ns to 5.87 ns against 4 ns. The comparator takes 1.0 ns to 1.5 ns a trip at 120 mV/ns, and the ramp runs past each tap for 1.7 ns to 2.3 ns before it stops (design notes, delay at 20 uA).
+* Rise-to-fall error: the systematic error at typical is small (mean 0.81 %), but the sigma of 2.02 % is about four times the mirrors' estimate and is not yet analysed.
+* Divided mode at 100 nA and 10 MHz: OUT divides IN by 11.7 to 14.6 at every corner, against the 6 to 12 that the bench derives from the ramp's steps.
+* The design review's DC checks on copy ratio, zero-input current, DAC matching and charge against discharge, the slopes at slow_cold, the stop time and the comparator's trip time (see the results table), and the review tests and findings listed in the design review as open.
+* The Python model, the assembled and extracted core, the rule measurement on the core, and the planted layout and model faults.

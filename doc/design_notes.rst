@@ -35,7 +35,7 @@ Switch stage. Both steering pairs stay in saturation on low-swing gate levels se
 
 Stop path. The enables take the comparator output directly: charge is IN and not q and not cmp, discharge is not IN and q and cmp, each a 3-input NAND ahead of the pair drivers. The comparator has a 16 uA tail (eight copies of HP0), a PMOS pair of 2 um by 0.3 um with its n-well on the common source, an NMOS mirror load of 2 um by 0.5 um whose output is the only high-impedance node, and two 0.13 um inverters, the first skewed low because the load's output rises no higher than the common source. The tap switches are 4 um wide.
 
-Supply at 20 uA, 10 MHz, typical, code 7 (k = 1.14), by branch.
+Supply at 20 uA, 10 MHz, typical, by branch. The branch figures are design values at code 7 (k = 1.14); the DAC branches run at the trimmed code, and the logic and replicas' share was not split out of the simulated total.
 
 .. list-table::
    :header-rows: 1
@@ -50,10 +50,8 @@ Supply at 20 uA, 10 MHz, typical, code 7 (k = 1.14), by branch.
      - 26.6
    * - on-level replicas (eight PR units)
      - 7.3
-   * - logic, drivers and output buffer at 10 MHz, by difference
-     - about -3
-   * - total, simulated (schematic, 10 MHz, typical, code 7)
-     - 119.2
+   * - total, simulated (schematic, 10 MHz, typical, the trimmed code 6, run b646bf5)
+     - 116.3
 
 Changes after the review of the first version. The ramp and tap followers of the first version were dropped, because a 0.3 V shift leaves no room below vl (review finding H2). The pair's output drives a skewed inverter rather than a rail-to-rail stage (H3 stays open for fast_hot). Unused DAC units are switched off at the gate (H4). The NMOS segments are drawn as 0.5 um fingers (H5). C_r was sized after the comparator (H1). The on-level followers were replaced by the divider-tap replicas and the dump followers, the taps moved up (vl about 0.28 V, vh about 0.46 V), the divider gained R_3 and the tap vd, and the NMOS stacks gained their narrow top segment.
 
@@ -106,7 +104,7 @@ Delay at 20 uA
 
     1. Enables taken from cmp directly, a single-stage comparator with an NMOS mirror load and an 8 uA tail: 4.1 ns to 6.3 ns over the corners, the comparator taking 1.2 ns to 1.4 ns at 120 mV/ns.
     2. Tail raised to 16 uA: 3.8 ns to 4.6 ns, 5.1 ns to 5.3 ns at the slow corners.
-    3. Minimum load, mirror and inverter devices, 4 um tap switches: 3.9 ns (fast_hot) to 5.1 ns (slow_cold), the comparator taking 0.8 ns to 1.0 ns at 120 mV/ns.
+    3. Minimum load, mirror and inverter devices, 4 um tap switches: 3.9 ns (fast_hot) to 5.1 ns (slow_cold), the comparator taking 0.8 ns to 1.0 ns at 120 mV/ns. The mirror load then had to grow to 2 um by 0.5 um for the jitter limit (below), and run b646bf5 gives 4.35 ns to 5.87 ns, the comparator taking 1.46 ns to 1.53 ns at the slow corners.
 
     At the vh trip at slow_cold the pair carries its tail with its gates at 0.50 V, so the common source rises to within 0.1 V of VDD and the tail loses its current just when the output must slew. A wider pair makes the output node slower (8 um: 2.8 ns at slow_cold). The first stage needs about sqrt(2 C V / (g_m s)), 0.45 ns at 10 fF and 120 mV/ns, before the logic, so the remaining levers are a preamplifier with a regenerative second stage or a comparator bias that grows with I_ch, which the plan excludes.
 

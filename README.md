@@ -20,7 +20,21 @@ The delay is C_r times the tap difference over k I_ch, plus the comparator, gati
 
 ## Results
 
-RESULTS
+Figures from the schematic with estimated wire loads, made by the CI run of `signoff run signoff/gantry_delay.toml` on commit b646bf5 (run b646bf5). The core is not drawn as a whole yet, so no figure is from an extracted netlist. The datasheet gives every corner and the design review's own rows.
+
+| Figure | Limit | typical | worst corner | Status |
+|---|---|---|---|---|
+| Trimmed delay at 1 uA, 1.2 V, 27 C | 37.6 ns to 42.4 ns | 39.83 ns at code 6 | 39.62 ns to 40.96 ns over the corners | met |
+| Delay at 20 uA | at most 4 ns | 4.71 ns | 5.87 ns (slow_cold) | unmet |
+| Delay at 100 nA | at least 200 ns | 298.9 ns | 286.1 ns (slow_hot) | met |
+| Delay monotonic in I_ch | yes | yes | yes at every corner | met |
+| Rise-to-fall error at 1 uA, 30 samples | within 3 % | mean 0.81 %, sigma 2.02 % | -5.25 % to +6.87 % as mean and 3 sigma | unmet |
+| Estimated rms jitter at 1 uA | at most 250 ps | 168.3 ps | 236.2 ps (fast_hot) | met |
+| Supply current, 20 uA, 10 MHz | at most 150 uA | 116.3 uA | typical only | met |
+| Function from a supply ramp | every edge | yes | yes at every corner | met |
+| Model agreement | within 5 % | not built | | open |
+
+The jitter figure is an estimate from .noise of the ramp sources, the divider and the comparator at both trips. The planted fault is caught in the same run.
 
 ## Sign-off
 
@@ -33,7 +47,7 @@ On a fresh machine of this kind, from the repository's root:
 | Main job, the sign-off run | `python3 -m pip install -r requirements.txt && make signoff` |
 | Tests: generated netlists, pytest, then the sign-off run | `python3 -m pip install -r requirements.txt && make test` |
 
-CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It passes on `SIGNOFF OPEN` or `SIGNOFF PASS` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. CI_TIME
+CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It passes on `SIGNOFF OPEN` or `SIGNOFF PASS` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On 8 cores the whole of `.ci/run` took about 28 minutes in run b646bf5.
 
 ## Layout of the repository
 
