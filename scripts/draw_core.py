@@ -474,16 +474,17 @@ def comparator():
     via(cell, xp + 2.5, yp + 1.2, xp + 3.1, yp + 1.8)
     rect(cell, "Metal2", xp + 2.7, yp + 1.2, xp + 2.9, ty - 0.9)
 
-    # mirror load under the pair, d1 strips straight down and d2 with a jog
-    xm, ym = xp, yp - 2.5
-    place(cell, "nmos", xm, ym, w="1u", l="0.13u", ng=2)
-    gate_bar(cell, xm + 0.07, xm + 1.065, ym + 0.5)
-    rect(cell, "Metal1", xm + 0.07, ym + 0.5, xm + 0.23, ym + 0.86)
-    rect(cell, "Metal1", xm + 0.58, 1.0, xm + 0.74, ym)
-    for strip, base in ((xp + 0.15, yp), (xp + 1.51, yp), (xm + 0.15, ym), (xm + 1.17, ym)):
+    # mirror load under the pair, d1 strips straight down and d2 with a jog; the tie's buried layer keeps
+    # the mirror 1 um below the cs well
+    xm, ym = xp, yp - 3.8
+    place(cell, "nmos", xm, ym, w="4u", l="0.5u", ng=2)
+    gate_bar(cell, xm + 0.07, xm + 1.72, ym + 2.0)
+    rect(cell, "Metal1", xm + 0.07, ym + 2.0, xm + 0.23, ym + 2.36)
+    rect(cell, "Metal1", xm + 0.95, 1.0, xm + 1.11, ym)
+    for strip, base in ((xp + 0.15, yp), (xp + 1.51, yp), (xm + 0.15, ym), (xm + 1.91, ym)):
         via(cell, strip - 0.105, base + 0.05, strip + 0.105, base + 0.45)
     rect(cell, "Metal2", xp + 0.05, ym + 0.05, xp + 0.25, yp + 0.45)
-    wire(cell, "Metal2", [(xm + 1.17, ym + 0.25), (xm + 1.17, yp - 1.0), (xp + 1.51, yp - 1.0), (xp + 1.51, yp + 0.25)], 0.2)
+    wire(cell, "Metal2", [(xm + 1.91, ym + 0.25), (xm + 1.91, yp - 1.0), (xp + 1.51, yp - 1.0), (xp + 1.51, yp + 0.25)], 0.2)
 
     # d2 up to the first inverter
     wire(cell, "Metal2", [(xp + 1.51, yp + 0.25), (29.6, yp + 0.25), (29.6, ty - 0.31)], 0.2)
@@ -933,6 +934,13 @@ def core():
     rect(cell, "Metal5", 283.4, 119.8, 287.0, 121.84)
     via(cell, 285.0, 120.0, 286.64, 121.64, "Metal5", "TopMetal1")
     rect(cell, "TopMetal1", 285.0, 103.9, 286.64, 121.64)
+
+    # VSS straps between the blocks' ties, which would otherwise meet only through the substrate
+    for x1, y1, x2, y2 in ((171.9, 98.8, 172.1, 108.7), (214.9, 98.8, 215.1, 110.7), (203.0, 156.7, 203.2, 165.6),
+                           (187.5, 150.0, 190.6, 150.4), (163.5, 185.0, 169.2, 185.4)):
+        rect(cell, "Metal2", x1, y1, x2, y2)
+        for x, y in (((x1 + x2) / 2, y1 + 0.2), ((x1 + x2) / 2, y2 - 0.2)) if x2 - x1 < 1 else ((x1 + 0.2, 150.2), (x2 - 0.2, 150.2)) if y1 == 150.0 else ((x1 + 0.2, 185.2), (x2 - 0.2, 185.2)):
+            via(cell, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     for bit, x in enumerate((160.78, 167.98, 175.18, 182.38)):
         rect(cell, "Metal3", x - 2.0, 109.77, x + 1.9, 110.07)
