@@ -549,6 +549,12 @@ def boxes(master, name):
     return sorted((polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()), key=lambda box: box.left)
 
 
+# bottom edge of each net's 0.3 um Metal3 bus in the steer; nets with disjoint spans share a height
+STEER_BUSES = {"nandc": 24.0, "inb": 24.0, "chg": 24.55, "cmp": 24.55, "IN": 25.1, "qb": 25.65, "q": 26.2,
+               "gate_pr": 33.3, "gate_pd": 33.85, "nandd": 14.8, "dis": 14.25, "von_n": 13.7, "von_p": 13.15,
+               "gate_nr": 12.6, "gate_nd": 12.05, "vt": 6.3, "sg": 6.3}
+
+
 def drop(cell, taps, net, x, y):
     # M2 from a terminal to its net's Metal3 bus; a net with no bus leaves on a wire of its own
     bus = STEER_BUSES.get(net)
@@ -614,11 +620,6 @@ def stage(cell, taps, y, devices, tracks, vias):
         drop(cell, taps, net, x, levels[net])
 
 
-STEER_BUSES = {"nandc": 24.0, "inb": 24.0, "chg": 24.55, "cmp": 24.55, "IN": 25.1, "qb": 25.65, "q": 26.2,
-               "gate_pr": 33.3, "gate_pd": 33.85, "nandd": 14.8, "dis": 14.25, "von_n": 13.7, "von_p": 13.15,
-               "gate_nr": 12.6, "gate_nd": 12.05, "vt": 6.3, "sg": 6.3}
-
-
 def steer():
     cell = layout.create_cell("steer")
     width, height = 94.8, 47.4
@@ -630,14 +631,16 @@ def steer():
         cap(cell, x, 1.2, 45)
         rect(cell, "TopMetal1", tab, -2.0, tab + 2.0, 2.2)
         via(cell, tab, -2.0, tab + 2.0, -0.3, "Metal2", "TopMetal1")
+    drop(cell, taps, "von_p", 41.0, -1.0)
+    drop(cell, taps, "von_n", 71.0, -1.0)
+
+    # plate ties: VSS from the ring, the logic row's tie and the followers' tie, VDD from the PR units' tie
     for box in ((8.0, 0.1, 10.0, 0.9), (28.0, 0.1, 30.0, 0.9), (0.1, 36.0, 0.9, 38.0)):
         via(cell, *box, "Metal1", "Metal5")
     for x in (73.0, 84.0):
         via(cell, x, 1.9, x + 2.0, 2.7, "Metal1", "Metal5")
     via(cell, 44.0, 15.5, 46.0, 16.3, "Metal1", "Metal5")
     via(cell, 7.9, 26.0, 8.9, 28.0, "Metal1", "Metal5")
-    drop(cell, taps, "von_p", 41.0, -1.0)
-    drop(cell, taps, "von_n", 71.0, -1.0)
 
     # replica sources: eight PR units on pb, drains to vt, von_n and sg
     units = ["vt"] * 3 + ["von_n"] * 2 + ["sg"] * 3
@@ -771,7 +774,7 @@ def steer():
     buses(cell, taps)
     rect(cell, "Metal3", 1.3, STEER_BUSES["vt"], 12.6, STEER_BUSES["vt"] + 0.3)
 
-    # comparator and clock ports fan out on their way to the north edge
+    # comparator and input ports fan out on their way to the north edge
     for net, x, jog, end in (("qb", 26.16, 38.0, 22.0), ("IN", 26.58, 38.0, 26.58), ("cmpb", 27.0, 39.0, 29.5),
                              ("q", 31.66, 40.0, 33.5), ("cmp", 32.5, 38.0, 36.0)):
         wire(cell, "Metal2", [(x, y + 0.43), (x, jog), (end, jog), (end, height - 0.2)], 0.2)
@@ -791,7 +794,9 @@ def steer():
     return cell
 
 
-# lower left corner and quarter turns of each block's bounding box in the core
+# lower left corner and quarter turns of each block's bounding box in the core. The mirror lies on
+# its side with the XMR and XMN column on top, so db, von_n and von_p come up into the 8 um channel under
+# the DAC row.
 CORE_PLAN = {"ramp_mirror": (10, 10, 3), "dac_pair": (10, 108, 0), "steer": (190, 108, 0),
              "comparator": (168.6, 165, 0), "ramp_cap": (177, 148.5, 0), "divider": (88, 151, 0)}
 
@@ -801,15 +806,6 @@ def placement(name):
     rotation = db.DTrans(turns, False, 0, 0)
     box = layout.cell(name).dbbox().transformed(rotation)
     return db.DTrans(x - box.left, y - box.bottom) * rotation
-
-
-def core_plan():
-    # placement only. The mirror lies on its side with the XMR and XMN column on top, so db, von_n and von_p
-    # come up into the 8 um channel under the DAC row.
-    cell = layout.create_cell("core_plan")
-    for name in CORE_PLAN:
-        cell.insert(db.DCellInstArray(layout.cell(name).cell_index(), placement(name)))
-    return cell
 
 
 def core():
@@ -910,7 +906,7 @@ def core():
                                              ("cmp", 200.76, 226.03, 164.45, "Metal3")):
         for x, low, high in ((low_x, track, 166.6), (high_x, 157.0, track + 0.3)):
             rect(cell, "Metal2", x - 0.1, low, x + 0.1, high)
-            via(cell, x - 0.15, track - 0.2 * (metal == "Metal4"), x + 0.15, track + 0.3, "Metal2", metal)
+            via(cell, x - 0.15, track - 0.2, x + 0.15, track + 0.3, "Metal2", metal)
         rect(cell, metal, low_x - 0.15, track, high_x + 0.15, track + 0.3)
     rect(cell, "Metal2", 216.51, 157.0, 216.71, 197.0)
 
@@ -936,10 +932,11 @@ def core():
     rect(cell, "TopMetal1", 285.0, 103.9, 286.64, 121.64)
 
     # VSS straps between the blocks' ties, which would otherwise meet only through the substrate
-    for x1, y1, x2, y2 in ((171.9, 98.8, 172.1, 108.7), (214.9, 98.8, 215.1, 110.7), (203.0, 156.7, 203.2, 165.6),
-                           (187.5, 150.0, 190.6, 150.4), (163.5, 185.0, 169.2, 185.4)):
-        rect(cell, "Metal2", x1, y1, x2, y2)
-        for x, y in (((x1 + x2) / 2, y1 + 0.2), ((x1 + x2) / 2, y2 - 0.2)) if x2 - x1 < 1 else ((x1 + 0.2, 150.2), (x2 - 0.2, 150.2)) if y1 == 150.0 else ((x1 + 0.2, 185.2), (x2 - 0.2, 185.2)):
+    for (x1, y1), (x2, y2) in (((172.0, 99.0), (172.0, 108.5)), ((215.0, 99.0), (215.0, 110.5)),
+                               ((203.1, 156.9), (203.1, 165.4)), ((187.7, 150.2), (190.4, 150.2)),
+                               ((163.7, 185.2), (169.0, 185.2))):
+        wire(cell, "Metal2", [(x1, y1), (x2, y2)], 0.2)
+        for x, y in ((x1, y1), (x2, y2)):
             via(cell, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
     for bit, x in enumerate((160.78, 167.98, 175.18, 182.38)):
@@ -961,6 +958,5 @@ dac_pair()
 ramp_mirror()
 comparator()
 steer()
-core_plan()
 core()
 layout.write(out)
