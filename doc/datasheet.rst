@@ -5,7 +5,7 @@ gantry-delay is a current-controlled delay cell for the delay line of a DLL on I
 
     delay = C_r * m_h * I_hy * R_2 / (k * I_ch) + t_int
 
-A 4-bit trim sets k = (18 + code) / 22 for both ramp currents together. The charge current comes from a PMOS DAC of 2 um by 10 um units, and the discharge current from a second, interleaved DAC through a 1:1 mirror of large 0.13 um NMOS stacks. Every figure below comes from ngspice on the schematic with estimated wire loads; the core is not drawn as a whole yet, so no figure is from an extracted netlist. The run that made each figure is named beside it.
+A 4-bit trim sets k = (18 + code) / 22 for both ramp currents together. The charge current comes from a PMOS DAC of 2 um by 10 um units, and the discharge current from a second, interleaved DAC through a 1:1 mirror of large 0.13 um NMOS stacks. Every figure below comes from ngspice on the schematic with estimated wire loads. The core is drawn and routed, but it has not been extracted and re-simulated, so no figure is from an extracted netlist. The run that made each figure is named beside it.
 
 Pins
 ----
@@ -247,7 +247,7 @@ The jitter figures are estimates from .noise at fixed operating points, because 
 Area
 ----
 
-The core is not assembled, so its area is not known. The blocks drawn so far with the kit's PCells (``make layout``, DRC and LVS of each block alone through the sign-off command, run outside CI) measure as follows.
+The routed core measures about 277 um by 187 um (51,800 um2, 386 devices). The figure comes from the drawing script (``make layout``) and from DRC and LVS of the core and of each block alone through the sign-off command, run outside CI in scratch configurations; CI does not yet draw or check the layout.
 
 .. list-table::
    :header-rows: 1
@@ -261,12 +261,20 @@ The core is not assembled, so its area is not known. The blocks drawn so far wit
    * - N0 and Nc
      - 89.6 by 210.4
      - 18840
+   * - switch stage, under its two 3 pF MIMs
+     - 94.8 by 49.4
+     - 4689
+   * - comparator
+     - 35.0 by 31.2
+     - 1096
    * - divider
      - 76.3 by 39.7
      - 3030
-   * - ramp capacitor (drawn at 9.3 um; the netlist is now 10 um)
-     - 10.6 by 12.5
-     - 132
+   * - ramp capacitor
+     -
+     - 149
+
+The same runs extracted the routed core's wiring at 13 fF on the ramp and 25 fF on dn, against the estimates of 4 fF and 10 fF that the schematic figures above use.
 
 Open items
 ----------
@@ -277,4 +285,4 @@ These are unmet or not built, and each is listed in ``signoff/pending``:
 * Rise-to-fall error: the systematic error at typical is small (mean 0.81 %), but the sigma of 2.02 % is about four times the mirrors' estimate and is not yet analysed.
 * Divided mode at 100 nA and 10 MHz: OUT divides IN by 11.7 to 14.6 at every corner, against the 6 to 12 that the bench derives from the ramp's steps.
 * The design review's DC checks on copy ratio, zero-input current, DAC matching and charge against discharge, the slopes at slow_cold, the stop time and the comparator's trip time (see the results table), and the review tests and findings listed in the design review as open.
-* The Python model, the assembled and extracted core, the rule measurement on the core, and the planted layout and model faults.
+* The Python model, the extracted core and its re-simulation, the rule measurement on the core, and the planted layout and model faults.

@@ -29,7 +29,7 @@ Mirrors. The ramp currents come from long PMOS units and from large stacks of 0.
      - XMR (as XPR, gate von_p), XMN (as XNR, gate von_n)
      - DAC B feeds N0 through both, so DAC B's drain sits at pc like DAC A's, and N0's drain at dn like Nc's
 
-The rise-to-fall sigma at 1 uA is estimated at 0.28 % from the DAC pair and 0.34 % from N0 and Nc, 0.44 % together.
+The rise-to-fall sigma at 1 uA is estimated by calculation at 0.28 % from the DAC pair and 0.34 % from N0 and Nc, 0.44 % together.
 
 Switch stage. Both steering pairs stay in saturation on low-swing gate levels set by replicas of XNR and XPR at their own density, whose sources sit on divider taps: vd (five R_1 units above VSS) for dn and vt (the top of the string, 11 R_3 units above vh) for pc. The replicas carry two and three PR units' current. The dump side of the discharge pair drains from a follower one V_GS below vh, near vl, and the dump side of the charge pair drains into a follower near vh, so each pair's dump holds dn and pc where the ramp side will hold them at the end of a traverse.
 
@@ -92,6 +92,9 @@ Regenerative comparator load
 
 Operating point of a loaded cell
     At slow_cold and 100 nA a cell driving the next one found no operating point with 1 TOhm on every node, and with 10 GOhm it found one with the ramp at -0.09 V and the charge pair off. Transients at slow_cold stopped with a time step too small at the I_ch pin. The sign-off options are now 10 GOhm on every node (at most 50 pA onto the ramp, 0.05 % of the ramp current at 100 nA), a current tolerance of 10 fA, a gmin of 10 fS and a charge tolerance of 0.1 aC; with 100 GOhm the sweep at slow_cold still failed its operating point at 2 uA in the CI run of commit 54266f5, and no smaller set of these served in the runs made. Nodesets on the pins' gate lines converged for some values and not for others 10 mV away. The cell itself still needs the shunt, so the requirement that a line of cells converges without options is not met.
+
+Jitter bench on the new comparator
+    The jitter bench stopped at fast_hot because q flipped at the DC sweep step where cmp switched, and at slow_cold because the 0.5 mV sweep left the balance a few tens of uV off, with cmp at 0.16 V. The bench now requires q to hold only until cmp crosses, and accepts cmp between 10 % and 90 % of the supply at the balance point; a point off balance lowers the stage's gain, so the estimate can only come out higher. These are bench changes, not circuit fixes.
 
 Start-up of the NMOS gate line
     The function bench from a supply ramp lost every edge after power-up in its 7.3 us window. DAC B alone charges the 40 pF gate line of N0 and Nc from 0 V, which takes about 15 us at 1 uA and ten times as long at 100 nA. The bench now runs for 25.3 us and judges the edges after 24 us, and the datasheet states the start-up time.

@@ -20,7 +20,7 @@ The delay is C_r times the tap difference over k I_ch, plus the comparator, gati
 
 ## Results
 
-Figures from the schematic with estimated wire loads, made by the CI run of `signoff run signoff/gantry_delay.toml` on commit b646bf5 (run b646bf5). The core is not drawn as a whole yet, so no figure is from an extracted netlist. The datasheet gives every corner and the design review's own rows.
+Figures from the schematic with estimated wire loads, made by the CI run of `signoff run signoff/gantry_delay.toml` on commit b646bf5 (run b646bf5). The core is drawn and routed but not yet extracted, so no figure is from an extracted netlist. The datasheet gives every corner and the design review's own rows.
 
 | Figure | Limit | typical | worst corner | Status |
 |---|---|---|---|---|
@@ -61,4 +61,4 @@ CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It pas
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted fault in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and plots (`make plots` redraws the plots from a sign-off run) |
 
-The planted fault swaps the gate drives of the discharge steering pair, and the row `function_typical` catches it. `make layout` draws the core's blocks into `build/layout/core.gds` and runs the rule measurement on it; it is not part of CI, because the core is not assembled yet.
+The planted fault swaps the gate drives of the discharge steering pair, and the row `function_typical` catches it. `make layout` draws the core's blocks into `build/layout/core.gds` and runs the rule measurement on it; it is not part of CI yet, because the core's extracted re-simulation is not built.
