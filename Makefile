@@ -1,10 +1,11 @@
 SHELL := /bin/bash
 CONFIG := signoff/gantry_delay.toml
+CORE_CONFIG := signoff/core.toml
 PYTHON ?= python3
 
-.PHONY: test generated pytest signoff trim-dac plots layout
+.PHONY: test generated pytest signoff trim-dac plots gds layout extracted
 
-# the whole check: generated netlists, unit tests, then the sign-off run
+# the whole check: generated netlists, unit tests, the drawn core, then the sign-off runs
 test: generated pytest signoff
 	@echo "pytest: $$(tail -n 1 build/pytest.log)"
 
@@ -16,13 +17,21 @@ generated: | build
 	$(PYTHON) scripts/gen_trim_dac.py build/trim_dac.sp
 	diff -u circuit/trim_dac.sp build/trim_dac.sp
 
-# SIGNOFF OPEN (everything that failed is pending) or PASS passes; FAIL or ERROR fails
-signoff: | build
+# the drawn core (DRC, LVS, extraction, area, layout faults) beside the cell's rows on its extraction;
+# SIGNOFF OPEN (everything that failed is pending) or PASS passes, FAIL or ERROR fails
+signoff: extracted | build
+	signoff run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \
+	wait $$core; core_status=$$?; \
+	cat build/signoff_core.log; \
 	echo "pending items (signoff/pending):"; cat signoff/pending; \
-	last=$$(tail -n 1 build/signoff.log); \
-	case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) exit 0 ;; *) echo "sign-off verdict: $$last (exit $$status)"; exit 1 ;; esac
+	verdict=0; \
+	for log in build/signoff_core.log build/signoff.log; do \
+		last=$$(tail -n 1 $$log); \
+		case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "sign-off verdict in $$log: $$last"; verdict=1 ;; esac; \
+	done; \
+	echo "exit status: core $$core_status, cell $$status"; exit $$verdict
 
 circuit/trim_dac.sp: scripts/gen_trim_dac.py
 	$(PYTHON) scripts/gen_trim_dac.py $@
@@ -31,12 +40,21 @@ trim-dac: circuit/trim_dac.sp
 
 plots:
 	$(PYTHON) scripts/plot_datasheet.py
+	$(PYTHON) scripts/plot_layout.py
 
 build:
 	mkdir -p build
 
-# the core's blocks drawn with the kit's PCells, then the rule measurement; not in CI yet
-layout: | build
+# the core drawn with the kit's PCells, then the rule measurement
+gds: | build
 	mkdir -p build/layout
 	KLAYOUT_PATH=$$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r scripts/draw_core.py -rd out=build/layout/core.gds
-	$(PYTHON) scripts/rule_check.py build/layout/core.gds --cell core_plan
+
+layout: gds
+	$(PYTHON) scripts/rule_check.py build/layout/core.gds --cell core | tee build/layout/rule_check.log; \
+	exit $${PIPESTATUS[0]}
+
+# Magic's extraction of the core, reduced for the transient benches
+extracted: layout
+	signoff extract $(CORE_CONFIG) core --out build/extract --to build/extracted/magic
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/magic/core.spice build/extracted/core.spice

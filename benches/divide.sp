@@ -1,7 +1,6 @@
 gantry-delay at 100 nA with a 10 MHz input
 * code 7, I_ch 100 nA, I_hy 2 uA, from an operating point
 
-.include circuit/core.sp
 .include circuit/gantry_delay.sp
 
 * trtol=1, since at the default the steps on the linear ramp grow long enough to misplace the trip

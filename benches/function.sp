@@ -3,7 +3,6 @@ gantry-delay function from a supply ramp
 * judged after 24 us, because DAC B alone charges the 40 pF gate line of N0 and Nc from 0 V,
 * which takes about 15 us at 1 uA
 
-.include circuit/core.sp
 .include circuit/gantry_delay.sp
 .option method=gear reltol=1e-4 trtol=1
 .param tramp=2u

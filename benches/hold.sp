@@ -1,7 +1,6 @@
 gantry-delay with IN held 200 us high and 200 us low
 * code 7, I_ch 1 uA, I_hy 2 uA, from an operating point
 
-.include circuit/core.sp
 .include circuit/gantry_delay.sp
 
 * trtol=1 keeps the run accurate without a small step cap, so the holds take few steps.

@@ -1,4 +1,4 @@
-"""Estimated rms jitter of one delay at 1 uA and the trimmed code, from .noise of the schematic."""
+"""Estimated rms jitter of one delay at 1 uA and the trimmed code, from .noise of the cell."""
 
 import math
 import pathlib
@@ -12,18 +12,50 @@ FREQUENCIES = "dec 20 1k 10g"
 PREFIX = "xdut.xcore"
 
 
-def opened_levels():
+def core_text(netlist_text):
+    """The core's subcircuit as the run's netlist carries it, schematic or extracted."""
+    found = re.findall(r"^\.subckt\s+core\s.*?^\.ends\b[^\n]*$", netlist_text,
+                       flags=re.MULTILINE | re.IGNORECASE | re.DOTALL)
+    if len(found) != 1:
+        raise ValueError(f"the netlist holds {len(found)} subcircuits named core, expected one")
+    return found[0]
+
+
+def opened_levels(netlist_text):
     """core and gantry_delay with the ramp node brought out as their last pin."""
     texts = {level.stem: level.read_text() for level in cell.LEVELS}
-    core = _open(texts["core"], "core", [])
+    core = _open(core_text(netlist_text), "core", [])
     delay = _open(texts["gantry_delay"], "gantry_delay", ["core"])
     return core + "\n" + delay
+
+
+def steering_probes(netlist_text):
+    """Drain-current probes of the charging (ramp to pc) and discharging (ramp to dn) steering devices."""
+    core = core_text(netlist_text)
+    probes = {}
+    for name, model, end in (("charge", "sg13_lv_pmos", "pc"), ("discharge", "sg13_lv_nmos", "dn")):
+        found = [line.split()[0] for line in core.splitlines()
+                 if len(line.split()) > 5 and line.split()[5] == model
+                 and sorted((line.split()[1], line.split()[3])) == sorted(("ramp", end))]
+        if len(found) == 1:
+            probes[name] = f"@n.{PREFIX}.{found[0].lower()}.n{model}[ids]"
+        elif not found and re.search(r"^X\S*\s.*\ssteer\s*$", core, flags=re.MULTILINE | re.IGNORECASE):
+            device = "xpr" if name == "charge" else "xnr"
+            probes[name] = f"@n.{PREFIX}.xsteer.{device}.n{model}[ids]"
+        else:
+            raise ValueError(f"core: {len(found)} {model} devices between ramp and {end}, expected one")
+    return probes
+
+
+def comparator_node(netlist_text):
+    """The comparator's gain-stage output, flat in an extracted core."""
+    return f"{PREFIX}.xcmp_d2" if re.search(r"\sxcmp_d2\s", core_text(netlist_text)) else f"{PREFIX}.xcmp.d2"
 
 
 def _open(text, name, children):
     text, heads = re.subn(rf"^\.subckt\s+{name}\s+(.*?)\s*$", rf".subckt {name}_open \1 ramp",
                           text, flags=re.MULTILINE | re.IGNORECASE)
-    text, ends = re.subn(rf"^\.ends\s+{name}\s*$", f".ends {name}_open", text,
+    text, ends = re.subn(rf"^\.ends(\s+{name})?\s*$", f".ends {name}_open", text,
                          flags=re.MULTILINE | re.IGNORECASE)
     if heads != 1 or ends != 1:
         raise ValueError(f"{name}: expected one .subckt and one .ends, found {heads} and {ends}")
@@ -44,7 +76,7 @@ def fixture(header, netlist, *, code, input_source, hold_source, control, nodese
         "gantry-delay jitter bench",
         header.rstrip(),
         f".include {netlist}",
-        opened_levels(),
+        opened_levels(pathlib.Path(netlist).read_text()),
         "* Sparse 1.3 rather than KLU, which breaks .noise",
         ".option method=gear reltol=1e-4 sparse",
         "",
@@ -143,7 +175,8 @@ def settle(workdir, header, netlist, name, *, code, start_level, level, input_be
 def ramp_noise(workdir, header, netlist, code, levels, charging):
     """Ramp current at mid-swing and its noise density, with one steering path conducting."""
     name = "ramp_charge" if charging else "ramp_discharge"
-    on, off = ("xpr.nsg13_lv_pmos", "xnr.nsg13_lv_nmos") if charging else ("xnr.nsg13_lv_nmos", "xpr.nsg13_lv_pmos")
+    probes = steering_probes(pathlib.Path(netlist).read_text())
+    on, off = (probes["charge"], probes["discharge"]) if charging else (probes["discharge"], probes["charge"])
     hold = (levels["bottom"] + levels["top"]) / 2
     start = levels["bottom"] - 0.02 if charging else levels["top"] + 0.02
     nodes = settle(workdir, header, netlist, name, code=code, start_level=start, level=hold,
@@ -152,8 +185,8 @@ def ramp_noise(workdir, header, netlist, code, levels, charging):
         "op",
         "let q_level = v(xdut.q)",
         "let ramp_current = i(vhold)",
-        f"let on_device = @n.{PREFIX}.xsteer.{on}[ids]",
-        f"let off_device = @n.{PREFIX}.xsteer.{off}[ids]",
+        f"let on_device = {on}",
+        f"let off_device = {off}",
         "print q_level ramp_current on_device off_device",
         f"noise v(sense) vhold {FREQUENCIES}",
         "setplot noise1",
@@ -228,7 +261,7 @@ def trip_noise(workdir, header, netlist, code, tap, start, trip, q_high):
         f"let cmp_level = v({PREFIX}.cmp)",
         "let q_level = v(xdut.q)",
         "print cmp_level q_level",
-        f"noise v({PREFIX}.xcmp.d2) vhold {FREQUENCIES}",
+        f"noise v({comparator_node(pathlib.Path(netlist).read_text())}) vhold {FREQUENCIES}",
         "setplot noise1",
         f"wrdata {table} onoise_spectrum inoise_spectrum",
     ]
@@ -330,7 +363,7 @@ def main():
     worst, edge = jitter.worse(totals["rising"], totals["falling"])
     trips_seconds = math.hypot(trips["high"], trips["low"]) / parts[edge]["slope"]
 
-    print(f"estimate from .noise on the schematic, 1 uA, code {code}; the {edge} delay is the worse")
+    print(f"estimate from .noise, 1 uA, code {code}; the {edge} delay is the worse")
     print(f"rms_ps = {worst * 1e12:.2f}")
     print(f"rise_ps = {totals['rising'] * 1e12:.2f}")
     print(f"fall_ps = {totals['falling'] * 1e12:.2f}")

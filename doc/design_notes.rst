@@ -114,6 +114,15 @@ Delay at 20 uA
 Rise-to-fall error
     Three recorded attempts on the matched mirrors, at 1 uA and typical on the schematic: the V_DS-matched mirrors (-30 %, DC currents within 0.2 %), the dump followers and the narrow top segment (-2 % to -3.5 %), and the dump near vl (-0.1 % at typical, -0.05 % at slow_cold, +1.7 % at fast_hot, -3.0 % at slow_hot). The remaining spread over the corners follows how far each dump sits from its tap, which depends on the followers' V_GS at each corner.
 
+Failures met on the drawn core
+------------------------------
+
+Substrate ties inside the ramp mirror
+    The first routed core passed DRC and LVS but failed the latch-up rule LU.b in the project's rule script: the middle of the ramp mirror lay 43.75 um from the nearest substrate tie, because its poly fingers run through every row and only the ring around the 89.5 um by 210 um array tied the substrate. A single tie column at the VSS strip would still leave 23 um, so each row is now broken at strips 50 and 110 (node t49 of each half) with a 0.3 um ptap column in each gap, and the broken strips are joined on Metal2. The worst distance is 15.66 um, and the core grew from 51,799 um2 to 52,364 um2.
+
+Extracted core too slow to simulate
+    Magic extracts the core as 46,094 single fingers and 10,886 capacitors. An edges bench at typical took 484 s against 110 s on the schematic. Merging the parallel fingers back into 282 devices alone left a 300 ns transient at 61 s against 13 s, because the Metal3 links of the mirror cross every strip and couple each stack node to about 160 others, a dense block in the matrix. The couplings between two nodes inside the N0 and Nc stacks are now grounded at both ends (9,564 of them), which moved that transient's delay by 0.06 % (40.277 ns against 40.253 ns) and brought it to 15.7 s. Couplings to every other net are kept.
+
 Failures met on the first cut
 -----------------------------
 

@@ -61,7 +61,7 @@ Review of the plan
      - slow_cold: discharge stack and comparator input window do not fit 1.14 V
      - medium
      - taps moved to about 0.28 V and 0.46 V, dn held at vd, pc at vt, pair n-well on its common source
-     - row headroom_20u at slow_cold and fast_hot; the tail's V_SD check is open
+     - rows headroom_20u and tail_headroom at slow_cold and fast_hot; the tail misses its margin at slow_cold (open)
    * - R10
      - ss, -30 C, 1.14 V with bcs R and C: worst discharge headroom
      - medium

@@ -7,7 +7,7 @@ import re
 from gantry import measure, spice, trim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-LEVELS = [ROOT / "circuit" / "core.sp", ROOT / "circuit" / "gantry_delay.sp"]
+LEVELS = [ROOT / "circuit" / "gantry_delay.sp"]
 NOMINAL_NS_AT_1U = 40.0
 
 

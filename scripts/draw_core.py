@@ -348,9 +348,16 @@ def ramp_mirror():
     # N0 (A) and Nc (B) in rows of 0.5 um fingers, each row the two mirrored halves of one stack with VSS in
     # the middle: strip 0 is the drain, strip i the node t(i - 1) and strip 80 VSS. A sits above and below B.
     # A row flagged at an end carries the top segment there; 4 full rows and a half one give its 18 fingers.
+    # Every row breaks at strips 50 and 110 for a substrate tie column, which keeps the N+ within the 20 um
+    # of LU.b. A tie beside the VSS strip alone would leave parts of each half 23 um from a tie. A broken
+    # strip is drawn twice, 1.02 um apart, and its two copies meet on Metal2 over every row.
     cell = layout.create_cell("ramp_mirror")
     x, y = 6.0, 2.0
-    strip = [x + 0.15 + 0.51 * i for i in range(161)]
+    columns, gap = (50, 110), 1.02
+    strip = [x + 0.15 + 0.51 * i + gap * sum(i > column for column in columns) for i in range(161)]
+
+    def copies(i):
+        return [strip[i], strip[i] + gap] if i in columns else [strip[i]]
 
     # rows, with the middle bar that feeds the top segments of B. A top-segment gate that ends beside a
     # row needs 0.3 um rather than 0.21 um there, or its end cap comes within 0.07 um of that row's active.
@@ -361,20 +368,25 @@ def ramp_mirror():
         else:
             if previous and (row[1] != row[2] or previous[1] != previous[2]):
                 cursor += 0.09
-            ng = 158 + row[1] + row[2]
-            place(cell, "nmos", x + 0.51 * (1 - row[1]), cursor, w=f"{0.5 * ng}u", l="0.13u", ng=ng)
+            ends = [1 - row[1], *columns, 159 + row[2]]
+            for first, last in zip(ends, ends[1:]):
+                ng = last - first
+                place(cell, "nmos", copies(first)[-1] - 0.15, cursor, w=f"{0.5 * ng}u", l="0.13u", ng=ng)
             rows.append((cursor, *row))
             cursor += 0.71
         previous = row
     top = cursor - 0.21
     rect(cell, "GatPoly", strip[0] + 0.19, middle, strip[-1] - 0.19, middle + 0.2)
 
-    # gate bars, open where VSS passes
+    # gate bars, open where VSS and the tie columns pass, with the poly running on under the openings
+    openings = sorted([(strip[80] - 0.4, strip[80] + 0.4)] + [(strip[i] + 0.04, strip[i] + 0.98) for i in columns])
+    starts = [x - 1.3] + [high for _, high in openings]
+    stops = [low for low, _ in openings] + [strip[-1] - 0.19]
     for edge, below in ((y, True), (top, False)):
-        gate_bar(cell, x - 1.3, strip[80] - 0.4, edge, below)
-        gate_bar(cell, strip[80] + 0.4, strip[-1] - 0.19, edge, below)
+        for start, stop in zip(starts, stops):
+            gate_bar(cell, start, stop, edge, below)
         low, high = band(edge, 0.07, 0.43, below)
-        rect(cell, "GatPoly", strip[80] - 0.5, low, strip[80] + 0.5, high)
+        rect(cell, "GatPoly", x - 1.3, low, strip[-1] - 0.19, high)
         low, high = band(edge, 0.14, 0.42, below)
         via(cell, x - 1.3, low, x - 0.8, high)
     rect(cell, "Metal2", x - 1.2, y - 0.44, x - 0.9, top + 0.44)
@@ -388,7 +400,8 @@ def ramp_mirror():
             if i == 80:
                 continue
             spanned = [row[0] for row in block if (i > 0 or row[2]) and (i < 160 or row[3])]
-            rect(cell, "Metal1", strip[i] - 0.08, min(spanned), strip[i] + 0.08, max(spanned) + 0.5)
+            for position in copies(i):
+                rect(cell, "Metal1", position - 0.08, min(spanned), position + 0.08, max(spanned) + 0.5)
         full = [row[0] for row in block if row[2] and row[3]]
         plain = [row[0] for row in block if not (row[2] or row[3])]
         if stack == "B":
@@ -397,15 +410,25 @@ def ramp_mirror():
             full = [row for row in full if row > middle]
         tracks = [(min(full) + max(full) + 0.5) / 2 - 0.125] + [min(plain) + 0.3 + 0.55 * k for k in range(79)]
         for k, track in enumerate(tracks):
-            for i in (k, 160 - k):
-                via(cell, strip[i] - 0.13, track - 0.155, strip[i] + 0.13, track + 0.405)
-                via(cell, strip[i] - 0.13, track, strip[i] + 0.13, track + 0.25, "Metal2", "Metal3")
-            rect(cell, "Metal3", strip[k] - 0.15, track, strip[160 - k] + 0.15, track + 0.25)
+            for position in copies(k) + copies(160 - k):
+                via(cell, position - 0.13, track - 0.155, position + 0.13, track + 0.405)
+                via(cell, position - 0.13, track, position + 0.13, track + 0.25, "Metal2", "Metal3")
+            rect(cell, "Metal3", strip[k] - 0.15, track, copies(160 - k)[-1] + 0.15, track + 0.25)
             if stack == "A":
                 via(cell, strip[k] - 0.13, track, strip[k] + 0.13, track + 0.25, "Metal3", "Metal4")
                 links.setdefault(k, []).append(track)
         if stack == "B":
             port(cell, "Metal3", "dn", strip[120], tracks[0] + 0.125)
+
+        # bridges between the copies of a broken strip, clear of its link pads
+        pad = tracks[columns[0]]
+        for row in block:
+            if row[0] + 0.4 > pad - 0.4 and row[0] + 0.1 < pad + 0.65:
+                continue
+            for i in columns:
+                for position in copies(i):
+                    via(cell, position - 0.105, row[0] + 0.1, position + 0.105, row[0] + 0.4)
+                rect(cell, "Metal2", strip[i] - 0.105, row[0] + 0.1, strip[i] + gap + 0.105, row[0] + 0.4)
 
     # N0's halves above and below B, joined on Metal4
     for k, (low, high) in links.items():
@@ -415,6 +438,13 @@ def ramp_mirror():
     width, height = strip[-1] + 0.15 + 1.6, top + 1.7
     tie_ring(cell, 0, 0, width, height)
     rect(cell, "Metal1", strip[80] - 0.08, 0.5, strip[80] + 0.08, height - 0.5)
+
+    # tie columns, broken at the middle bar so that their pSD keeps its 0.31 um space
+    for i in columns:
+        left = strip[i] + 0.36
+        for low, high in ((y, middle - 0.09), (middle + 0.29, top)):
+            place(cell, "ptap1", left, low, w="0.3u", l=f"{high - low:.3f}u")
+        rect(cell, "Metal1", left, 0.5, left + 0.3, height - 0.5)
 
     # XMN under XMR, left of B's lower half
     xm, yn, yp = 2.0, blocks[1][20][0], blocks[1][20][0] + 16.0
@@ -796,8 +826,8 @@ def steer():
 
 # lower left corner and quarter turns of each block's bounding box in the core. The mirror lies on
 # its side with the XMR and XMN column on top, so db, von_n and von_p come up into the 8 um channel under
-# the DAC row.
-CORE_PLAN = {"ramp_mirror": (10, 10, 3), "dac_pair": (10, 108, 0), "steer": (190, 108, 0),
+# the DAC row. The mirror is placed by its top edge, at y = 99.5 under the channel.
+CORE_PLAN = {"ramp_mirror": (10, 7.96, 3), "dac_pair": (10, 108, 0), "steer": (190, 108, 0),
              "comparator": (168.6, 165, 0), "ramp_cap": (177, 148.5, 0), "divider": (88, 151, 0)}
 
 
@@ -947,8 +977,8 @@ def core():
     port(cell, "Metal5", "ICH", 170.0, 138.77)
     port(cell, "Metal4", "IHY", 130.0, 193.6)
     port(cell, "TopMetal1", "VDD", 50.0, 104.9)
-    rect(cell, "Metal1", 14.5, 10.1, 15.5, 10.9)
-    port(cell, "Metal1", "VSS", 15.0, 10.5)
+    rect(cell, "Metal1", 14.5, 8.06, 15.5, 8.86)
+    port(cell, "Metal1", "VSS", 15.0, 8.46)
     return cell
 
 

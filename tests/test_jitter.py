@@ -7,7 +7,8 @@ from benches import jitter as bench
 from gantry import jitter
 from gantry.measure import Edge
 
-CASES = pathlib.Path(__file__).resolve().parent / "cases"
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def decades(start, stop, per_decade=20):
@@ -194,11 +195,47 @@ def test_thermal_density_of_3_kohm():
 
 # ramp node brought out of the cell
 
+def schematic_netlist():
+    return "\n".join((ROOT / "circuit" / f"{name}.sp").read_text() for name in ("core", "steer", "comparator"))
+
+
 def test_opened_levels_bring_out_the_ramp():
-    text = bench.opened_levels()
+    text = bench.opened_levels(schematic_netlist())
     assert ".subckt core_open " in text and ".ends core_open" in text
     assert ".subckt gantry_delay_open " in text and " ramp core_open" in text
     assert "\n.subckt core " not in text and "\n.subckt gantry_delay " not in text
+
+
+def test_opened_levels_take_the_extracted_core():
+    text = bench.opened_levels((CASES / "extracted_core_part.spice").read_text())
+    assert ".subckt core_open IN q ICH IHY TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS ramp" in text
+    assert "X40 dn xsteer_gate_nr ramp VSS" in text
+
+
+def test_netlist_without_a_core_raises():
+    with pytest.raises(ValueError, match="0 subcircuits named core"):
+        bench.opened_levels((ROOT / "circuit" / "steer.sp").read_text())
+
+
+def test_steering_probes_in_the_schematic_core():
+    probes = bench.steering_probes(schematic_netlist())
+    assert probes == {"charge": "@n.xdut.xcore.xsteer.xpr.nsg13_lv_pmos[ids]",
+                      "discharge": "@n.xdut.xcore.xsteer.xnr.nsg13_lv_nmos[ids]"}
+    assert bench.comparator_node(schematic_netlist()) == "xdut.xcore.xcmp.d2"
+
+
+def test_steering_probes_in_the_extracted_core_by_their_nodes():
+    text = (CASES / "extracted_core_part.spice").read_text()
+    probes = bench.steering_probes(text)
+    assert probes == {"charge": "@n.xdut.xcore.x12.nsg13_lv_pmos[ids]",
+                      "discharge": "@n.xdut.xcore.x40.nsg13_lv_nmos[ids]"}
+    assert bench.comparator_node(text) == "xdut.xcore.xcmp_d2"
+
+
+def test_extracted_core_without_its_discharge_device_raises():
+    text = (CASES / "extracted_core_part.spice").read_text().replace("X40 dn xsteer_gate_nr ramp", "X40 dn xsteer_gate_nr nx")
+    with pytest.raises(ValueError, match="0 sg13_lv_nmos devices between ramp and dn"):
+        bench.steering_probes(text)
 
 
 def test_opening_a_level_without_its_child_raises():
