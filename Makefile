@@ -54,7 +54,9 @@ layout: gds
 	$(PYTHON) scripts/rule_check.py build/layout/core.gds --cell core | tee build/layout/rule_check.log; \
 	exit $${PIPESTATUS[0]}
 
-# Magic's extraction of the core, reduced for the transient benches
+# Magic's extraction of the core, reduced for the transient benches; the core's configuration names
+# the reduced netlist, which does not exist yet, so the extraction reads a copy without that line
 extracted: layout
-	signoff extract $(CORE_CONFIG) core --out build/extract --to build/extracted/magic
+	grep -v '^extracted = ' $(CORE_CONFIG) > build/extract.toml
+	signoff extract build/extract.toml core --out build/extract --to build/extracted/magic
 	$(PYTHON) scripts/reduce_extracted.py build/extracted/magic/core.spice build/extracted/core.spice
