@@ -22,10 +22,10 @@ def core_text(netlist_text):
 
 
 def opened_levels(netlist_text):
-    """core and gantry_delay with the ramp node brought out as their last pin."""
+    """core and gantry_delay with the ramp node brought out as their last pin, and q after it on gantry_delay."""
     texts = {level.stem: level.read_text() for level in cell.LEVELS}
     core = _open(core_text(netlist_text), "core", [])
-    delay = _open(texts["gantry_delay"], "gantry_delay", ["core"])
+    delay = _open(texts["gantry_delay"], "gantry_delay", ["core"], ["ramp", "q"])
     return core + "\n" + delay
 
 
@@ -52,8 +52,8 @@ def comparator_node(netlist_text):
     return f"{PREFIX}.xcmp_d2" if re.search(r"\sxcmp_d2\s", core_text(netlist_text)) else f"{PREFIX}.xcmp.d2"
 
 
-def _open(text, name, children):
-    text, heads = re.subn(rf"^\.subckt\s+{name}\s+(.*?)\s*$", rf".subckt {name}_open \1 ramp",
+def _open(text, name, children, extra=("ramp",)):
+    text, heads = re.subn(rf"^\.subckt\s+{name}\s+(.*?)\s*$", rf".subckt {name}_open \1 {' '.join(extra)}",
                           text, flags=re.MULTILINE | re.IGNORECASE)
     text, ends = re.subn(rf"^\.ends(\s+{name})?\s*$", f".ends {name}_open", text,
                          flags=re.MULTILINE | re.IGNORECASE)
@@ -67,7 +67,7 @@ def _open(text, name, children):
     return text
 
 
-def fixture(header, netlist, *, code, input_source, hold_source, control, nodesets=None):
+def fixture(header, netlist, *, code, input_source, hold_source, control, nodesets=None, q_hold=None):
     """Whole cell with its ramp node held by a source, IN driven through a copy of out_buffer."""
     pins = " ".join(f"t{bit}" for bit in (3, 2, 1, 0))
     levels = trim.code_pins(code)
@@ -95,7 +95,12 @@ def fixture(header, netlist, *, code, input_source, hold_source, control, nodese
         "",
         f"vsrc src 0 {input_source}",
         "xdrv src in aux 0 out_buffer",
-        f"xdut in out ich ihy {pins} vdd 0 ramp gantry_delay_open",
+        f"xdut in out ich ihy {pins} vdd 0 ramp qpin gantry_delay_open",
+        *([] if q_hold is None else [
+            "* q tied to its state through 100 Ohm, which carries no current there; the C-element holds q in",
+            "* both states while IN and cmp disagree, and an operating point otherwise may land in the other,",
+            "* where q's own inverter holds out against 10 kOhm",
+            f"rqhold qpin {q_hold} 100"]),
         "",
         "* ramp held by a source, its current read by a noiseless 1 Ohm CCVS",
         f"vhold ramp 0 {hold_source}",
@@ -183,7 +188,7 @@ def ramp_noise(workdir, header, netlist, code, levels, charging):
                    input_before=not charging, input_after=charging)
     control = [
         "op",
-        "let q_level = v(xdut.q)",
+        "let q_level = v(qpin)",
         "let ramp_current = i(vhold)",
         f"let on_device = {on}",
         f"let off_device = {off}",
@@ -194,7 +199,7 @@ def ramp_noise(workdir, header, netlist, code, levels, charging):
     ]
     level_in = "{vdd}" if charging else "0"
     text = fixture(header, netlist, code=code, input_source=level_in, hold_source=f"dc {hold:.9g} ac 1",
-                   control=control, nodesets=nodes)
+                   control=control, nodesets=nodes, q_hold="0" if charging else "vdd")
     log = spice.run(text, workdir, name)
     values = spice.read_measures(log, ["q_level", "ramp_current", "on_device", "off_device"])
     vdd = supply(header)
@@ -211,38 +216,41 @@ def ramp_noise(workdir, header, netlist, code, levels, charging):
 
 
 def balance(workdir, header, netlist, code, tap, start, stop, q_high):
-    """Ramp level at which the comparator output crosses half the supply, from a DC sweep.
+    """Ramp level at which the comparator output crosses half the supply, from DC sweeps.
 
-    The sweep starts beyond both taps, where q has one solution, and IN is set so
-    that the C-element keeps q through the trip.
+    A sweep in 0.5 mV steps from beyond both taps finds the trip, and a second one in
+    2 uV steps over 1 mV either side of it finds the balance, which the gain of the stage
+    (about 1 V/mV at slow_cold) needs. IN is set so that the C-element keeps q through the trip.
     """
-    name = "sweep_" + tap
-    step = 5e-4 if stop > start else -5e-4
+    sense = 1 if stop > start else -1
+    coarse = _sweep(workdir, header, netlist, code, f"sweep_{tap}", start, stop, sense * 5e-4, q_high)
+    return _sweep(workdir, header, netlist, code, f"sweep_{tap}_fine", coarse - sense * 1e-3,
+                  coarse + sense * 1e-3, sense * 2e-6, q_high)
+
+
+def _sweep(workdir, header, netlist, code, name, start, stop, step, q_high):
     table = f"{name}.txt"
     control = [
-        f"save v({PREFIX}.cmp) v(xdut.q)",
-        f"dc vhold {start:.6g} {stop:.6g} {step:.6g}",
-        f"wrdata {table} v({PREFIX}.cmp) v(xdut.q)",
+        f"save v({PREFIX}.cmp) v(qpin)",
+        f"dc vhold {start:.9g} {stop:.9g} {step:.6g}",
+        f"wrdata {table} v({PREFIX}.cmp) v(qpin)",
     ]
     level_in = "{vdd}" if q_high else "0"
-    text = fixture(header, netlist, code=code, input_source=level_in, hold_source=f"dc {start:.9g}", control=control)
+    text = fixture(header, netlist, code=code, input_source=level_in, hold_source=f"dc {start:.9g}", control=control,
+                   q_hold="vdd" if q_high else "0")
     spice.run(text, workdir, name)
-    columns = spice.read_table(pathlib.Path(workdir) / table, [f"v({PREFIX}.cmp)", "v(xdut.q)"])
+    columns = spice.read_table(pathlib.Path(workdir) / table, [f"v({PREFIX}.cmp)", "v(qpin)"])
     sweep = next(iter(columns.values()))
     vdd = supply(header)
     compare = columns[f"v({PREFIX}.cmp)"]
-    # q need only hold until cmp crosses: at fast_hot a DC sweep lands on the C-element's
-    # other state at the step where cmp switches, and nothing after that step is used
-    flipped = next((index for index, level in enumerate(compare) if (level > vdd / 2) != (compare[0] > vdd / 2)),
-                   len(compare))
-    if any((level > vdd / 2) != q_high for level in columns["v(xdut.q)"][:flipped]):
-        raise spice.SimulationError(f"{name}: q left its state before the comparator crossed")
+    if any((level > vdd / 2) != q_high for level in columns["v(qpin)"]):
+        raise spice.SimulationError(f"{name}: q left its state during the sweep")
     if step < 0:
         sweep, compare = sweep[::-1], compare[::-1]
     found = measure.crossings(sweep, compare, vdd / 2)
     if len(found) != 1:
         raise spice.SimulationError(f"{name}: the comparator crosses {len(found)} times between "
-                                    f"{start:.3g} V and {stop:.3g} V")
+                                    f"{start:.4g} V and {stop:.4g} V")
     return found[0].time
 
 
@@ -259,7 +267,7 @@ def trip_noise(workdir, header, netlist, code, tap, start, trip, q_high):
     control = [
         "op",
         f"let cmp_level = v({PREFIX}.cmp)",
-        "let q_level = v(xdut.q)",
+        "let q_level = v(qpin)",
         "print cmp_level q_level",
         f"noise v({comparator_node(pathlib.Path(netlist).read_text())}) vhold {FREQUENCIES}",
         "setplot noise1",
@@ -267,13 +275,12 @@ def trip_noise(workdir, header, netlist, code, tap, start, trip, q_high):
     ]
     level_in = "{vdd}" if q_high else "0"
     text = fixture(header, netlist, code=code, input_source=level_in, hold_source=f"dc {trip:.9g} ac 1",
-                   control=control, nodesets=nodes)
+                   control=control, nodesets=nodes, q_hold="vdd" if q_high else "0")
     log = spice.run(text, workdir, name)
     values = spice.read_measures(log, ["cmp_level", "q_level"])
     vdd = supply(header)
     if (values["q_level"] > vdd / 2) != q_high:
         raise spice.SimulationError(f"{name}: q is {values['q_level']:.3g} V, the wrong state")
-    # the 0.5 mV sweep leaves the balance a few tens of uV off at slow_cold, where cmp then sits at 0.16 V;
     # a point off balance lowers the stage's gain, so the noise referred to the ramp can only come out higher
     if not 0.1 * vdd < values["cmp_level"] < 0.9 * vdd:
         raise spice.SimulationError(f"{name}: comparator not balanced, cmp at {values['cmp_level']:.3g} V")

@@ -244,10 +244,20 @@ The steady delay at 1 uA is 38.5 ns (typical) to 47.1 ns (slow_cold) in the same
 
 The jitter figures are estimates from .noise at fixed operating points, because ngspice has no periodic noise analysis and its devices are silent in transient. The cell is trimmed at the corner's process, 1.2 V and 27 C, and a transient at the corner's own supply and temperature gives each ramp's slope and duration. With the ramp node held at mid-swing by a source, .noise reads the ramp current, once with the charge path conducting and once with the discharge path, and the density is weighted by the ramp's own integration window. With the ramp held where the comparator balances, at each tap in turn, .noise at the comparator's gain node gives the noise of the taps and the comparator, referred to the ramp by the stage's low-frequency gain. Everything is integrated from 10 kHz, since the DLL tracks slower wander. Each delay carries its ramp noise and the noise of both trips, counted as independent, so the estimate errs high.
 
-Area
-----
+Layout and extraction
+---------------------
 
-The routed core measures about 277 um by 187 um (51,800 um2, 386 devices). The figure comes from the drawing script (``make layout``) and from DRC and LVS of the core and of each block alone through the sign-off command, run outside CI in scratch configurations; CI does not yet draw or check the layout.
+.. figure:: core_layout.png
+
+   The drawn core, from ``build/layout/core.gds`` (``make gds``, then ``scripts/plot_layout.py``). The ramp mirror lies along the bottom, the DAC pair above it, the divider and comparator at the top and the switch stage under its two 3 pF MIMs on the right.
+
+The core (the ramp capacitor, the switch stage, both DACs with N0 and Nc, the comparator and the divider) is drawn by ``scripts/draw_core.py`` with the kit's PCells. The two DACs are interleaved common-centroid with a ring of dummies, the divider's rppd units sit in one row with dummy ends, and every block has a substrate tie ring. The ramp mirror's rows are broken twice for substrate tie columns, so that no N+ area lies more than 20 um from a tie. ``ramp_bias`` and ``out_buffer`` stay outside the core and are simulated from their schematics.
+
+CI draws the core, measures the kit's rules LU.b and wide-metal spacing on it with ``scripts/rule_check.py``, and runs the sign-off command on the core's own configuration (``signoff/core.toml``): DRC, LVS, extraction, area and a short bench of the drawn core alone at every corner (``benches/core.sp``, one q edge for every IN edge at 1 uA). Two planted faults run there: a Via1 left out of the von_p route in the drawing, and the switch stage's discharge pair with swapped gate drives in its schematic. LVS catches both.
+
+Magic's capacitance extraction of the core holds 46,094 single fingers and 10,886 capacitors. ``scripts/reduce_extracted.py`` merges the parallel fingers into 282 multi-finger devices with summed areas and perimeters, and grounds the couplings between two nodes inside the N0 and Nc stacks at both ends, because those couplings form a dense block that made every time step about six times slower. In a 300 ns transient at typical, made by hand and not kept, grounding them moved the delay from 40.277 ns to 40.253 ns. Couplings to every other net are kept. The sign-off command checks that the reduced netlist matches the schematic and holds Magic's capacitance, and every whole-cell bench simulates it.
+
+The core measures 277.0 um by 189.0 um, 52,364 um2 (figure core.area_um2 of the sign-off run, CI run CIRUN). The blocks' bounding boxes are:
 
 .. list-table::
    :header-rows: 1
@@ -258,23 +268,21 @@ The routed core measures about 277 um by 187 um (51,800 um2, 386 devices). The f
    * - DAC pair, 66 units common-centroid with a ring of dummies
      - 176.0 by 38.9
      - 6846
-   * - N0 and Nc
-     - 89.6 by 210.4
-     - 18840
+   * - N0 and Nc, with two substrate tie columns
+     - 91.6 by 210.4
+     - 19269
    * - switch stage, under its two 3 pF MIMs
-     - 94.8 by 49.4
+     - 94.9 by 49.4
      - 4689
    * - comparator
-     - 35.0 by 31.2
+     - 35.1 by 31.3
      - 1096
    * - divider
      - 76.3 by 39.7
      - 3030
    * - ramp capacitor
-     -
+     - 11.3 by 13.2
      - 149
-
-The same runs extracted the routed core's wiring at 13 fF on the ramp and 25 fF on dn, against the estimates of 4 fF and 10 fF that the schematic figures above use.
 
 Open items
 ----------

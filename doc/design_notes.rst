@@ -123,6 +123,12 @@ Substrate ties inside the ramp mirror
 Extracted core too slow to simulate
     Magic extracts the core as 46,094 single fingers and 10,886 capacitors. An edges bench at typical took 484 s against 110 s on the schematic. Merging the parallel fingers back into 282 devices alone left a 300 ns transient at 61 s against 13 s, because the Metal3 links of the mirror cross every strip and couple each stack node to about 160 others, a dense block in the matrix. The couplings between two nodes inside the N0 and Nc stacks are now grounded at both ends (9,564 of them), which moved that transient's delay by 0.06 % (40.277 ns against 40.253 ns) and brought it to 15.7 s. Couplings to every other net are kept.
 
+Jitter bench on the extracted core
+    The first CI run on the extracted core stopped the jitter bench at slow_cold: the operating point of the noise run at the vh trip landed with q high, the other state that the C-element holds while IN and cmp disagree, although the run was seeded from a settled transient. The noise runs and the balance sweeps now tie q to its state through 100 Ohm, which carries no current in that state (10 kOhm was not enough, because q's own inverter held out against it at 0.87 V). The balance then also missed by enough to leave cmp at 0.04 V, because the stage's gain at slow_cold is about 1 V/mV against the sweep's 0.5 mV steps, so a second sweep in 2 uV steps over 1 mV either side now finds it.
+
+Sign-off run too long on the extracted core
+    The same CI run took 33 minutes, against 30, because every capacitor of the extraction stayed a separate element (20,461 after grounding the stack couplings), which made the whole-cell benches 1.6 to 2 times slower than on the schematic. Parallel capacitors between the same two nets are now summed (1,333 remain), and a 300 ns transient then ran in 14.0 s against 13.1 s on the schematic, with the same delay as before the merge.
+
 Failures met on the first cut
 -----------------------------
 

@@ -1,4 +1,4 @@
-"""Reduce an extracted netlist for transient runs: merge parallel MOS fingers, ground couplings inside the mirror stacks."""
+"""Reduce an extracted netlist for transient runs: merge parallel MOS fingers and parallel capacitors, ground couplings inside the mirror stacks."""
 
 import argparse
 import re
@@ -82,16 +82,28 @@ def merge(lines):
 
 
 def ground_couplings(lines):
-    reduced, grounded = [], 0
+    """Capacitors summed by pair of nets, with couplings inside the stacks moved to VSS at both ends."""
+    kept, totals, grounded = [], {}, 0
     for line in lines:
         fields = line.split()
-        if line[:1] in "Cc" and len(fields) == 4 and STACK_NET.match(fields[1]) and STACK_NET.match(fields[2]):
-            reduced.append(f"{fields[0]}a {fields[1]} VSS {fields[3]}")
-            reduced.append(f"{fields[0]}b {fields[2]} VSS {fields[3]}")
+        if not (line[:1] in "Cc" and len(fields) == 4):
+            kept.append(line)
+            continue
+        value_farad = value(fields[3])
+        if STACK_NET.match(fields[1]) and STACK_NET.match(fields[2]):
+            pairs = [(fields[1], "VSS"), (fields[2], "VSS")]
             grounded += 1
         else:
-            reduced.append(line)
-    return reduced, grounded
+            pairs = [(fields[1], fields[2])]
+        for pair in pairs:
+            key = tuple(sorted(pair))
+            totals[key] = totals.get(key, 0.0) + value_farad
+    capacitors = [f"C{index} {first} {second} {total:.6g}" for index, ((first, second), total) in enumerate(totals.items())]
+    ends = [line for line in kept if line.lower().startswith(".ends")]
+    if len(ends) != 1:
+        raise NetlistError(f"{len(ends)} .ends lines, expected one")
+    body = [line for line in kept if not line.lower().startswith(".ends")]
+    return body + capacitors + ends, grounded
 
 
 def main(argv=None):
@@ -111,8 +123,10 @@ def main(argv=None):
     except (OSError, NetlistError) as error:
         print(f"reduce_extracted: {args.extracted}: {error}", file=sys.stderr)
         return 1
+    capacitors = sum(1 for line in others if line[:1] in "Cc")
     note = (f"* written by scripts/reduce_extracted.py: {len(merged)} MOS devices after merging parallel "
-            f"fingers, {grounded} couplings inside the mirror stacks grounded at both ends")
+            f"fingers, {grounded} couplings inside the mirror stacks grounded at both ends, {capacitors} capacitors "
+            f"after merging parallel ones")
     with open(args.reduced, "w") as handle:
         handle.write("\n".join([*header, note, *merged, *others]) + "\n")
     print(note[2:])

@@ -202,7 +202,8 @@ def schematic_netlist():
 def test_opened_levels_bring_out_the_ramp():
     text = bench.opened_levels(schematic_netlist())
     assert ".subckt core_open " in text and ".ends core_open" in text
-    assert ".subckt gantry_delay_open " in text and " ramp core_open" in text
+    assert ".subckt gantry_delay_open IN OUT ICH IHY TRIM3 TRIM2 TRIM1 TRIM0 VDD VSS ramp q" in text
+    assert " ramp core_open" in text
     assert "\n.subckt core " not in text and "\n.subckt gantry_delay " not in text
 
 

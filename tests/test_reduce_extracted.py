@@ -49,7 +49,7 @@ def test_series_and_other_lengths_stay_apart(tmp_path):
 def test_other_lines_are_kept(tmp_path):
     _, target = merged_devices(tmp_path)
     text = target.read_text()
-    assert "X6 b VSS cap_cmim l=10u w=10u" in text and "C1 a VSS 1e-15" in text
+    assert "X6 b VSS cap_cmim l=10u w=10u" in text and "C0 VSS a 1e-15" in text
     assert text.splitlines()[1].startswith(".subckt pair") and text.rstrip().endswith(".ends")
 
 
@@ -74,5 +74,16 @@ def test_couplings_inside_a_stack_are_grounded_at_both_ends(tmp_path):
     status, target = merged_devices(tmp_path, text)
     lines = target.read_text().splitlines()
     assert status == 0
-    assert "C1a xmir_xn0_xt1_n3 VSS 2e-15" in lines and "C1b xmir_xnc_t0 VSS 2e-15" in lines
-    assert "C2 xmir_xn0_t0 dn 3e-15" in lines
+    capacitors = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("C")}
+    assert capacitors == {("VSS", "xmir_xn0_xt1_n3"): pytest.approx(2e-15),
+                          ("VSS", "xmir_xnc_t0"): pytest.approx(2e-15),
+                          ("dn", "xmir_xn0_t0"): pytest.approx(3e-15)}
+
+
+def test_parallel_capacitors_are_summed(tmp_path):
+    text = (CASES / "fingers.spice").read_text().replace("C1 a VSS 1e-15", "C1 a VSS 1e-15\nC2 VSS a 0.5f\nC3 a b 2f")
+    status, target = merged_devices(tmp_path, text)
+    lines = [line for line in target.read_text().splitlines() if line.startswith("C")]
+    assert status == 0 and len(lines) == 2
+    capacitors = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines}
+    assert capacitors == {("VSS", "a"): pytest.approx(1.5e-15), ("a", "b"): pytest.approx(2e-15)}

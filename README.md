@@ -38,14 +38,14 @@ The jitter figure is an estimate from .noise of the ramp sources, the divider an
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the project's machines, together with ngspice 45 and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`: every item that fails is listed with its reason in [signoff/pending](signoff/pending), which CI prints.
+The project needs the `signoff` command, which is installed on the project's machines, together with ngspice 45, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`: every item that fails is listed with its reason in [signoff/pending](signoff/pending), which CI prints.
 
 On a fresh machine of this kind, from the repository's root:
 
 | Job | Command |
 |---|---|
-| Main job, the sign-off run | `python3 -m pip install -r requirements.txt && make signoff` |
-| Tests: generated netlists, pytest, then the sign-off run | `python3 -m pip install -r requirements.txt && make test` |
+| Main job, the drawn core and the sign-off runs | `python3 -m pip install -r requirements.txt && make signoff` |
+| Tests: generated netlists, pytest, the drawn core, then the sign-off runs | `python3 -m pip install -r requirements.txt && make test` |
 
 CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It passes on `SIGNOFF OPEN` or `SIGNOFF PASS` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On 8 cores the whole of `.ci/run` took about 28 minutes in run b646bf5.
 
@@ -53,12 +53,12 @@ CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It pas
 
 | Path | Contents |
 |---|---|
-| `circuit/` | one block a file: `ramp_bias`, `trim_dac` (typed out by `scripts/gen_trim_dac.py`), `ramp_mirror`, `steer`, `comparator`, `divider`, `ramp_cap`, `out_buffer`, and the levels `core` and `gantry_delay`, which only instantiate and carry the estimated wire loads |
-| `benches/` | deck benches (`function`, `hold`, `divide`) with their post scripts, and command benches (`trim`, `sweep`, `mismatch`, `jitter`, `supply`, `edges`, `comparator`, `dc`) |
+| `circuit/` | one block a file: `ramp_bias`, `trim_dac` (typed out by `scripts/gen_trim_dac.py`), `ramp_mirror`, `steer`, `comparator`, `divider`, `ramp_cap`, `out_buffer`, and the levels `core` and `gantry_delay`, which only instantiate (`gantry_delay` carries the estimated wire loads outside the drawn core) |
+| `benches/` | deck benches (`function`, `hold`, `divide`, and `core` for the drawn core alone) with their post scripts, and command benches (`trim`, `sweep`, `mismatch`, `jitter`, `supply`, `edges`, `comparator`, `dc`) |
 | `gantry/` | running ngspice, edge, delay and ramp measurement, DC figures, the production trim procedure, the jitter integration, edge counting |
-| `scripts/` | the DAC netlist generator, the datasheet plots, the drawing of the core's blocks with the kit's PCells (`draw_core.py`) and the measurement of the kit's rules LU.b and wide-metal spacing on a GDS (`rule_check.py`) |
-| `signoff/` | the locked limits (copied unchanged), the configuration and the pending list |
-| `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted fault in `tests/faults/` |
+| `scripts/` | the DAC netlist generator, the datasheet plots, the drawing of the core with the kit's PCells (`draw_core.py`), the measurement of the kit's rules LU.b and wide-metal spacing on a GDS (`rule_check.py`), the reduction of the core's extraction for the transient benches (`reduce_extracted.py`) and the layout plot (`plot_layout.py`) |
+| `signoff/` | the locked limits (copied unchanged), the cell's configuration, the drawn core's configuration and the pending list |
+| `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and plots (`make plots` redraws the plots from a sign-off run) |
 
-The planted fault swaps the gate drives of the discharge steering pair, and the row `function_typical` catches it. `make layout` draws the core's blocks into `build/layout/core.gds` and runs the rule measurement on it; it is not part of CI yet, because the core's extracted re-simulation is not built.
+`make test` draws the core (`make gds`), measures LU.b and the wide-metal spacing on it (`make layout`), extracts it and reduces the extraction (`make extracted`), and then runs the sign-off command on the drawn core's configuration and on the cell's at the same time. The core's configuration holds DRC, LVS, extraction, area, a bench of the core alone and the two planted faults: a via left out of the von_p route in the drawing, and swapped gate drives of the discharge steering pair in the switch stage's schematic, both caught by LVS.
