@@ -5,7 +5,7 @@ gantry-delay is a current-controlled delay cell for the delay line of a DLL on I
 
     delay = C_r * m_h * I_hy * R_2 / (k * I_ch) + t_int
 
-A 4-bit trim sets k = (18 + code) / 22 for both ramp currents together. The charge current comes from a PMOS DAC of 2 um by 10 um units, and the discharge current from a second, interleaved DAC through a 1:1 mirror of large 0.13 um NMOS stacks. Every figure below comes from ngspice on the schematic with estimated wire loads. The core is drawn and routed, but it has not been extracted and re-simulated, so no figure is from an extracted netlist. The run that made each figure is named beside it.
+A 4-bit trim sets k = (18 + code) / 22 for both ramp currents together. The charge current comes from a PMOS DAC of 2 um by 10 um units, and the discharge current from a second, interleaved DAC through a 1:1 mirror of large 0.13 um NMOS stacks. The core is drawn, and every whole-cell figure below comes from ngspice on the core's capacitance extraction, with ``ramp_bias`` and ``out_buffer`` on their schematics and estimated wire loads between them and the core. The comparator and DC rows simulate single blocks on their schematics. The run that made each figure is named beside it.
 
 Pins
 ----
@@ -63,9 +63,9 @@ The production trim runs once per part at 1.2 V and 27 C. It measures one mean d
 Results
 -------
 
-All figures are from the schematic with estimated wire loads, made by the CI run of ``signoff run signoff/gantry_delay.toml`` on commit b646bf5 in a clean clone (run b646bf5 below). The corners are those of the locked limits: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -30 C, wcs R and C), slow_hot (ss, 1.14 V, 125 C, wcs R and C) and fast_hot (ff, 1.26 V, 125 C, bcs R and C). The rows below the jitter row are the design review's own checks; some hold at fewer corners, as named in the limit column.
+All figures come from the CI run of ``make test`` on commit d929a43 in a clean clone with an empty HOME (run d929a43 below). The whole-cell rows (trim, delay, jitter, function, hold, divided mode, slopes, stop time, supply and rise-to-fall) simulate the core's reduced capacitance extraction, and the comparator and DC rows (comparator trip and tail, copy ratio, zero input, trim steps, DAC matching, charge against discharge, headroom) simulate single blocks on their schematics. The corners are those of the locked limits: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -30 C, wcs R and C), slow_hot (ss, 1.14 V, 125 C, wcs R and C) and fast_hot (ff, 1.26 V, 125 C, bcs R and C). The rows below the jitter row are the design review's own checks; some hold at fewer corners, as named in the limit column, and a figure at another corner is printed by the same bench but not judged.
 
-.. list-table:: Run b646bf5, schematic
+.. list-table:: Run d929a43, whole cell on the extracted core, blocks on their schematics
    :header-rows: 1
 
    * - Figure
@@ -76,34 +76,34 @@ All figures are from the schematic with estimated wire loads, made by the CI run
      - fast_hot
    * - Trim code picked
      - 0 to 15
-     - 6
-     - 10
-     - 10
-     - 2
+     - 7
+     - 12
+     - 12
+     - 3
    * - Trimmed delay at 1 uA, 1.2 V, 27 C (ns)
      - 37.6 to 42.4
-     - 39.83
-     - 40.96
-     - 40.96
-     - 39.62
+     - 40.54
+     - 41.33
+     - 41.33
+     - 39.52
    * - Delay at 20 uA (ns)
      - 4.0 or less (stretch 2.5)
-     - 4.72
-     - 5.87
-     - 5.64
-     - 4.35
+     - 5.66
+     - 7.27
+     - 6.97
+     - 5.06
    * - Delay at 1 uA, corner's supply and temperature (ns)
      - 
-     - 39.83
-     - 42.67
-     - 42.01
-     - 38.36
+     - 40.54
+     - 43.27
+     - 42.42
+     - 38.47
    * - Delay at 100 nA (ns)
      - 200 or more
-     - 298.9
-     - 305.1
-     - 286.1
-     - 309.3
+     - 304.0
+     - 304.8
+     - 289.4
+     - 317.8
    * - Delay monotonic from 20 uA to 100 nA
      - yes
      - 1
@@ -112,10 +112,10 @@ All figures are from the schematic with estimated wire loads, made by the CI run
      - 1
    * - Estimated rms jitter at 1 uA (ps)
      - 250 or less
-     - 168.3
-     - 144.9
-     - 172.9
-     - 236.2
+     - 160.2
+     - 134.8
+     - 160.3
+     - 222.2
    * - Function from a supply ramp (edges_ok)
      - 1
      - 1
@@ -136,34 +136,40 @@ All figures are from the schematic with estimated wire loads, made by the CI run
      - 0
    * - Slope ratio at 1 uA (%)
      - -0.3 to 0.3
-     - 0.30
-     - 0.26
-     - 0.78
-     - 0.58
+     - 0.87
+     - 0.61
+     - 1.27
+     - 1.17
    * - Crossing to ramp stop at 20 uA (ns)
      - 0.5 or less
-     - 1.74
-     - 2.29
-     - 2.16
-     - 1.78
+     - 2.22
+     - 2.97
+     - 2.82
+     - 2.20
    * - Comparator, crossing to cmp at 120 mV/ns (ns)
      - 0.5 or less (slow corners)
      - 
      - 1.46
      - 1.53
+     - 1.35
+   * - Comparator tail above V_DSsat, both inputs at vh, 20 uA (mV)
+     - 30 or more (slow_cold, fast_hot)
      - 
+     - -68
+     - -82
+     - 202
    * - Copy ratio change, 1 uA to 100 nA (%)
      - 2 or less (hot corners)
-     - 13.1
-     - 11.8
-     - 14.7
-     - 3.0
+     - 13.4
+     - 12.1
+     - 14.9
+     - 2.9
    * - Ramp current with no I_ch (nA)
      - 5 or less (hot corners)
-     - 17.0
-     - 17.5
-     - 22.9
-     - 6.5
+     - 18.2
+     - 19.1
+     - 24.8
+     - 6.7
    * - Trim step error at 100 nA (%)
      - 2 or less (fast_hot)
      - 3.23
@@ -178,18 +184,18 @@ All figures are from the schematic with estimated wire loads, made by the CI run
      - 5.50
    * - Discharge at vl against charge at vh, 1 uA (%)
      - 0.2 or less (typical)
-     - 1.17
      - 1.15
-     - 1.13
-     - 1.42
+     - 1.11
+     - 1.11
+     - 1.40
    * - Current lost 50 mV past a tap, 20 uA (%)
      - 2 or less (slow_cold, fast_hot)
-     - 0.56
-     - 0.22
-     - 0.60
-     - 1.69
+     - 0.59
+     - 0.24
+     - 0.65
+     - 1.77
 
-.. list-table:: Run b646bf5, schematic, typical only
+.. list-table:: Run d929a43, extracted core, typical only
    :header-rows: 1
 
    * - Figure
@@ -197,12 +203,12 @@ All figures are from the schematic with estimated wire loads, made by the CI run
      - Value
    * - Supply current, 20 uA, 10 MHz, control currents included (uA)
      - 150 or less
-     - 116.3
+     - 118.6
    * - Rise-to-fall error at 1 uA, 30 trimmed mismatch samples (%)
      - -3 to 3 as mean plus and minus 3 sigma
-     - mean 0.81, sigma 2.02, mean and 3 sigma from -5.25 to 6.87, samples from -4.71 to 4.23 (unmet)
+     - mean -0.04, sigma 1.59, mean and 3 sigma from -4.82 to 4.74, samples from -2.30 to 2.96 (unmet)
 
-.. list-table:: Run b646bf5, hold bench at 1 uA, 200 us each way
+.. list-table:: Run d929a43, extracted core, hold bench at 1 uA, 200 us each way
    :header-rows: 1
 
    * - Corner
@@ -211,35 +217,35 @@ All figures are from the schematic with estimated wire loads, made by the CI run
      - Ramp drift over the high hold (mV)
      - Ramp drift over the low hold (mV)
    * - typical
-     - 14.8
-     - 49.3
-     - -155.9
-     - -76.8
+     - 16.7
+     - 51.8
+     - -153.4
+     - -75.7
    * - slow_cold
-     - 22.4
-     - 57.3
-     - -146.6
-     - -71.8
+     - 25.6
+     - 60.4
+     - -144.3
+     - -68.9
    * - slow_hot
-     - 55.3
-     - 0.59
-     - +59.8
-     - +263.9
+     - 58.3
+     - 1.09
+     - +56.0
+     - +263.4
    * - fast_hot
-     - 0.36
-     - 46.0
-     - -317.3
-     - -1.4
+     - 0.60
+     - 48.1
+     - -315.6
+     - -1.1
 
-The steady delay at 1 uA is 38.5 ns (typical) to 47.1 ns (slow_cold) in the same runs. A hold of 200 us moves the first delay after it by up to the whole delay, because the parked ramp drifts by up to 0.32 V (fast_hot); a DLL should not take the first edge after a long hold as a measurement.
+The steady delay at 1 uA is 33.2 ns (fast_hot) to 50.4 ns (slow_cold) in the same runs. A hold of 200 us moves the first delay after it by up to the whole delay, because the parked ramp drifts by up to 0.32 V (fast_hot); a DLL should not take the first edge after a long hold as a measurement.
 
 .. figure:: delay_vs_ich.png
 
-   Delay against I_ch at the trimmed code, each corner, run b646bf5 (schematic). The dotted lines are the 4 ns and 200 ns limits.
+   Delay against I_ch at the trimmed code, each corner, run d929a43 (extracted core). The dotted lines are the 4 ns and 200 ns limits.
 
 .. figure:: rise_fall_mismatch.png
 
-   Rise-to-fall error of 30 mismatch samples at typical and 1 uA, each trimmed, run b646bf5 (schematic).
+   Rise-to-fall error of 30 mismatch samples at typical and 1 uA, each trimmed, run d929a43 (extracted core).
 
 
 The jitter figures are estimates from .noise at fixed operating points, because ngspice has no periodic noise analysis and its devices are silent in transient. The cell is trimmed at the corner's process, 1.2 V and 27 C, and a transient at the corner's own supply and temperature gives each ramp's slope and duration. With the ramp node held at mid-swing by a source, .noise reads the ramp current, once with the charge path conducting and once with the discharge path, and the density is weighted by the ramp's own integration window. With the ramp held where the comparator balances, at each tap in turn, .noise at the comparator's gain node gives the noise of the taps and the comparator, referred to the ramp by the stage's low-frequency gain. Everything is integrated from 10 kHz, since the DLL tracks slower wander. Each delay carries its ramp noise and the noise of both trips, counted as independent, so the estimate errs high.
@@ -257,7 +263,7 @@ CI draws the core, measures the kit's rules LU.b and wide-metal spacing on it wi
 
 Magic's capacitance extraction of the core holds 46,094 single fingers and 10,886 capacitors. ``scripts/reduce_extracted.py`` merges the parallel fingers into 282 multi-finger devices with summed areas and perimeters, and grounds the couplings between two nodes inside the N0 and Nc stacks at both ends, because those couplings form a dense block that made every time step about six times slower. In a 300 ns transient at typical, made by hand and not kept, grounding them moved the delay from 40.277 ns to 40.253 ns. Couplings to every other net are kept. The sign-off command checks that the reduced netlist matches the schematic and holds Magic's capacitance, and every whole-cell bench simulates it.
 
-The core measures 277.0 um by 189.0 um, 52,364 um2 (figure core.area_um2 of the sign-off run, CI run CIRUN). The blocks' bounding boxes are:
+The core measures 277.0 um by 189.0 um, 52,364 um2 (figure core.area_um2 of the core's sign-off run in run d929a43). The blocks' bounding boxes are:
 
 .. list-table::
    :header-rows: 1
@@ -287,10 +293,11 @@ The core measures 277.0 um by 189.0 um, 52,364 um2 (figure core.area_um2 of the 
 Open items
 ----------
 
-These are unmet or not built, and each is listed in ``signoff/pending``:
+These are unmet or not built, and each is listed in ``signoff/pending``. The figures are from run d929a43.
 
-* Delay at 20 uA: 4.35 ns to 5.87 ns against 4 ns. The comparator takes 1.0 ns to 1.5 ns a trip at 120 mV/ns, and the ramp runs past each tap for 1.7 ns to 2.3 ns before it stops (design notes, delay at 20 uA).
-* Rise-to-fall error: the systematic error at typical is small (mean 0.81 %), but the sigma of 2.02 % is about four times the mirrors' estimate and is not yet analysed.
-* Divided mode at 100 nA and 10 MHz: OUT divides IN by 11.7 to 14.6 at every corner, against the 6 to 12 that the bench derives from the ramp's steps.
-* The design review's DC checks on copy ratio, zero-input current, DAC matching and charge against discharge, the slopes at slow_cold, the stop time and the comparator's trip time (see the results table), and the review tests and findings listed in the design review as open.
-* The Python model, the extracted core and its re-simulation, the rule measurement on the core, and the planted layout and model faults.
+* Delay at 20 uA: 5.06 ns (fast_hot) to 7.27 ns (slow_cold) on the extracted core against 4 ns, up from 4.35 ns to 5.87 ns on the schematic with estimated wire loads (run b646bf5). The comparator takes 1.35 ns to 1.53 ns a trip at 120 mV/ns, its tail falls out of saturation with both inputs at vh at the slow corners (-68 mV and -82 mV against the 30 mV margin the design review asks), and the ramp runs past each tap for 2.2 ns to 3.0 ns before it stops (design notes, delay at 20 uA).
+* Rise-to-fall error: mean -0.04 % and sigma 1.59 % over 30 samples, so mean and 3 sigma reach -4.82 % and +4.74 % against 3 %. The sigma is about three times the mirrors' estimate and is not yet analysed.
+* Slopes: the rising ramp is 0.61 % to 1.27 % faster than the falling one on the extracted core against 0.3 %, up from 0.26 % to 0.78 % on the schematic.
+* Divided mode at 100 nA and 10 MHz: OUT divides IN by 14.6 to 17.6 at three corners, and at slow_cold the cell stops toggling after 5 OUT edges.
+* The design review's DC checks on copy ratio, zero-input current, DAC matching and charge against discharge, and the review tests and findings listed in the design review as open.
+* The Python model and its planted fault.

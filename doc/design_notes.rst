@@ -109,6 +109,8 @@ Delay at 20 uA
     2. Tail raised to 16 uA: 3.8 ns to 4.6 ns, 5.1 ns to 5.3 ns at the slow corners.
     3. Minimum load, mirror and inverter devices, 4 um tap switches: 3.9 ns (fast_hot) to 5.1 ns (slow_cold), the comparator taking 0.8 ns to 1.0 ns at 120 mV/ns. The mirror load then had to grow to 2 um by 0.5 um for the jitter limit (below), and run b646bf5 gives 4.35 ns to 5.87 ns, the comparator taking 1.46 ns to 1.53 ns at the slow corners.
 
+    On the extracted core (run d929a43) the delay at 20 uA is 5.06 ns (fast_hot) to 7.27 ns (slow_cold), the extra wiring on the ramp, dn and pc adding about 0.7 ns to 1.4 ns, and the comparator's tail keeps -68 mV above its saturation voltage with both inputs at vh at slow_cold (row tail_headroom).
+
     At the vh trip at slow_cold the pair carries its tail with its gates at 0.50 V, so the common source rises to within 0.1 V of VDD and the tail loses its current just when the output must slew. A wider pair makes the output node slower (8 um: 2.8 ns at slow_cold). The first stage needs about sqrt(2 C V / (g_m s)), 0.45 ns at 10 fF and 120 mV/ns, before the logic, so the remaining levers are a preamplifier with a regenerative second stage or a comparator bias that grows with I_ch, which the plan excludes.
 
 Rise-to-fall error

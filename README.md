@@ -20,25 +20,26 @@ The delay is C_r times the tap difference over k I_ch, plus the comparator, gati
 
 ## Results
 
-Figures from the schematic with estimated wire loads, made by the CI run of `signoff run signoff/gantry_delay.toml` on commit b646bf5 (run b646bf5). The core is drawn and routed but not yet extracted, so no figure is from an extracted netlist. The datasheet gives every corner and the design review's own rows.
+Figures from the CI run of `make test` on commit d929a43 in a clean clone (run d929a43). The whole-cell rows simulate the core's capacitance extraction, reduced by `scripts/reduce_extracted.py`, with `ramp_bias` and `out_buffer` on their schematics; the datasheet gives every corner, the design review's own rows and which of them simulate single blocks on their schematics.
 
-| Figure | Limit | typical | worst corner | Status |
-|---|---|---|---|---|
-| Trimmed delay at 1 uA, 1.2 V, 27 C | 37.6 ns to 42.4 ns | 39.83 ns at code 6 | 39.62 ns to 40.96 ns over the corners | met |
-| Delay at 20 uA | at most 4 ns | 4.71 ns | 5.87 ns (slow_cold) | unmet |
-| Delay at 100 nA | at least 200 ns | 298.9 ns | 286.1 ns (slow_hot) | met |
-| Delay monotonic in I_ch | yes | yes | yes at every corner | met |
-| Rise-to-fall error at 1 uA, 30 samples | within 3 % | mean 0.81 %, sigma 2.02 % | -5.25 % to +6.87 % as mean and 3 sigma | unmet |
-| Estimated rms jitter at 1 uA | at most 250 ps | 168.3 ps | 236.2 ps (fast_hot) | met |
-| Supply current, 20 uA, 10 MHz | at most 150 uA | 116.3 uA | typical only | met |
-| Function from a supply ramp | every edge | yes | yes at every corner | met |
-| Model agreement | within 5 % | not built | | open |
+| Figure | Limit | typical | worst corner | Source | Status |
+|---|---|---|---|---|---|
+| Trimmed delay at 1 uA, 1.2 V, 27 C | 37.6 ns to 42.4 ns | 40.54 ns at code 7 | 39.52 ns to 41.33 ns over the corners | extracted | met |
+| Delay at 20 uA | at most 4 ns | 5.66 ns | 7.27 ns (slow_cold) | extracted | unmet |
+| Delay at 100 nA | at least 200 ns | 304.0 ns | 289.4 ns (slow_hot) | extracted | met |
+| Delay monotonic in I_ch | yes | yes | yes at every corner | extracted | met |
+| Rise-to-fall error at 1 uA, 30 samples | within 3 % | mean -0.04 %, sigma 1.59 % | -4.82 % to +4.74 % as mean and 3 sigma | extracted | unmet |
+| Estimated rms jitter at 1 uA | at most 250 ps | 160.2 ps | 222.2 ps (fast_hot) | extracted | met |
+| Supply current, 20 uA, 10 MHz | at most 150 uA | 118.6 uA | typical only | extracted | met |
+| Function from a supply ramp | every edge | yes | yes at every corner | extracted | met |
+| Model agreement | within 5 % | not built | | | open |
+| Core area | | 52,364 um2 (277.0 um by 189.0 um) | | layout | |
 
-The jitter figure is an estimate from .noise of the ramp sources, the divider and the comparator at both trips. The planted fault is caught in the same run.
+The jitter figure is an estimate from .noise of the ramp sources, the divider and the comparator at both trips. The drawn core's own configuration passed in the same run: DRC, LVS, extraction, its bench at every corner and both planted faults.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the project's machines, together with ngspice 45, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN`: every item that fails is listed with its reason in [signoff/pending](signoff/pending), which CI prints.
+The project needs the `signoff` command, which is installed on the project's machines, together with ngspice 45, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN` for the cell, whose every failing item is listed with its reason in [signoff/pending](signoff/pending), which CI prints, and `SIGNOFF PASS` for the drawn core's own configuration.
 
 On a fresh machine of this kind, from the repository's root:
 
@@ -47,7 +48,7 @@ On a fresh machine of this kind, from the repository's root:
 | Main job, the drawn core and the sign-off runs | `python3 -m pip install -r requirements.txt && make signoff` |
 | Tests: generated netlists, pytest, the drawn core, then the sign-off runs | `python3 -m pip install -r requirements.txt && make test` |
 
-CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It passes on `SIGNOFF OPEN` or `SIGNOFF PASS` and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On 8 cores the whole of `.ci/run` took about 28 minutes in run b646bf5.
+CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It passes when both sign-off runs end on `SIGNOFF OPEN` or `SIGNOFF PASS`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On 8 cores the whole of `.ci/run` took about 26 minutes in run d929a43.
 
 ## Layout of the repository
 
