@@ -261,7 +261,7 @@ The core (the ramp capacitor, the switch stage, both DACs with N0 and Nc, the co
 
 CI draws the core, measures the kit's rules LU.b and wide-metal spacing on it with ``scripts/rule_check.py``, and runs the sign-off command on the core's own configuration (``signoff/core.toml``): DRC, LVS, extraction, area and a short bench of the drawn core alone at every corner (``benches/core.sp``, one q edge for every IN edge at 1 uA). Two planted faults run there: a Via1 left out of the von_p route in the drawing, and the switch stage's discharge pair with swapped gate drives in its schematic. LVS catches both.
 
-Magic's capacitance extraction of the core holds 46,094 single fingers and 10,897 capacitors (run d929a43). ``scripts/reduce_extracted.py`` merges the parallel fingers into 282 multi-finger devices with summed areas and perimeters, grounds the couplings between two nodes inside the N0 and Nc stacks at both ends, and sums the capacitors that join the same two nets, which leaves 1,333. The stack couplings formed a dense block that made every time step about six times slower, and the separate capacitors made the whole-cell benches 1.6 to 2 times slower than the schematic. In a 300 ns transient at typical on the core as first routed, made by hand and not kept, grounding the stack couplings moved the delay from 40.277 ns to 40.253 ns, and summing the capacitors changed nothing. Couplings to every other net are kept. The sign-off command's extraction check accepts the reduced netlist as matching the schematic and holding at least half of Magic's capacitance, and every whole-cell bench simulates it.
+Magic's capacitance extraction of the core holds 46,094 single fingers and 10,897 capacitors (run d929a43). ``scripts/reduce_extracted.py`` merges the parallel fingers into 282 multi-finger devices with summed areas and perimeters, grounds the couplings between two nodes inside the N0 and Nc stacks at both ends, and sums the capacitors that join the same two nets, which leaves 1,333. The stack couplings formed a dense block that made every time step about six times slower, and the separate capacitors made the whole-cell benches 1.6 to 2 times slower than the schematic (run 71e67ea). In a 300 ns transient at typical on the core as first routed, made by hand and not kept, grounding the stack couplings moved the delay from 40.277 ns to 40.253 ns, and summing the capacitors changed nothing. Couplings to every other net are kept. The sign-off command's extraction check accepts the reduced netlist as matching the schematic and holding at least half of Magic's capacitance, and every whole-cell bench simulates it.
 
 The core measures 277.0 um by 189.0 um, 52,364 um2 (figure core.area_um2 of the core's sign-off run in run d929a43). The blocks' bounding boxes are:
 

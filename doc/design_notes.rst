@@ -119,6 +119,8 @@ Rise-to-fall error
 Failures met on the drawn core
 ------------------------------
 
+Unless a CI run is named, the figures in this section come from single benches run by hand through ``signoff sim`` at one corner, or from short ngspice runs of one whole-cell deck, on the extracted core; those runs are not kept.
+
 Substrate ties inside the ramp mirror
     The first routed core passed DRC and LVS but failed the latch-up rule LU.b in the project's rule script: the middle of the ramp mirror lay 43.75 um from the nearest substrate tie, because its poly fingers run through every row and only the ring around the 89.5 um by 210 um array tied the substrate. A single tie column at the VSS strip would still leave 23 um, so each row is now broken at strips 50 and 110 (node t49 of each half) with a 0.3 um ptap column in each gap, and the broken strips are joined on Metal2. The worst distance is 15.66 um, and the core grew from 51,799 um2 to 52,364 um2.
 
@@ -126,10 +128,16 @@ Extracted core too slow to simulate
     Magic extracts the core as 46,094 single fingers and 10,886 capacitors. An edges bench at typical took 484 s against 110 s on the schematic. Merging the parallel fingers back into 282 devices alone left a 300 ns transient at 61 s against 13 s, because the Metal3 links of the mirror cross every strip and couple each stack node to about 160 others, a dense block in the matrix. The couplings between two nodes inside the N0 and Nc stacks are now grounded at both ends (9,564 of them), which moved that transient's delay by 0.06 % (40.277 ns against 40.253 ns) and brought it to 15.7 s. Couplings to every other net are kept.
 
 Jitter bench on the extracted core
-    The first CI run on the extracted core stopped the jitter bench at slow_cold: the operating point of the noise run at the vh trip landed with q high, the other state that the C-element holds while IN and cmp disagree, although the run was seeded from a settled transient. The noise runs and the balance sweeps now tie q to its state through 100 Ohm, which carries no current in that state (10 kOhm was not enough, because q's own inverter held out against it at 0.87 V). The balance then also missed by enough to leave cmp at 0.04 V, because the stage's gain at slow_cold is about 1 V/mV against the sweep's 0.5 mV steps, so a second sweep in 2 uV steps over 1 mV either side now finds it.
+    The first CI run on the extracted core (run 71e67ea) stopped the jitter bench at slow_cold: the operating point of the noise run at the vh trip landed with q high, the other state that the C-element holds while IN and cmp disagree, although the run was seeded from a settled transient. The noise runs and the balance sweeps now tie q to its state through 100 Ohm, which carries no current in that state (10 kOhm was not enough, because q's own inverter held out against it at 0.87 V). The balance then also missed by enough to leave cmp at 0.04 V, because the stage's gain at slow_cold is about 1 V/mV against the sweep's 0.5 mV steps, so a second sweep in 2 uV steps over 1 mV either side now finds it.
 
 Sign-off run too long on the extracted core
-    The same CI run took 33 minutes, against 30, because every capacitor of the extraction stayed a separate element (20,461 after grounding the stack couplings), which made the whole-cell benches 1.6 to 2 times slower than on the schematic. Parallel capacitors between the same two nets are now summed (1,333 remain), and a 300 ns transient then ran in 14.0 s against 13.1 s on the schematic, with the same delay as before the merge.
+    The same CI run (run 71e67ea) took 33 minutes, against 30, because every capacitor of the extraction stayed a separate element (20,461 after grounding the stack couplings), which made the whole-cell benches 1.6 to 2 times slower than on the schematic. Parallel capacitors between the same two nets are now summed (1,333 remain), and a 300 ns transient then ran in 14.0 s against 13.1 s on the schematic, with the same delay as before the merge.
+
+Extraction before the reduced netlist exists
+    The core's configuration names the reduced netlist, and the sign-off command's extraction refuses a configuration whose named netlist does not exist yet. The Makefile extracts through a copy of that configuration without the line (``build/extract.toml``), and the core's own run then checks the reduced netlist against the schematic and Magic's capacitance. The item is listed in the pending list as a tool limitation.
+
+Core bench judged past its last edge
+    The first cut of the core bench stopped 20 ns after its last IN edge, so that edge had no q edge and the bench reported a missed edge at typical. The transient now ends 120 ns after the last judged edge.
 
 Failures met on the first cut
 -----------------------------
