@@ -1,9 +1,11 @@
 SHELL := /bin/bash
 CONFIG := signoff/gantry_delay.toml
 CORE_CONFIG := signoff/core.toml
+RECORDS_CONFIG := records/records.toml
+JOBS ?= 8
 PYTHON ?= python3
 
-.PHONY: test generated pytest signoff trim-dac plots gds layout extracted
+.PHONY: test generated pytest signoff trim-dac plots gds layout extracted records mismatch-300 line crossings settle
 
 # the whole check: generated netlists, unit tests, the drawn core, then the sign-off runs
 test: generated pytest signoff
@@ -60,3 +62,39 @@ extracted: layout
 	grep -v '^extracted = ' $(CORE_CONFIG) > build/extract.toml
 	signoff extract build/extract.toml core --out build/extract --to build/extracted/magic
 	$(PYTHON) scripts/reduce_extracted.py build/extracted/magic/core.spice build/extracted/core.spice
+
+# records too long for CI, written into the design notes; they read the extraction that make extracted
+# leaves; a missed row is a result there, so every corner runs and the target fails at the end
+records: mismatch-300 line crossings settle
+
+mismatch-300: extracted
+	mkdir -p build/records
+	signoff sim $(CONFIG) mismatch --samples 300 -j $(JOBS) --out build/records/mismatch_300 > build/records/mismatch_300.log; \
+	status=$$?; cat build/records/mismatch_300.log; exit $$status
+
+line: extracted
+	mkdir -p build/records
+	status=0; for corner in slow_cold fast_hot; do \
+		signoff sim $(RECORDS_CONFIG) line --corner $$corner --at variant=0,1,2 -j 3 \
+			--out build/records/line_$$corner > build/records/line_$$corner.log || status=1; \
+		cat build/records/line_$$corner.log; \
+	done; exit $$status
+
+crossings: extracted
+	mkdir -p build/records
+	status=0; for corner in fast_hot_low ss_bcs_cold ff_wcs_hot; do \
+		signoff sim $(RECORDS_CONFIG) dc comparator edges --corner $$corner -j $(JOBS) \
+			--out build/records/crossing_$$corner > build/records/crossing_$$corner.log || status=1; \
+		cat build/records/crossing_$$corner.log; \
+	done; \
+	signoff sim $(RECORDS_CONFIG) sweep --corner ss_bcs_cold -j 1 --out build/records/sweep_ss_bcs_cold \
+		> build/records/sweep_ss_bcs_cold.log || status=1; \
+	cat build/records/sweep_ss_bcs_cold.log; exit $$status
+
+settle: extracted
+	mkdir -p build/records
+	status=0; for corner in typical slow_cold fast_hot; do \
+		signoff sim $(RECORDS_CONFIG) settle --corner $$corner -j 1 --out build/records/settle_$$corner \
+			> build/records/settle_$$corner.log || status=1; \
+		cat build/records/settle_$$corner.log; \
+	done; exit $$status

@@ -46,7 +46,7 @@ Review of the plan
      - 0.75 % systematic plus 3 times 0.75 % sits on the 3 % limit
      - medium
      - larger matched units (F1, F9); systematic error cut by the dumps and the narrow top segment
-     - rise_fall row, 30 samples; the 300-sample run is open
+     - rise_fall row, 30 samples; the 300-sample record (design notes, records outside CI)
    * - R7
      - typical, 1 uA: DAC B near the edge of saturation while DAC A is not
      - medium
@@ -61,17 +61,17 @@ Review of the plan
      - slow_cold: discharge stack and comparator input window do not fit 1.14 V
      - medium
      - taps moved to about 0.28 V and 0.46 V, dn held at vd, pc at vt, pair n-well on its common source
-     - rows headroom_20u and tail_headroom at slow_cold and fast_hot; the tail misses its margin at slow_cold (open)
+     - rows headroom_20u and tail_headroom at slow_cold and fast_hot; the tail misses its margin at slow_cold (unmet)
    * - R10
      - ss, -30 C, 1.14 V with bcs R and C: worst discharge headroom
      - medium
      - as R9
-     - open (the crossings are not run)
+     - the crossing records (design notes, records outside CI): dc, comparator and edges benches at ss with bcs R and C, -30 C, 1.14 V and at the two other crossings, and the sweep at that crossing; the comparison with the model is open because the model is not built
    * - R11
      - fast_hot, IN held high: leakage takes the parked ramp across the other tap and the cell oscillates
      - high
      - q is a C-element of IN and the comparator output
-     - row hold at every corner (1 uA); 20 uA and 1 nA forced onto the ramp are open
+     - row hold at every corner (1 uA); rows hold_forced, hold_forced_after_high, hold_forced_after_low and hold_forced_second_after_low at fast_hot and slow_hot, 100 nA and 20 uA, 1 nA forced into and out of the ramp
    * - R12
      - typical, 100 nA, 10 MHz: input levels shorter than the delay make the cell divide
      - medium
@@ -81,12 +81,12 @@ Review of the plan
      - fast_hot, 20 uA: no block makes the steering pairs' low-swing gate levels
      - high
      - replicas of XNR and XPR at their density with sources on the divider taps vd and vt
-     - rows headroom_20u and copy_ratio; the DC check of dn and pc from 100 nA to 20 uA is open
+     - rows level_pc_db, level_dn_n0d and level_saturation at fast_hot and slow_cold (DC, 100 nA to 20 uA, both states, ramp at each tap); headroom_20u and copy_ratio
    * - S2
      - after power-up or a long hold the ramp may sit near a rail, and a first level that is only longer than the delay leaves an output pulse out
      - medium
      - port rule in the datasheet
-     - open
+     - rows first_edge, first_edge_vss and first_edge_vdd at typical, slow_cold and fast_hot (ramp started at each rail)
 
 Review of the first cut
 -----------------------
@@ -104,7 +104,7 @@ Review of the first cut
      - typical, 1 uA, 30 samples: rise-to-fall sigma 7.0 %; DAC units of 0.26 um2
      - high
      - PMOS DAC units of 20 um2 (500 um2 used at code 7), N0 and Nc of 1500 um2 each, one instance a unit
-     - rise_fall row; the 300-sample run is open
+     - rise_fall row; the 300-sample record
    * - F2
      - typical, 20 uA: 1.9 ns from tap crossing to ramp stop
      - high
@@ -134,7 +134,7 @@ Review of the first cut
      - each turn-on takes about 25 fC from a 0.5 pF on-level, and every mV on dn is charge
      - high
      - 3 pF on each on-level, dumps that leave dn where the ramp side holds it, small dn capacitance; the sensitivity was measured as -1.7 % of rise-to-fall error per 50 fF on dn
-     - row slopes; a row for the charge moved at dn and pc is open
+     - row slopes; row charge_dn_pc at every corner
    * - F8
      - slow_cold: a pair wide enough for headroom loads the ramp with its overlap only while discharging
      - high
@@ -144,7 +144,7 @@ Review of the first cut
      - a sigma of 0.7 % leaves no room for systematic error
      - medium
      - areas sized for 0.44 % by calculation
-     - rise_fall row; 300-sample run open
+     - rise_fall row; the 300-sample record
    * - F10
      - a diode at a fifth of its zero-bias current leaves saturation when hot
      - medium
@@ -154,7 +154,7 @@ Review of the first cut
      - slow_cold: a line of four cells finds no operating point
      - medium
      - not fixed; a loaded cell needs 100 GOhm on every node and a 10 fA current tolerance (design notes)
-     - open (the line of eight cells is not run)
+     - the line-of-eight record (design notes, records outside CI): converges at fast_hot with and without the options, fails at slow_cold
 
 Review of the plan for the matched cell
 ---------------------------------------
@@ -182,7 +182,7 @@ Review of the plan for the matched cell
      - fast_hot: a mirror-load output rises no higher than the tail node (0.63 V at vl), so a plain first inverter draws 30 uA and may not switch
      - high
      - first inverter skewed low (weak PMOS); no rail-to-rail stage
-     - function row at fast_hot; supply at typical only, so the crowbar at fast_hot is not measured (open)
+     - function row at fast_hot; rows crowbar_rest and crowbar_swing at fast_hot
    * - H4
      - the dumped DAC units cost 14.5 uA at code 7; an off drain switch leaks 6.5 % to 11 % into pc at fast_hot and 100 nA
      - medium
@@ -217,19 +217,65 @@ The reviewer ran the netlists in ngspice with the kit's corner libraries, one ce
      - slow_cold: while both pairs dump, only leakage sets the ramp, and the operating point fails (node ich); with 1 GOhm from ramp to VSS it converges
      - high
      - sign-off options of 10 GOhm on every node and tightened tolerances (design notes); no DC level is built into the cell
-     - every bench at slow_cold; the line of eight cells is open
+     - every bench at slow_cold; the line-of-eight record
    * - B3
      - fast_hot: XNR, with its gate at VSS, leaks 4.8 nA to 6.5 nA off the held ramp; at 1 uA and a 1 us period the rise-to-fall error is 10 %, and at 100 nA and a 14 us period the fall delay is 172 ns
      - high
      - none taken; the reviewer proposed stacking XNR and XND as three 0.13 um segments (0.40 nA in a single-device run)
-     - hold at every corner shows the drift; a row on the held ramp's leakage is open
+     - hold at every corner shows the drift; row hold_leak at fast_hot
    * - B4
      - tt, 1 uA: a 20 ns high pulse is swallowed but leaves the ramp at 0.372 V, so the next rising delay is 19.1 ns instead of 39.0 ns
      - medium
      - none taken; the divided mode is stated in the datasheet
-     - divide (unmet); a row for short pulses is open
+     - divide (unmet); row short_pulse at typical, slow_cold and fast_hot
    * - B5
      - slow_cold, 26.4 uA: Nc at dn of 0.14 V to 0.17 V is out of saturation (20.1 uA at 0.10 V against 24.7 uA at 0.30 V), and at each discharge start XND turns off before gate_nr rises, so dn falls to 0.069 V
      - medium
      - none taken
-     - delay_20u; headroom_20u measures the ramp side only
+     - delay_20u; headroom_20u measures the ramp side only; level_saturation includes Nc's top segment
+
+Findings from the review tests
+------------------------------
+
+Building the tests for R11, S1, S2, F7, H3, B3 and B4 brought out the cases below, from single benches run through ``signoff sim`` at one corner on the extracted core (DC and comparator benches on the block schematics). No fix has been tried for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - fast_hot, slow_cold, 100 nA to 20 uA: the narrow top segments of N0 and Nc work below V_DSsat, so Nc's current moves about 0.1 % per mV of dn, and dn sits 15 mV to 56 mV above vd and up to 55 mV from N0's drain (slow_cold, 20 uA, charge state)
+     - high
+     - none yet; a wider top segment or vd one R_1 unit higher are candidates
+     - rows level_dn_n0d and level_saturation (unmet)
+   * - T2
+     - fast_hot: XNR leaves saturation (V_DS 36 mV to 60 mV below V_DSsat) with the ramp at vl; slow_cold, 20 uA: XND 101 mV below
+     - medium
+     - none yet
+     - row level_saturation (unmet)
+   * - T3
+     - typical and fast_hot, 5 mV/ns: cmp falls 1.2 ns (typical) to 5.5 ns (fast_hot) before the ramp reaches vl, so the falling trip is early by up to 27 mV
+     - medium
+     - none yet; the comparator bench's trip_5_ns takes the later direction and does not judge an early trip
+     - printed as comparator.trip_fall_5_ns; no row
+   * - T4
+     - typical, 1 uA: after a start with the ramp at VDD the next two delays are 4 % to 5 % longer than after a start at VSS (9 % at fast_hot)
+     - low
+     - none yet, cause not analysed
+     - printed by the first_edge bench; no row
+   * - T5
+     - the hold bench's levels after the low hold are 160 ns; a hold that leaves the ramp above vh at 1 uA would need a longer level than that, as the forced-current bench showed at slow_hot and 100 nA
+     - low
+     - the forced-current bench settles with levels of three delays; the hold bench is unchanged because its holds have not left the ramp above vh
+     - rows hold and hold_forced
+   * - T6
+     - fast_hot: the first comparator inverter rests at 7.1 uA with vh selected and the ramp 50 mV above it, against a budget of 2.66 uA (a tenth of the I_hy branch)
+     - medium
+     - none yet; a longer PMOS in the first inverter, or a current-limited inverter
+     - row crowbar_rest (unmet)
+

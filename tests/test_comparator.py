@@ -1,6 +1,10 @@
+import pathlib
+
 import pytest
 
 from benches import comparator
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
 
 def test_tail_margin_known_answer():
@@ -24,3 +28,80 @@ def test_tail_margin_without_saturation_voltage_raises():
 def test_missing_operating_point_value_raises():
     with pytest.raises(ValueError, match="common_source missing"):
         comparator.spice.read_measures("supply = 1.14\nsaturation = 0.2\n", ["supply", "common_source", "saturation"])
+
+
+def rest_of(case):
+    values = comparator.spice.read_measures((CASES / case).read_text(), comparator.rest_names())
+    return comparator.rest_figures(values, 1.26)
+
+
+def test_peak_current_leaves_out_the_settling():
+    columns = comparator.spice.read_table(CASES / "crowbar_trip.txt", ["time", comparator.INVERTER])
+    assert comparator.peak_current(columns["time"], columns[comparator.INVERTER], 20e-9) == pytest.approx(24e-6)
+    assert comparator.peak_current(columns["time"], columns[comparator.INVERTER], 0.0) == pytest.approx(40e-6)
+
+
+def test_peak_current_without_samples_raises():
+    with pytest.raises(ValueError):
+        comparator.peak_current([0.0, 1e-9], [1e-6, 2e-6], 2e-9)
+    with pytest.raises(ValueError):
+        comparator.peak_current([0.0, 1e-9], [1e-6], 0.0)
+    with pytest.raises(ValueError):
+        comparator.peak_current([0.0, 1e-9], [1e-6, float("nan")], 0.0)
+
+
+def test_rail_gap_known_answers():
+    assert comparator.rail_gap_pct(0.126, 1.26, high=False) == pytest.approx(10.0)
+    assert comparator.rail_gap_pct(1.134, 1.26, high=True) == pytest.approx(10.0)
+
+
+def test_rail_gap_with_the_wrong_rail_is_large():
+    assert comparator.rail_gap_pct(0.126, 1.26, high=True) == pytest.approx(90.0)
+
+
+def test_rail_gap_outside_the_supply_raises():
+    with pytest.raises(ValueError):
+        comparator.rail_gap_pct(2.0, 1.26, high=True)
+    with pytest.raises(ValueError):
+        comparator.rail_gap_pct(0.5, 0.0, high=True)
+
+
+def test_worst_rest_in_either_order():
+    assert comparator.worst_rest({"vh_above": 7.09e-6, "vl_above": 2.99e-6}) == ("vh_above", 7.09e-6)
+    assert comparator.worst_rest({"vl_above": 2.99e-6, "vh_above": 7.09e-6}) == ("vh_above", 7.09e-6)
+
+
+def test_worst_rest_of_nothing_raises():
+    with pytest.raises(ValueError):
+        comparator.worst_rest({})
+    with pytest.raises(ValueError):
+        comparator.worst_rest({"vh_above": float("nan")})
+
+
+def test_rest_figures_known_answers():
+    states = rest_of("crowbar_rest.log")
+    assert states["vh_above"] == (pytest.approx(7.09e-6), pytest.approx(0.029 / 1.26 * 100))
+    assert states["vh_below"] == (pytest.approx(4.9e-9), pytest.approx(0.0, abs=1e-9))
+    assert states["vl_above"] == (pytest.approx(2.99e-6), pytest.approx(0.0088 / 1.26 * 100))
+    assert states["vl_below"] == (pytest.approx(1.9e-8), pytest.approx(0.10 / 1.26 * 100))
+
+
+def test_rest_figures_with_a_missing_value_raise():
+    with pytest.raises(ValueError, match="missing"):
+        rest_of("crowbar_rest_missing.log")
+
+
+def test_rest_figures_with_a_garbled_value_raise():
+    with pytest.raises(ValueError):
+        rest_of("crowbar_rest_garbled.log")
+
+
+def test_rest_figures_with_cmpb_outside_the_supply_raise():
+    with pytest.raises(ValueError, match="outside"):
+        rest_of("crowbar_rest_outside.log")
+
+
+def test_rest_control_prints_every_name():
+    printed = [name for line in comparator.rest_control(1.26) if line.startswith("print ")
+               for name in line.split()[1:]]
+    assert printed == comparator.rest_names()
