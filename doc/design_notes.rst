@@ -29,7 +29,9 @@ Mirrors. The ramp currents come from long PMOS units and from large stacks of 0.
      - XMR (as XPR, gate von_p), XMN (as XNR, gate von_n)
      - DAC B feeds N0 through both, so DAC B's drain sits at pc like DAC A's, and N0's drain at dn like Nc's
 
-The rise-to-fall sigma at 1 uA is estimated by calculation at 0.28 % from the DAC pair and 0.34 % from N0 and Nc, 0.44 % together.
+The rise-to-fall sigma at 1 uA is estimated by calculation at 0.28 % from the DAC pair and 0.34 % from N0 and Nc, 0.44 % together. The 300-sample record (below) measures 2.65 %.
+
+Gate areas are 440 um2 for PR, 20 um2 a DAC unit (660 um2 a DAC, 500 um2 of it used at code 7), 1500 um2 each for N0 and Nc, and 32 um2 for HP0 and for each of its twelve copies (eight in the comparator tail, four feeding the divider). After a 10 % step of I_ch at 100 nA, with IN held, the PMOS gate line settles to 1 % in 7.0 us at typical and 9.2 us at fast_hot, and the NMOS line of N0 and Nc in 19.1 us and 39.5 us (settling record, extracted core; the datasheet gives 1 uA and 20 uA).
 
 Switch stage. Both steering pairs stay in saturation on low-swing gate levels set by replicas of XNR and XPR at their own density, whose sources sit on divider taps: vd (five R_1 units above VSS) for dn and vt (the top of the string, 11 R_3 units above vh) for pc. The replicas carry two and three PR units' current. The dump side of the discharge pair drains from a follower one V_GS below vh, near vl, and the dump side of the charge pair drains into a follower near vh, so each pair's dump holds dn and pc where the ramp side will hold them at the end of a traverse.
 
@@ -138,6 +140,95 @@ Extraction before the reduced netlist exists
 
 Core bench judged past its last edge
     The first cut of the core bench stopped 20 ns after its last IN edge, so that edge had no q edge and the bench reported a missed edge at typical. The transient now ends 120 ns after the last judged edge.
+
+Records outside CI
+------------------
+
+The make targets ``mismatch-300``, ``line``, ``crossings`` and ``settle`` run benches that are too long for CI through ``signoff sim`` (``records/records.toml`` adds the crossing corners and the line and settling benches to the sign-off configuration). Each reads the extracted core. The figures below come from those runs on the sources of commit 0e1d0b5, whose circuit and drawn core are those of run d929a43, and every miss is kept.
+
+300 mismatch samples
+    At typical and 1 uA, each sample trimmed, the rise-to-fall error has a mean of +0.30 % and a sigma of 2.65 %, so mean and 3 sigma reach -7.66 % and +8.26 % against the specification's 3 %. The samples lie between -7.32 % and +9.06 %, and 73 of the 300 fall beyond 3 %. The trim picked code 7 in 192 samples, 8 in 104 and 6 in 4. The first 30 samples are the CI row's own (sample 1 gives 0.4285 % in both), and their sigma of 1.59 % understated the spread. With this mean the row needs a sigma of about 0.9 %, three times less than measured.
+
+Line of eight cells
+    Eight cells at code 7, each with its own I_ch and I_hy sources, each OUT driving the next IN, the first IN held low through an out_buffer and the last OUT loaded by a steer block and 5 fF. The operating point was run with the sign-off options, without the 10 GOhm shunt, and with the kit's defaults for all four convergence options (shunt, abstol, gmin and chgtol). At fast_hot it converged in all six cases, with every cell at defined levels and every ramp at 0.17 V (1 uA) or 0.19 V (100 nA), below vl. At slow_cold it failed with the sign-off options at both currents: gmin stepping, source stepping and ngspice's pseudo-transient operating point all failed, the last with a time step too small at the inner node of the input driver. Without the shunt, and with the kit's defaults, gmin and source stepping failed at 1 uA as well, and the pseudo-transient operating point had not finished after about 45 minutes of CPU time each when these notes were written; the runs at 100 nA had not started. The requirement that a user's line converges without simulator options is therefore not met at slow_cold.
+
+Crossings
+    The dc, comparator and edges benches ran at the three crossings that the sign-off corners leave out, and the sweep ran at the crossing of R10 (ss with bcs R and C, -30 C, 1.14 V). Every block worked at every crossing. The crossing of R10 picked code 6 rather than the 3 the review expected, and its sweep gave 6.49 ns at 20 uA, 40.65 ns at 1 uA and 294.4 ns at 100 nA, monotonic. The rows that miss at the crossings also miss at a sign-off corner, except dac_steps at ss with bcs R and C (3.72 % against 2 %, judged at fast_hot only), which is listed in the pending list.
+
+    .. list-table::
+       :header-rows: 1
+
+       * - Figure
+         - ff, 1.14 V, 125 C, bcs
+         - ss, 1.14 V, -30 C, bcs
+         - ff, 1.26 V, 125 C, wcs
+       * - trim code
+         - 3
+         - 6
+         - 9
+       * - slope ratio at 1 uA (%)
+         - 1.60
+         - -0.16
+         - 1.12
+       * - crossing to ramp stop at 20 uA (ns)
+         - 2.22
+         - 2.51
+         - 2.11
+       * - comparator trip at 120 mV/ns (ns)
+         - 1.31
+         - 1.28
+         - 1.35
+       * - comparator tail above V_DSsat (mV)
+         - 86
+         - -20
+         - 117
+       * - copy ratio change (%)
+         - 4.02
+         - 11.06
+         - 2.14
+       * - ramp current with no I_ch (nA)
+         - 5.99
+         - 14.30
+         - 7.86
+       * - trim step error at 100 nA (%)
+         - 1.60
+         - 3.72
+         - 1.26
+       * - discharge against charge at 100 nA (%)
+         - 5.36
+         - 8.52
+         - 3.65
+       * - discharge at vl against charge at vh, 1 uA (%)
+         - 1.39
+         - 1.40
+         - 0.80
+       * - current lost 50 mV past a tap, 20 uA (%)
+         - 1.84
+         - 0.58
+         - 0.61
+       * - pc against db (mV)
+         - 5.2
+         - 35.1
+         - 3.2
+       * - dn against N0's drain (mV)
+         - 37.6
+         - 83.5
+         - 41.0
+       * - smallest saturation margin (mV)
+         - -104
+         - -125
+         - -96
+       * - first comparator inverter at rest (uA)
+         - 2.64
+         - 0.0006
+         - 4.35
+       * - charge moved at dn or pc (fC)
+         - 0.92
+         - 0.92
+         - 0.91
+
+Gate-line settling
+    The settling bench holds IN low, steps I_ch by 10 % and times both gate lines to within 1 % of their step at 100 nA, 1 uA and 20 uA. The figures are in the datasheet.
 
 Failures met on the first cut
 -----------------------------

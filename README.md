@@ -20,7 +20,7 @@ The delay is C_r times the tap difference over k I_ch, plus the comparator, gati
 
 ## Results
 
-Figures from the CI run of `make test` on commit d929a43 in a clean clone (run d929a43). The whole-cell rows simulate the core's capacitance extraction, reduced by `scripts/reduce_extracted.py`, with `ramp_bias` and `out_buffer` on their schematics; the datasheet gives every corner, the design review's own rows and which of them simulate single blocks on their schematics.
+Figures from the CI run of `make test` on commit 0e1d0b5 in a clean clone (run 0e1d0b5). The whole-cell rows simulate the core's capacitance extraction, reduced by `scripts/reduce_extracted.py`, with `ramp_bias` and `out_buffer` on their schematics; the datasheet gives every corner, the design review's own rows and which of them simulate single blocks on their schematics.
 
 | Figure | Limit | typical | worst corner | Source | Status |
 |---|---|---|---|---|---|
@@ -35,7 +35,7 @@ Figures from the CI run of `make test` on commit d929a43 in a clean clone (run d
 | Model agreement | within 5 % | not built | | | open |
 | Core area | | 52,364 um2 (277.0 um by 189.0 um) | | layout | |
 
-The jitter figure is an estimate from .noise of the ramp sources, the divider and the comparator at both trips. The drawn core's own configuration passed in the same run: DRC, LVS, extraction, its bench at every corner and both planted faults.
+The jitter figure is an estimate from .noise of the ramp sources, the divider and the comparator at both trips. The 300-sample mismatch record made outside CI on the same circuit (extracted core) gives a rise-to-fall sigma of 2.65 % and mean and 3 sigma from -7.66 % to +8.26 %, wider than the 30 samples of the row. The drawn core's own configuration passed in the same run: DRC, LVS, extraction, its bench at every corner and both planted faults.
 
 ## Sign-off
 
@@ -48,14 +48,15 @@ On a fresh machine of this kind, from the repository's root:
 | Main job, the drawn core and the sign-off runs | `python3 -m pip install -r requirements.txt && make signoff` |
 | Tests: generated netlists, pytest, the drawn core, then the sign-off runs | `python3 -m pip install -r requirements.txt && make test` |
 
-CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It passes when both sign-off runs end on `SIGNOFF OPEN` or `SIGNOFF PASS`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On 8 cores the whole of `.ci/run` took about 26 minutes in run d929a43.
+CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It passes when both sign-off runs end on `SIGNOFF OPEN` or `SIGNOFF PASS`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On 8 cores the whole of `.ci/run` took about 24 minutes (1,433 s) in run 0e1d0b5.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `circuit/` | one block a file: `ramp_bias`, `trim_dac` (typed out by `scripts/gen_trim_dac.py`), `ramp_mirror`, `steer`, `comparator`, `divider`, `ramp_cap`, `out_buffer`, and the levels `core` and `gantry_delay`, which only instantiate (`gantry_delay` carries the estimated wire loads outside the drawn core) |
-| `benches/` | deck benches (`function`, `hold`, `divide`, and `core` for the drawn core alone) with their post scripts, and command benches (`trim`, `sweep`, `mismatch`, `jitter`, `supply`, `edges`, `comparator`, `dc`) |
+| `benches/` | deck benches (`function`, `hold`, `hold_forced`, `first_edge`, `divide`, and `core` for the drawn core alone) with their post scripts, command benches (`trim`, `sweep`, `mismatch`, `jitter`, `supply`, `edges`, `comparator`, `dc`), and the benches of the records outside CI (`line`, `settle`) |
+| `records/` | the configuration of the records outside CI: the crossing corners and the line and settling benches (`make records`, or `make mismatch-300`, `make line`, `make crossings` and `make settle` one at a time; results in the design notes) |
 | `gantry/` | running ngspice, edge, delay and ramp measurement, DC figures, the production trim procedure, the jitter integration, edge counting |
 | `scripts/` | the DAC netlist generator, the datasheet plots, the drawing of the core with the kit's PCells (`draw_core.py`), the measurement of the kit's rules LU.b and wide-metal spacing on a GDS (`rule_check.py`), the reduction of the core's extraction for the transient benches (`reduce_extracted.py`) and the layout plot (`plot_layout.py`) |
 | `signoff/` | the locked limits (copied unchanged), the cell's configuration, the drawn core's configuration and the pending list |
