@@ -150,7 +150,7 @@ The make targets ``mismatch-300``, ``line``, ``crossings`` and ``settle`` run be
     At typical and 1 uA, each sample trimmed, the rise-to-fall error has a mean of +0.30 % and a sigma of 2.65 %, so mean and 3 sigma reach -7.66 % and +8.26 % against the specification's 3 %. The samples lie between -7.32 % and +9.06 %, and 73 of the 300 fall beyond 3 %. The trim picked code 7 in 192 samples, 8 in 104 and 6 in 4. The first 30 samples are the CI row's own (sample 1 gives 0.4285 % in both), and their sigma of 1.59 % understated the spread. With this mean the row needs a sigma of about 0.9 %, three times less than measured.
 
 Line of eight cells
-    Eight cells at code 7, each with its own I_ch and I_hy sources, each OUT driving the next IN, the first IN held low through an out_buffer and the last OUT loaded by a steer block and 5 fF. The operating point was run with the sign-off options, without the 10 GOhm shunt, and with the kit's defaults for all four convergence options (shunt, abstol, gmin and chgtol). At fast_hot it converged in all six cases, with every cell at defined levels and every ramp at 0.17 V (1 uA) or 0.19 V (100 nA), below vl. At slow_cold it failed with the sign-off options at both currents: gmin stepping, source stepping and ngspice's pseudo-transient operating point all failed, the last with a time step too small at the inner node of the input driver. Without the shunt, and with the kit's defaults, gmin and source stepping failed at 1 uA as well, and the pseudo-transient operating point had not finished after about 45 minutes of CPU time each when these notes were written; the runs at 100 nA had not started. The requirement that a user's line converges without simulator options is therefore not met at slow_cold.
+    Eight cells at code 7, each with its own I_ch and I_hy sources, each OUT driving the next IN, the first IN held low through an out_buffer and the last OUT loaded by a steer block and 5 fF. The operating point was run with the sign-off options, without the 10 GOhm shunt, and with the kit's defaults for all four convergence options (shunt, abstol, gmin and chgtol). At fast_hot it converged in all six cases, with every cell at defined levels and every ramp at 0.17 V (1 uA) or 0.19 V (100 nA), below vl. At slow_cold it failed with the sign-off options at both currents: gmin stepping, source stepping and ngspice's pseudo-transient operating point all failed, the last with a time step too small at the inner node of the input driver. Without the shunt, and with the kit's defaults, the operating point at 1 uA failed the same way after about 50 minutes of CPU time each. Without the shunt it failed at 100 nA too, and with the kit's defaults the run at 100 nA had not finished when the record's limit of 120 minutes stopped it, so it gives no figure. The requirement that a user's line converges without simulator options is therefore not met at slow_cold.
 
 Crossings
     The dc, comparator and edges benches ran at the three crossings that the sign-off corners leave out, and the sweep ran at the crossing of R10 (ss with bcs R and C, -30 C, 1.14 V). Every block worked at every crossing. The crossing of R10 picked code 6 rather than the 3 the review expected, and its sweep gave 6.49 ns at 20 uA, 40.65 ns at 1 uA and 294.4 ns at 100 nA, monotonic. The rows that miss at the crossings also miss at a sign-off corner, except dac_steps at ss with bcs R and C (3.72 % against 2 %, judged at fast_hot only), which is listed in the pending list.
