@@ -141,10 +141,30 @@ Extraction before the reduced netlist exists
 Core bench judged past its last edge
     The first cut of the core bench stopped 20 ns after its last IN edge, so that edge had no q edge and the bench reported a missed edge at typical. The transient now ends 120 ns after the last judged edge.
 
+Failures met by the review tests
+--------------------------------
+
+The review tests added with commit 0e1d0b5 found the failures below. The figures are from the CI run of that commit (run 0e1d0b5). No circuit fix has been tried yet, and each row stays in the pending list.
+
+Held ramp leaking at fast_hot
+    With IN held high at fast_hot and 1 uA the ramp loses 0.75 % of the ramp current (row hold_leak, limit 0.3 %). The cause is XNR, which leaks with its gate at VSS. The fix to try is XNR and XND as stacks of 0.13 um segments. The same leakage makes the delay depend on the park time before it, so the short-pulse row misses at fast_hot as well (4.49 % against 3 %).
+
+Forced-current hold losing an edge
+    At slow_hot and 100 nA with 1 nA forced into the ramp, the first cut of the forced-current bench lost an OUT edge. The low hold left the ramp above vh, OUT followed the next rising IN edge at once, and the falling delay that came after it started from 1.1 V and outlasted a 1.2 us input level. The bench now starts with two settling levels and follows the low hold with two levels, each three times its normal input level, and the datasheet states the port rule that this case needs. The circuit is unchanged.
+
+Steering levels and saturation
+    From 100 nA to 20 uA, dn sits up to 55 mV from N0's drain and pc up to 12.8 mV from DAC B's drain (slow_cold). The conducting steering devices and Nc's narrow top segment work about 100 mV below V_DSsat at fast_hot and slow_cold. The top segment is the likely cause of the dn mismatch. A wider top segment, or vd one R_1 unit higher, has not been tried.
+
+First comparator inverter at fast_hot
+    With vh selected and the ramp 50 mV above it, the skewed first inverter rests at 7.09 uA against a budget of 2.66 uA, because the mirror load's output sits near mid-supply at fast_hot. A longer PMOS in that inverter, or a current-limited inverter, has not been tried.
+
+Charge at pc
+    Over a traverse at 1 uA, pc moves 0.73 fC (slow_cold) to 1.05 fC (fast_hot) and dn up to 0.77 fC, against 0.1 fC. pc steps by about 8 mV when each charge traverse starts. No fix has been tried.
+
 Records outside CI
 ------------------
 
-The make targets ``mismatch-300``, ``line``, ``crossings`` and ``settle`` run benches that are too long for CI through ``signoff sim`` (``records/records.toml`` adds the crossing corners and the line and settling benches to the sign-off configuration). Each reads the extracted core. The figures below come from those runs on the sources of commit 0e1d0b5, whose circuit and drawn core are those of run d929a43, and every miss is kept.
+The make targets ``mismatch-300``, ``line``, ``crossings`` and ``settle`` run benches that are too long for CI through ``signoff sim`` (``records/records.toml`` adds the crossing corners and the line and settling benches to the sign-off configuration). The mismatch, line, settling and edges benches and the sweep simulate the whole cell on the extracted core, and the dc and comparator benches simulate single blocks on their schematics. The figures below come from those runs on the sources of commit 0e1d0b5, whose circuit and drawn core are those of run d929a43, and every miss is kept.
 
 300 mismatch samples
     At typical and 1 uA, each sample trimmed, the rise-to-fall error has a mean of +0.30 % and a sigma of 2.65 %, so mean and 3 sigma reach -7.66 % and +8.26 % against the specification's 3 %. The samples lie between -7.32 % and +9.06 %, and 73 of the 300 fall beyond 3 %. The trim picked code 7 in 192 samples, 8 in 104 and 6 in 4. The first 30 samples are the CI row's own (sample 1 gives 0.4285 % in both), and their sigma of 1.59 % understated the spread. With this mean the row needs a sigma of about 0.9 %, three times less than measured.

@@ -35,7 +35,7 @@ Figures from the CI run of `make test` on commit 0e1d0b5 in a clean clone (run 0
 | Model agreement | within 5 % | not built | | | open |
 | Core area | | 52,364 um2 (277.0 um by 189.0 um) | | layout | |
 
-The jitter figure is an estimate from .noise of the ramp sources, the divider and the comparator at both trips. The 300-sample mismatch record made outside CI on the same circuit (extracted core) gives a rise-to-fall sigma of 2.65 % and mean and 3 sigma from -7.66 % to +8.26 %, wider than the 30 samples of the row. The drawn core's own configuration passed in the same run: DRC, LVS, extraction, its bench at every corner and both planted faults.
+The jitter figure is an estimate from .noise of the ramp sources, the divider and the comparator at both trips. The 300-sample mismatch record made outside CI (`make mismatch-300` on the sources of commit 0e1d0b5, extracted core; figures in the design notes) gives a rise-to-fall sigma of 2.65 % and mean and 3 sigma from -7.66 % to +8.26 %, wider than the 30 samples of the row. The drawn core's own configuration passed in the same run: DRC, LVS, extraction, its bench at every corner and both planted faults.
 
 ## Sign-off
 
