@@ -22,7 +22,6 @@ def fixture(header, netlist, *, q, qb, ich, ramp, control):
         "vdd vdd 0 {vdd}",
         f"iich ich 0 {ich}",
         "iihy ihy 0 2u",
-        "rihy ihy 0 100meg",
         "cihy ihy 0 50f",
         "xbias ich ihy vdd 0 ramp_bias",
         "xdiv ihy vt vh vl vd vdd 0 divider",

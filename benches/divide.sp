@@ -9,12 +9,10 @@ gantry-delay at 100 nA with a 10 MHz input
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
 
-* control currents drawn out of the pins, 100 MOhm and 50 fF to VSS
+* control currents drawn out of the pins, an ideal sink and 50 fF to VSS each
 iich ich 0 100n
-rich ich 0 100meg
 cich ich 0 50f
 iihy ihy 0 2u
-rihy ihy 0 100meg
 cihy ihy 0 50f
 
 * one slow cycle of 1 us levels parks the ramp at a trip point, so the first

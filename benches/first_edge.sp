@@ -27,12 +27,10 @@ gantry-delay started with the ramp at VSS and at VDD, then input pulses of half 
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
 
-* control currents drawn out of the pins, 100 MOhm and 50 fF to VSS
+* control currents drawn out of the pins, an ideal sink and 50 fF to VSS each
 iich ich 0 1u
-rich ich 0 100meg
 cich ich 0 50f
 iihy ihy 0 2u
-rihy ihy 0 100meg
 cihy ihy 0 50f
 
 vsrc src 0 pwl(0 {start}

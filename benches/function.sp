@@ -10,12 +10,10 @@ gantry-delay function from a supply ramp
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vaux aux 0 pwl(0 0 {tramp} {vdd})
 
-* control currents drawn out of the pins, 100 MOhm and 50 fF to VSS, rising with the supply
+* control currents drawn out of the pins, an ideal sink and 50 fF to VSS each, rising with the supply
 iich ich 0 pwl(0 0 {tramp} 1u)
-rich ich 0 100meg
 cich ich 0 50f
 iihy ihy 0 pwl(0 0 {tramp} 2u)
-rihy ihy 0 100meg
 cihy ihy 0 50f
 
 * clock of 320 ns, eight nominal delays, through a copy of the output buffer

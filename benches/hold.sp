@@ -11,12 +11,10 @@ gantry-delay with IN held 200 us high and 200 us low
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
 
-* control currents drawn out of the pins, 100 MOhm and 50 fF to VSS
+* control currents drawn out of the pins, an ideal sink and 50 fF to VSS each
 iich ich 0 1u
-rich ich 0 100meg
 cich ich 0 50f
 iihy ihy 0 2u
-rihy ihy 0 100meg
 cihy ihy 0 50f
 
 * three cycles of 320 ns, 200 us high, 200 us low, then one more cycle

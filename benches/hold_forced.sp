@@ -19,12 +19,10 @@ gantry-delay with IN held 200 us high and 200 us low, and a current forced onto 
 vdd vdd 0 {vdd}
 vaux aux 0 {vdd}
 
-* control currents drawn out of the pins, 100 MOhm and 50 fF to VSS
+* control currents drawn out of the pins, an ideal sink and 50 fF to VSS each
 iich ich 0 {ich}
-rich ich 0 100meg
 cich ich 0 50f
 iihy ihy 0 2u
-rihy ihy 0 100meg
 cihy ihy 0 50f
 
 * two settling levels, three cycles, the holds, two levels of three after them, then

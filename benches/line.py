@@ -46,9 +46,7 @@ def deck(header, netlist, ich, code):
     for index in range(1, CELLS + 1):
         lines += [
             f"iich{index} ich{index} 0 {ich:.6g}",
-            f"rich{index} ich{index} 0 100meg",
             f"iihy{index} ihy{index} 0 2u",
-            f"rihy{index} ihy{index} 0 100meg",
             f"xc{index} n{index - 1} n{index} ich{index} ihy{index} {pins} vdd 0 gantry_delay",
         ]
 

@@ -1,6 +1,25 @@
 Design notes
 ============
 
+Plan for matched stacks, a two-stage comparator and the stop-path floorplan
+---------------------------------------------------------------------------
+
+The architecture stands: one ramp, one comparator, two taps, a C-element. The review of the drawn cell (design review, G1 to G8) changes the discharge mirror, the steering devices, the comparator and the floorplan. The plan below was written before these changes were built and was reviewed as it stands.
+
+Discharge mirror. N0 and Nc become eight parallel columns each, every column a stack of 0.13 um segments of one width, so that each device averages over about 500 instances and 2000 um2. There is no narrow top segment. The columns of N0 and Nc are interleaved in the drawing (ABBA along the row, common centroid), and a column is one subcircuit, repeated as instances. The density stays near W/L 14, so V_GS is at least 0.14 V at fast_hot and 100 nA and the stack fits at 28 uA and slow_cold with the ramp at vl less 50 mV.
+
+Steering devices. XNR, XND and their copy XMN become stacks of four 0.13 um segments. The halo threshold of short segments cuts the leakage of XNR with its gate at VSS from about 8.6 nA to well under 1 nA at fast_hot, so the net current onto the parked ramp is about 0.1 nA at 125 C. The stack's intrinsic gain also rises several times over a 0.3 um device, so dn moves less than 1 mV over a traverse although it now carries the full drain of Nc (about 150 fF). The charge side is unchanged in kind (XPR, XPD and XMR stay single PMOS devices, whose leakage with the gate at VDD is small), but their length is raised where the charge at pc calls for it. Every conducting steering device and every column keeps 30 mV above V_DSsat at fast_hot and slow_cold, from 100 nA to 20 uA.
+
+Comparator. The first stage is the PMOS pair with its tail from four copies of HP0 (8 uA), its n-well on the common source, 0.5 um long for a lower threshold than at 0.3 um, loaded by NMOS diodes, so its gain is a few and its output nodes are fast. The second stage copies both diode currents (NMOS copies, one of them folded through a PMOS mirror) into a push-pull output node, which swings rail to rail and drives one inverter, so the logic has no standing current beyond its bleed. The stage currents are copies of the pair's branches, so the whole comparator is biased from I_hy and rests at about 16 uA, as before. The pair is sized for 30 mV of tail headroom at slow_cold with the ramp at vh plus 0.1 V of overshoot, the overshoot that a 0.8 ns stop at 120 mV/ns leaves. The target is 0.5 ns a trip at 120 mV/ns at the slow corners.
+
+Stop path. The enables and pair drivers stay as they are in the switch stage. The floorplan moves the comparator beside the switch stage's logic, places the ramp capacitor between the steering pairs and the comparator's input, and moves the two 45 um on-level capacitors out of the switch stage to the core's edge, so that every stop-path net carries 3 fF of wiring or less and pc and dn 10 fF or less.
+
+Benches. Each bench draws exactly its stated control currents: an ideal sink and 50 fF on each pin, nothing else. A record of the rise-to-fall sigma by block (mismatch on one block at a time through the kit's mm_ok instance parameter) is taken before and after the change, and a bench prints the five intervals of the 20 uA delay at every corner.
+
+Operating point. The drawn cell's line of cells found no operating point at slow_cold (G8). The new stacks change the gate line, so the line bench is rerun after the change before any fix to it is planned.
+
+Budgets. Rise-to-fall sigma 0.7 % or less on 300 samples (DACs 0.24 %, stacks 0.3 %, steering devices 0.2 %, comparator 0.2 %). Delay at 20 uA at slow_cold, extracted: 1.8 ns of ramp, 0.3 ns to ramp start, 0.5 ns crossing to cmp, 0.3 ns cmp to ramp stop, 0.3 ns cmp to q, 0.2 ns q to OUT, and 0.2 ns of overshoot traverse, 3.6 ns in all against 4 ns. Supply at 20 uA, 10 MHz, typical: 135 uA or less.
+
 Plan for the matched, fast-stopping cell
 ----------------------------------------
 
