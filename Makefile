@@ -5,7 +5,7 @@ RECORDS_CONFIG := records/records.toml
 JOBS ?= 8
 PYTHON ?= python3
 
-.PHONY: test generated pytest signoff trim-dac plots gds layout extracted records mismatch-300 line crossings settle
+.PHONY: test generated pytest signoff trim-dac plots gds layout extracted records mismatch-300 mismatch-blocks line crossings settle
 
 # the whole check: generated netlists, unit tests, the drawn core, then the sign-off runs
 test: generated pytest signoff
@@ -65,12 +65,21 @@ extracted: layout
 
 # records too long for CI, written into the design notes; they read the extraction that make extracted
 # leaves; a missed row is a result there, so every corner runs and the target fails at the end
-records: mismatch-300 line crossings settle
+records: mismatch-300 mismatch-blocks line crossings settle
 
 mismatch-300: extracted
 	mkdir -p build/records
 	signoff sim $(CONFIG) mismatch --samples 300 -j $(JOBS) --out build/records/mismatch_300 > build/records/mismatch_300.log; \
 	status=$$?; cat build/records/mismatch_300.log; exit $$status
+
+# the mismatch of one block at a time on the schematics, 20 samples a block unless SAMPLES is given
+BLOCKS := ramp_bias trim_dac ramp_mirror steer comparator divider ramp_cap out_buffer
+
+mismatch-blocks:
+	mkdir -p build/records
+	signoff sim $(RECORDS_CONFIG) $(addprefix mismatch_,$(BLOCKS)) --schematic $(if $(SAMPLES),--samples $(SAMPLES)) \
+		-j $(JOBS) --out build/records/mismatch_blocks > build/records/mismatch_blocks.log; \
+	status=$$?; cat build/records/mismatch_blocks.log; exit $$status
 
 line: extracted
 	mkdir -p build/records
