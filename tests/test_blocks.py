@@ -77,3 +77,16 @@ def test_garbled_netlists_fail():
         blocks.confine_mismatch(text.rsplit(".ends", 1)[0], "mirror")
     with pytest.raises(blocks.NetlistError, match="continuation"):
         blocks.confine_mismatch(text.replace("ng=1\n", "\n+ ng=1\n", 1), "mirror")
+
+
+def test_the_cell_has_its_eight_blocks():
+    circuit = CASES.parent.parent / "circuit"
+    text = "\n".join((circuit / f"{name}.sp").read_text() for name in
+                     ("ramp_bias", "trim_dac", "ramp_mirror", "steer", "comparator", "divider", "ramp_cap",
+                      "out_buffer", "core", "gantry_delay"))
+    _, calls = blocks._scan(text.splitlines())
+    assert blocks.blocks(calls) == {"ramp_bias", "trim_dac", "ramp_mirror", "steer", "comparator", "divider",
+                                    "ramp_cap", "out_buffer"}
+    confined = blocks.confine_mismatch(text, "ramp_mirror")
+    kept = [line for line in confined.text.splitlines() if line.startswith("XS1 ")]
+    assert kept and all(not line.endswith("mm_ok=0") for line in kept)
