@@ -63,8 +63,8 @@ extracted: layout
 	signoff extract build/extract.toml core --out build/extract --to build/extracted/magic
 	$(PYTHON) scripts/reduce_extracted.py build/extracted/magic/core.spice build/extracted/core.spice
 
-# records too long for CI, written into the design notes; they read the extraction that make extracted
-# leaves; a missed row is a result there, so every corner runs and the target fails at the end
+# records too long for CI, written into the design notes; all but mismatch-blocks read the extraction that
+# make extracted leaves; a missed row is a result there, so every corner runs and the target fails at the end
 records: mismatch-300 mismatch-blocks line crossings settle
 
 mismatch-300: extracted

@@ -12,7 +12,8 @@ NODES = {
     "ramp": f"v({PREFIX}.ramp)",
     "ref": f"v({PREFIX}.ref)",
     "cmp": f"v({PREFIX}.cmp)",
-    "q": f"v({PREFIX}.q)",
+    # q is a pin of the core, so ngspice names it at the cell's level
+    "q": "v(xdut.q)",
 }
 ICH = 20e-6
 CYCLES = 4
