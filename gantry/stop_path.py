@@ -53,10 +53,8 @@ def traverse(columns, edge, limit, vdd, leave=5e-3, fraction=0.05):
         if time[index] > edge.time and time[index] <= limit and sense * (ramp[index] - parked) >= leave:
             before = sense * (ramp[index - 1] - parked)
             after = sense * (ramp[index] - parked)
-            moment = max(time[index - 1], edge.time)
-            if after > before:
-                moment = time[index - 1] + (leave - before) / (after - before) * (time[index] - time[index - 1])
-            start = max(moment, edge.time)
+            fraction_of_step = (leave - before) / (after - before) if after > before else 0.0
+            start = max(time[index - 1] + fraction_of_step * (time[index] - time[index - 1]), edge.time)
             break
     if start is None:
         raise ValueError(f"the ramp does not leave its level after the input edge at {edge.time:.4g} s")
