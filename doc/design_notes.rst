@@ -18,6 +18,8 @@ Benches. Each bench draws exactly its stated control currents: an ideal sink and
 
 Operating point. The drawn cell's line of cells found no operating point at slow_cold (G8). The new stacks change the gate line, so the line bench is rerun after the change before any fix to it is planned.
 
+Changes after the review. The review of this plan (design review, P1 to P4) changed four points before anything was built. The steering devices stay single devices, because stacked switches refill their inner nodes from the ramp after turn-off (P1), and their leakage is cut by a more negative off V_GS. The top of each discharge stack stays a narrow device with a W/L well above the columns', a saturated self-cascode, so that dn keeps a small capacitance and the offset of XNR against XND moves little charge (P2). dn and the discharge dump move up in the divider string, so that the columns and XND keep their saturation margin (P4). The comparator's branches are bled, so that no diode node recovers from cutoff, and the stop budget books the whole stop time again as the return from the overshoot (P3).
+
 Budgets. Rise-to-fall sigma 0.7 % or less on 300 samples (DACs 0.24 %, stacks 0.3 %, steering devices 0.2 %, comparator 0.2 %). Delay at 20 uA at slow_cold, extracted: 1.8 ns of ramp, 0.3 ns to ramp start, 0.5 ns crossing to cmp, 0.3 ns cmp to ramp stop, 0.3 ns cmp to q, 0.2 ns q to OUT, and 0.2 ns of overshoot traverse, 3.6 ns in all against 4 ns. Supply at 20 uA, 10 MHz, typical: 135 uA or less.
 
 Plan for the matched, fast-stopping cell

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any design work, with hand calculation and no simulation, and the findings R1 to R12 came from that reading. A second reading added the cases S1 and S2. The first cut on transistors was then read as netlists and waveforms, which gave F1 to F11. The plan for the matched, fast-stopping cell (in the design notes) was read by a reviewer who had no part in it and got only the specification, the plan, the netlists and the kit's device data; that reading gave H1 to H5. The cell as built was read the same way, which gave B1 to B5.
+The plan was read against the specification before any design work, with hand calculation and no simulation, and the findings R1 to R12 came from that reading. A second reading added the cases S1 and S2. The first cut on transistors was then read as netlists and waveforms, which gave F1 to F11. The plan for the matched, fast-stopping cell (in the design notes) was read by a reviewer who had no part in it and got only the specification, the plan, the netlists and the kit's device data; that reading gave H1 to H5. The cell as built was read the same way, which gave B1 to B5. The drawn cell was read as netlists, sign-off figures and runs of the reader's own, which gave G1 to G8, and the plan for its changes, read by a reviewer who had no part in it, gave P1 to P4.
 
 Each table gives the failing case, its severity, the fix taken, and the test or run that covers it. A row of the sign-off configuration is named by its key; "open" means that the test is not built yet and the finding is listed in ``signoff/pending``.
 
@@ -233,6 +233,98 @@ The reviewer ran the netlists in ngspice with the kit's corner libraries, one ce
      - medium
      - none taken
      - delay_20u; headroom_20u measures the ramp side only; level_saturation includes Nc's top segment
+
+Review of the drawn cell
+------------------------
+
+The cell with its drawn and extracted core (commit cb096c2) was read as netlists, as its sign-off figures and as runs of the reader's own: a mismatch attribution with the kit's mismatch models on one block at a time (typical, 1 uA, code 7, schematic, 10 seeds a block), DC operating points of N0 and Nc and of test stacks under mismatch, the wiring capacitance of the stop-path nets in the reduced extraction, a whole-cell transient at slow_cold and 20 uA on the extracted core, and lines of four cells at three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - typical, 1 uA: with mismatch on one block only, N0 and Nc give a rise-to-fall sigma of 2.96 %, their narrow top segments alone 1.68 %, the steering devices with replicas and dumps 0.59 %, PR and the DACs 0.24 %, the comparator 0.21 %. The kit draws 2 nm of length and 4 nm of width error for each instance, so a one-column stack averages over only 80 draws, and the narrow top segment sets the current of the stack below it
+     - high
+     - N0 and Nc as parallel columns of 0.13 um segments, with the narrow device at dn kept as a saturated self-cascode (P2, P4); see the design notes for what was built and measured
+     - record ``make mismatch-blocks``; row rise_fall; record ``make mismatch-300``
+   * - G2
+     - the drawing puts 10 to 23 fF of wiring on every stop-path net (cs 23.3 fF, q 16.0, cmp 15.0, gate_pr 12.6) and 54 fF on pc, which adds 0.7 to 1.4 ns to the delay at 20 uA
+     - high
+     - open: a floorplan built around the stop path, every stop-path net at 3 fF or less and pc and dn at 10 fF or less; until it is drawn the schematic carries these budgets as estimated wire loads
+     - the wiring bench (``benches/wiring.py``) on the reduced extraction, once the core is drawn again (pending)
+   * - G3
+     - slow_cold: the single-stage comparator's tail keeps -68 mV above V_DSsat at the vh trip, and the trip takes 1.46 to 1.53 ns at 120 mV/ns. The specification allows a gain stage after the PMOS pair
+     - high
+     - a second gain stage biased from I_hy (P3); see the design notes
+     - rows comparator_trip, tail_headroom, stop_20u, delay_20u, supply
+   * - G4
+     - every bench put 100 MOhm from ICH and IHY to VSS, so "100 nA" was about 110 nA and "1 uA" about 1.008 uA
+     - medium
+     - every bench draws exactly its stated current, through an ideal sink with 50 fF
+     - ``tests/test_control_pins.py`` reads every deck; every row was run again (see the datasheet)
+   * - G5
+     - fast_hot, 1 uA: XNR leaks about 8.6 nA off the parked ramp, so a line of cells at a 1 MHz clock gives a rise-to-fall error of +15 %, and +38 % at 100 nA and 250 kHz
+     - high
+     - see P1 and the design notes
+     - rows hold_leak and short_pulse; park-time rows at fast_hot and slow_hot (open)
+   * - G6
+     - the first delay after an operating point is 58 % (typical) to 85 % (slow_cold) long, because the operating point leaves the ramp below vl
+     - low
+     - stated in the datasheet with the number of edges to settle
+     - the first_edge bench's figures in the datasheet
+   * - G7
+     - slow_cold, 20 uA, extracted: IN to ramp start 0.71 ns, tap crossing to cmp 2.23 ns, crossing to ramp stop 3.07 ns (0.30 V of overshoot), cmp to q 0.75 ns, q to OUT 0.22 ns, against a ramp of 1.8 ns
+     - high
+     - budgets of 0.3, 0.5, 0.3, 0.3 and 0.2 ns at the slow corners
+     - the stop_path bench and its rows at slow_cold and slow_hot
+   * - G8
+     - slow_cold, 20 uA: a line of four cells finds no operating point with the sign-off options; the eight-cell record fails at 1 uA and 100 nA too
+     - medium
+     - open: every node of the cell with a defined DC level in every state
+     - the line record at slow_cold and fast_hot; a row on a line of four cells (open)
+
+Review of the plan for matched stacks and a two-stage comparator
+----------------------------------------------------------------
+
+The plan for the changes above (in the design notes) was read by a reviewer who had no part in it and got only the specification, the plan and the netlists. The reviewer ran its own ngspice decks: the present cell with the plan's changes applied, a two-stage comparator of the plan's topology, a 200-sample mismatch run of the stacked steering devices and DC sweeps of Nc at its in-circuit levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - typical, 1 uA, 400 ns period: with XNR and XND as stacks of four 0.13 um segments the rise-to-fall error is 7.1 % (12 um wide) to 11.2 % (20.8 um), and depends on the input period. The stack's inner nodes are pulled down when XNR turns off and refill from the ramp, so the off device passes 9.9 nA falling to 5.6 nA over 150 ns, although its DC leakage is 72 pA
+     - high
+     - the steering devices stay single devices; their leakage is cut by the off V_GS (dn higher above VSS) rather than by stacking
+     - row hold_leak at fast_hot; the mismatch and edges benches
+   * - P2
+     - typical, 1 uA: without a narrow device at dn, dn carries Nc's whole drain, and a 2.36 mV offset of XND against XNR (their sigma at 12 um) shifts the fall by 0.59 ns (1.2 %), against 0.17 ns with the narrow top kept. With N0 against Nc at 0.54 % and the DACs at 0.30 %, the root sum is about 1.35 %, 4.0 % at 3 sigma. W/L 14 at 2000 um2 needs 736 segments, not about 500
+     - high
+     - dn's capacitance kept small by a narrow, saturated self-cascode at the top of each stack, and the column count set from the kit's per-instance terms
+     - record ``make mismatch-blocks``; row rise_fall
+   * - P3
+     - slow_cold, 120 mV/ns, ref at vh: the plan's two-stage comparator (8 uA tail, 0.5 um pair, diode loads, folded push-pull output) takes 2.50 to 3.15 ns for the rising trip, against 1.47 ns for the present comparator. An ideal first stage needs about 0.82 ns, because the branch current grows at about 17 uA/ns and must move 10 fF by 0.57 V. The budget also books 0.2 ns for the return from the overshoot where a 0.8 ns stop needs 0.8 ns
+     - high
+     - both branches bled so that no diode node recovers from cutoff, and the tail kept a multiple of I_hy; the budget books the whole stop time as the overshoot's return
+     - rows comparator_trip, stop_20u and delay_20u at every corner; the stop_path bench
+   * - P4
+     - slow_cold, 28 uA: Nc loses 1 % of its current at V_DS 0.193 V and 3 % at 0.160 V, while dn sits at 0.137 V to 0.150 V; the discharge dump leaves XND 38 mV, in triode, so dn moves 14 mV each fall (about 2 fC, hand estimate)
+     - medium
+     - dn and the dump level raised within the divider string (vl and vh unchanged), or the columns made less dense
+     - rows level_saturation, level_dn_n0d and charge_dn_pc
+
+The reviewer found no fault in the supply budget (116 uA at typical, 20 uA and 10 MHz on the present cell), the comparator's resting current, the DC leakage of a stacked XNR (0.83 nA at fast_hot), the tail headroom with ref at vh, and the sum of the 20 uA budget.
 
 Findings from the review tests
 ------------------------------
