@@ -5,7 +5,7 @@ RECORDS_CONFIG := records/records.toml
 JOBS ?= 8
 PYTHON ?= python3
 
-.PHONY: test generated pytest signoff trim-dac plots gds layout extracted records mismatch-300 mismatch-blocks line crossings settle
+.PHONY: test generated pytest signoff trim-dac plots gds layout extracted records mismatch-300 mismatch-blocks line crossings settle first-delays
 
 # the whole check: generated netlists, unit tests, the drawn core, then the sign-off runs
 test: generated pytest signoff
@@ -63,11 +63,11 @@ extracted: layout
 	signoff extract build/extract.toml core --out build/extract --to build/extracted/magic
 	$(PYTHON) scripts/reduce_extracted.py build/extracted/magic/core.spice build/extracted/core.spice
 
-# records too long for CI, written into the design notes; all but mismatch-blocks read the extraction that
-# make extracted leaves; a missed row is a result there, so every corner runs and the target fails at the end
-records: mismatch-300 mismatch-blocks line crossings settle
+# records too long for CI, written into the design notes; the core is simulated on its schematic until it
+# is drawn again; a missed row is a result there, so every corner runs and the target fails at the end
+records: mismatch-300 mismatch-blocks line crossings settle first-delays
 
-mismatch-300: extracted
+mismatch-300:
 	mkdir -p build/records
 	signoff sim $(CONFIG) mismatch --samples 300 -j $(JOBS) --out build/records/mismatch_300 > build/records/mismatch_300.log; \
 	status=$$?; cat build/records/mismatch_300.log; exit $$status
@@ -81,7 +81,7 @@ mismatch-blocks:
 		-j $(JOBS) --out build/records/mismatch_blocks > build/records/mismatch_blocks.log; \
 	status=$$?; cat build/records/mismatch_blocks.log; exit $$status
 
-line: extracted
+line:
 	mkdir -p build/records
 	status=0; for corner in slow_cold fast_hot; do \
 		signoff sim $(RECORDS_CONFIG) line --corner $$corner --at variant=0,1,2 -j 3 \
@@ -89,7 +89,7 @@ line: extracted
 		cat build/records/line_$$corner.log; \
 	done; exit $$status
 
-crossings: extracted
+crossings:
 	mkdir -p build/records
 	status=0; for corner in fast_hot_low ss_bcs_cold ff_wcs_hot; do \
 		signoff sim $(RECORDS_CONFIG) dc comparator edges --corner $$corner -j $(JOBS) \
@@ -100,10 +100,16 @@ crossings: extracted
 		> build/records/sweep_ss_bcs_cold.log || status=1; \
 	cat build/records/sweep_ss_bcs_cold.log; exit $$status
 
-settle: extracted
+settle:
 	mkdir -p build/records
 	status=0; for corner in typical slow_cold fast_hot; do \
 		signoff sim $(RECORDS_CONFIG) settle --corner $$corner -j 1 --out build/records/settle_$$corner \
 			> build/records/settle_$$corner.log || status=1; \
 		cat build/records/settle_$$corner.log; \
 	done; exit $$status
+
+first-delays:
+	mkdir -p build/records
+	signoff sim $(RECORDS_CONFIG) settling --corner typical,slow_cold,slow_hot,fast_hot -j 4 \
+		--out build/records/first_delays > build/records/first_delays.log; \
+	status=$$?; cat build/records/first_delays.log; exit $$status

@@ -7,6 +7,7 @@ import sys
 from gantry import measure, spice
 
 SETTLED = 24e-6
+CLOCK_START = 1e-6
 
 
 def judge(name, output, settled):
@@ -25,10 +26,24 @@ def judge(name, output, settled):
     if ok:
         mean, rise_fall, rise, fall = measure.cell_delay(pairs)
         print(f"delay_ns = {mean * 1e9:.4f}")
+    return inputs, outputs, time[-1]
+
+
+def start_up(inputs, outputs, end):
+    """Input edges after the supply ramp until every delay is within 1 % of its steady value."""
+    pairs = measure.pair_edges(inputs, outputs, CLOCK_START, end)
+    count, first = measure.settling(pairs)
+    print(f"settle_edges = {count}")
+    print(f"settle_us = {pairs[count].edge.time * 1e6:.3f}")
+    print(f"first_over_steady = {first:.4f}")
 
 
 def main():
-    judge("function.txt", "v(out)", SETTLED)
+    inputs, outputs, end = judge("function.txt", "v(out)", SETTLED)
+    try:
+        start_up(inputs, outputs, end)
+    except ValueError as error:
+        sys.exit(f"function: {error}")
 
 
 if __name__ == "__main__":

@@ -78,14 +78,14 @@ def clock(period, first, vdd="{vdd}", edge=1e-9):
     return f"pulse(0 {vdd} {first:.6g} {edge:.3g} {edge:.3g} {period / 2 - edge:.6g} {period:.6g})"
 
 
-def delay_run(workdir, name, header, netlist, *, ich, code, cycles=2):
+def delay_run(workdir, name, header, netlist, *, ich, code, cycles=2, periods=8):
     """Mean delay and rise-to-fall error of the cell, from an operating point.
 
-    The input period is 8 times the nominal delay.  The first rising and falling
+    The input period is PERIODS times the nominal delay.  The first rising and falling
     edges bring the loop to its cycle and are not measured.
     """
     nominal = NOMINAL_NS_AT_1U * 1e-9 * 1e-6 / ich
-    period = 8 * nominal
+    period = periods * nominal
     first = period / 4
     stop = first + (cycles + 0.5) * period
     table = f"{name}.txt"

@@ -69,6 +69,33 @@ def delays(pairs):
     return rising, falling
 
 
+def settling(pairs, band=0.01, tail=2):
+    """Input edges before every delay stays within BAND of its own sense's steady value, and the
+    first delay over that value; the steady value is the mean of each sense's last TAIL delays.
+
+    An input edge without exactly one output edge of its sense counts as not settled.
+    """
+    senses = {1: [], -1: []}
+    for pair in pairs:
+        if len(pair.outputs) == 1 and pair.outputs[0].sense == pair.edge.sense:
+            senses[pair.edge.sense].append(pair.outputs[0].time - pair.edge.time)
+    if any(len(values) < tail + 1 for values in senses.values()):
+        raise ValueError(f"need more than {tail} well-formed delays of each sense")
+    steady = {sense: sum(values[-tail:]) / tail for sense, values in senses.items()}
+    if not pairs[-1].outputs or abs(pairs[-1].outputs[0].time - pairs[-1].edge.time - steady[pairs[-1].edge.sense]) \
+            > band * steady[pairs[-1].edge.sense]:
+        raise ValueError("the last delay is not settled")
+    settled = len(pairs)
+    for index in range(len(pairs) - 1, -1, -1):
+        pair = pairs[index]
+        good = len(pair.outputs) == 1 and pair.outputs[0].sense == pair.edge.sense
+        if not good or abs(pair.outputs[0].time - pair.edge.time - steady[pair.edge.sense]) > band * steady[pair.edge.sense]:
+            break
+        settled = index
+    first = next(pair for pair in pairs if len(pair.outputs) == 1 and pair.outputs[0].sense == pair.edge.sense)
+    return settled, (first.outputs[0].time - first.edge.time) / steady[first.edge.sense]
+
+
 def cell_delay(pairs):
     """Mean of the mean rising and mean falling delay, and their difference over that mean in %."""
     rising, falling = delays(pairs)

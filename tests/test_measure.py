@@ -227,3 +227,49 @@ def test_mean_over_keeps_sign_of_a_sourced_current():
 def test_mean_over_rejects_bad_windows(start, end):
     with pytest.raises(ValueError):
         measure.mean_over([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], start, end)
+
+
+# settling
+
+def _pairs(delays_ns, missing=()):
+    pairs = []
+    for index, delay in enumerate(delays_ns):
+        sense = 1 if index % 2 == 0 else -1
+        edge = measure.Edge(index * 1e-6, sense)
+        outputs = [] if index in missing else [measure.Edge(edge.time + delay * 1e-9, sense)]
+        pairs.append(measure.Pair(edge, outputs))
+    return pairs
+
+
+def test_settling_known_answer():
+    # rising settles at 40, falling at 50; the third edge is the last one out of band
+    count, first = measure.settling(_pairs([80, 60, 40.8, 50, 40, 50, 40, 50]))
+    assert count == 3
+    assert first == pytest.approx(2.0)
+
+
+def test_settling_each_sense_against_its_own_value():
+    # 45 is within 1 % of neither 40 nor 50; read against the other sense it would pass or fail wrongly
+    assert measure.settling(_pairs([40, 50, 40, 50.2, 40, 50, 40, 50]))[0] == 0
+    assert measure.settling(_pairs([40, 50, 50, 50, 40, 50, 40, 50]))[0] == 3
+
+
+def test_settling_first_delay_short():
+    count, first = measure.settling(_pairs([20, 50, 40, 50, 40, 50, 40, 50]))
+    assert (count, first) == (1, pytest.approx(0.5))
+
+
+def test_settling_lost_edge_not_settled():
+    count, first = measure.settling(_pairs([40, 50, 40, 50, 40, 50, 40, 50, 40, 50], missing={0, 2}))
+    assert count == 3
+    assert first == pytest.approx(1.0)
+
+
+def test_settling_unsettled_end_fails():
+    with pytest.raises(ValueError, match="not settled"):
+        measure.settling(_pairs([40, 50, 40, 50, 40, 50, 40, 60]))
+
+
+def test_settling_too_few_edges_fails():
+    with pytest.raises(ValueError, match="well-formed"):
+        measure.settling(_pairs([40, 50, 40, 50]))
