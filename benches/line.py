@@ -28,41 +28,43 @@ def header_without(header, dropped):
     return "\n".join(lines) + "\n"
 
 
-def deck(header, netlist, ich, code):
+def chain(header, netlist, ich, code, cells, source, control):
+    """CELLS cells at the same code, each with its own pin currents and driving the next one's IN."""
     pins = " ".join(f"t{bit}" for bit in (3, 2, 1, 0))
     lines = [
-        "gantry-delay line of eight cells",
+        f"gantry-delay line of {cells} cells",
         header.rstrip(),
         f".include {netlist}",
         *[f".include {level}" for level in cell.LEVELS],
         "vdd vdd 0 {vdd}",
         "vaux aux 0 {vdd}",
         *[f"vt{bit} t{bit} 0 {level}" for bit, level in zip((3, 2, 1, 0), trim.code_pins(code))],
-        "vsrc src 0 0",
+        f"vsrc src 0 {source}",
         "xdrv src n0 aux 0 out_buffer",
     ]
-
-    # each cell with its own pin currents
-    for index in range(1, CELLS + 1):
+    for index in range(1, cells + 1):
         lines += [
             f"iich{index} ich{index} 0 {ich:.6g}",
             f"iihy{index} ihy{index} 0 2u",
             f"xc{index} n{index - 1} n{index} ich{index} ihy{index} {pins} vdd 0 gantry_delay",
         ]
-
-    probes = [f"v(n{index})" for index in range(CELLS + 1)]
-    probes += [f"v(xc{index}.xcore.ramp)" for index in range(1, CELLS + 1)]
     lines += [
-        "xload n8 0 aux lq lqb aux 0 0 lvonn lvonp aux aux aux 0 aux 0 steer",
-        "cload n8 0 5f",
+        f"xload n{cells} 0 aux lq lqb aux 0 0 lvonn lvonp aux aux aux 0 aux 0 steer",
+        f"cload n{cells} 0 5f",
         ".control",
-        "op",
-        *[f"print {probe}" for probe in probes],
+        *control,
         ".endc",
         ".end",
         "",
     ]
-    return "\n".join(lines), probes
+    return "\n".join(lines)
+
+
+def deck(header, netlist, ich, code):
+    probes = [f"v(n{index})" for index in range(CELLS + 1)]
+    probes += [f"v(xc{index}.xcore.ramp)" for index in range(1, CELLS + 1)]
+    control = ["op", *[f"print {probe}" for probe in probes]]
+    return chain(header, netlist, ich, code, CELLS, "0", control), probes
 
 
 def judge(values, vdd):
