@@ -1,4 +1,4 @@
-"""Comparator trip time in each direction at 120 mV/ns and 5 mV/ns, loaded by the switch stage, its tail headroom and its first inverter's current."""
+"""Comparator trip time in each direction at 120 mV/ns and 5 mV/ns, loaded by the switch stage, the trip error at 5 mV/ns, its tail headroom and its first inverter's current."""
 
 import math
 import pathlib
@@ -79,6 +79,23 @@ def trip(workdir, header, netlist, slope, rising):
         raise spice.SimulationError(f"{name}: cmp flips {len(flips)} times")
     peak = peak_current(time, columns[INVERTER], settle)
     return flips[0].time - crossing[0].time, peak, columns["v(cmpb)"][-1]
+
+
+def trip_error(delay, slope):
+    """Ramp travel past its tap when cmp flips, in V; negative when cmp flips before the crossing."""
+    if not math.isfinite(delay) or not slope > 0:
+        raise ValueError(f"delay {delay!r} s at {slope!r} V/s")
+    return delay * slope
+
+
+def larger_error(errors):
+    """The error of larger size, with its sign, from ERRORS mapping direction to error."""
+    if not errors:
+        raise ValueError("no trip errors")
+    for name, value in errors.items():
+        if not math.isfinite(value):
+            raise ValueError(f"{name}: non-finite error")
+    return errors[max(errors, key=lambda name: abs(errors[name]))]
 
 
 def peak_current(time, current, start):
@@ -176,17 +193,23 @@ def tail_headroom(workdir, header, netlist):
 def main():
     header, netlist, workdir = cell.environment()
     vdd = supply(header)
-    worst, peaks, gaps = {}, [], []
+    worst, errors, peaks, gaps = {}, {}, [], []
     for label, slope in SLOPES:
         for rising in (True, False):
+            direction = "rise" if rising else "fall"
             delay, peak, last = trip(workdir, header, netlist, slope, rising)
-            print(f"trip_{'rise' if rising else 'fall'}_{label}_ns = {delay * 1e9:.4f}")
+            print(f"trip_{direction}_{label}_ns = {delay * 1e9:.4f}")
             worst[label] = max(worst.get(label, delay), delay)
             gaps.append(rail_gap_pct(last, vdd, high=not rising))
             if label == "120":
                 peaks.append(peak)
+            else:
+                errors[direction] = trip_error(delay, slope)
+                print(f"trip_error_{direction}_{label}_mv = {errors[direction] * 1e3:.3f}")
     for label, _ in SLOPES:
         print(f"trip_{label}_ns = {worst[label] * 1e9:.4f}")
+    # an early trip prints negative, so the row can bound both signs
+    print(f"trip_error_5_mv = {larger_error(errors) * 1e3:.3f}")
     print(f"tail_margin_mv = {tail_headroom(workdir, header, netlist) * 1e3:.2f}")
 
     states = rest_states(workdir, header, netlist, vdd)

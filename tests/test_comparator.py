@@ -105,3 +105,28 @@ def test_rest_control_prints_every_name():
     printed = [name for line in comparator.rest_control(1.26) if line.startswith("print ")
                for name in line.split()[1:]]
     assert printed == comparator.rest_names()
+
+
+def test_trip_error_known_answers():
+    assert comparator.trip_error(1.2e-9, 5e6) == pytest.approx(6e-3)
+    assert comparator.trip_error(-5.5e-9, 5e6) == pytest.approx(-27.5e-3)
+
+
+def test_trip_error_without_a_slope_raises():
+    with pytest.raises(ValueError):
+        comparator.trip_error(1e-9, 0.0)
+    with pytest.raises(ValueError):
+        comparator.trip_error(float("nan"), 5e6)
+
+
+def test_larger_error_keeps_an_early_sign():
+    assert comparator.larger_error({"rise": 6e-3, "fall": -27e-3}) == pytest.approx(-27e-3)
+    assert comparator.larger_error({"fall": -27e-3, "rise": 6e-3}) == pytest.approx(-27e-3)
+    assert comparator.larger_error({"rise": 21e-3, "fall": -8e-3}) == pytest.approx(21e-3)
+
+
+def test_larger_error_of_nothing_raises():
+    with pytest.raises(ValueError):
+        comparator.larger_error({})
+    with pytest.raises(ValueError):
+        comparator.larger_error({"rise": float("inf")})
