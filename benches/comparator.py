@@ -88,14 +88,14 @@ def trip_error(delay, slope):
     return delay * slope
 
 
-def larger_error(errors):
-    """The error of larger size, with its sign, from ERRORS mapping direction to error."""
+def earlier_error(errors):
+    """The earlier of the trips in ERRORS, which maps direction to signed error."""
     if not errors:
         raise ValueError("no trip errors")
     for name, value in errors.items():
         if not math.isfinite(value):
             raise ValueError(f"{name}: non-finite error")
-    return errors[max(errors, key=lambda name: abs(errors[name]))]
+    return min(errors.values())
 
 
 def peak_current(time, current, start):
@@ -208,8 +208,8 @@ def main():
                 print(f"trip_error_{direction}_{label}_mv = {errors[direction] * 1e3:.3f}")
     for label, _ in SLOPES:
         print(f"trip_{label}_ns = {worst[label] * 1e9:.4f}")
-    # an early trip prints negative, so the row can bound both signs
-    print(f"trip_error_5_mv = {larger_error(errors) * 1e3:.3f}")
+    # the earlier direction, negative when cmp flips before the crossing; a late trip is part of t_int
+    print(f"trip_error_5_mv = {earlier_error(errors) * 1e3:.3f}")
     print(f"tail_margin_mv = {tail_headroom(workdir, header, netlist) * 1e3:.2f}")
 
     states = rest_states(workdir, header, netlist, vdd)

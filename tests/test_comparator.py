@@ -119,14 +119,15 @@ def test_trip_error_without_a_slope_raises():
         comparator.trip_error(float("nan"), 5e6)
 
 
-def test_larger_error_keeps_an_early_sign():
-    assert comparator.larger_error({"rise": 6e-3, "fall": -27e-3}) == pytest.approx(-27e-3)
-    assert comparator.larger_error({"fall": -27e-3, "rise": 6e-3}) == pytest.approx(-27e-3)
-    assert comparator.larger_error({"rise": 21e-3, "fall": -8e-3}) == pytest.approx(21e-3)
+def test_earlier_error_shows_an_early_trip():
+    assert comparator.earlier_error({"rise": 6e-3, "fall": -27e-3}) == pytest.approx(-27e-3)
+    assert comparator.earlier_error({"fall": -27e-3, "rise": 6e-3}) == pytest.approx(-27e-3)
+    assert comparator.earlier_error({"rise": 23e-3, "fall": -2e-3}) == pytest.approx(-2e-3)
+    assert comparator.earlier_error({"rise": 14e-3, "fall": 1e-3}) == pytest.approx(1e-3)
 
 
-def test_larger_error_of_nothing_raises():
+def test_earlier_error_of_nothing_raises():
     with pytest.raises(ValueError):
-        comparator.larger_error({})
+        comparator.earlier_error({})
     with pytest.raises(ValueError):
-        comparator.larger_error({"rise": float("inf")})
+        comparator.earlier_error({"rise": float("inf")})
