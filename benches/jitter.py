@@ -48,15 +48,8 @@ def steering_probes(netlist_text):
 
 
 def comparator_node(netlist_text):
-    """The comparator's gain-stage output, flat in an extracted core.
-
-    The drawn core still holds the single-stage comparator, whose gain node is d2.
-    """
-    core = core_text(netlist_text)
-    for name in ("gain", "d2"):
-        if re.search(rf"\sxcmp_{name}\s", core):
-            return f"{PREFIX}.xcmp_{name}"
-    return f"{PREFIX}.xcmp.gain"
+    """The comparator's gain-stage output, flat in an extracted core."""
+    return f"{PREFIX}.xcmp_d2" if re.search(r"\sxcmp_d2\s", core_text(netlist_text)) else f"{PREFIX}.xcmp.d2"
 
 
 def _open(text, name, children, extra=("ramp",)):

@@ -222,7 +222,7 @@ def test_steering_probes_in_the_schematic_core():
     probes = bench.steering_probes(schematic_netlist())
     assert probes == {"charge": "@n.xdut.xcore.xsteer.xpr.nsg13_lv_pmos[ids]",
                       "discharge": "@n.xdut.xcore.xsteer.xnr.nsg13_lv_nmos[ids]"}
-    assert bench.comparator_node(schematic_netlist()) == "xdut.xcore.xcmp.gain"
+    assert bench.comparator_node(schematic_netlist()) == "xdut.xcore.xcmp.d2"
 
 
 def test_steering_probes_in_the_extracted_core_by_their_nodes():
@@ -231,7 +231,6 @@ def test_steering_probes_in_the_extracted_core_by_their_nodes():
     assert probes == {"charge": "@n.xdut.xcore.x12.nsg13_lv_pmos[ids]",
                       "discharge": "@n.xdut.xcore.x40.nsg13_lv_nmos[ids]"}
     assert bench.comparator_node(text) == "xdut.xcore.xcmp_d2"
-    assert bench.comparator_node(text.replace("xcmp_d2", "xcmp_gain")) == "xdut.xcore.xcmp_gain"
 
 
 def test_extracted_core_without_its_discharge_device_raises():
