@@ -78,6 +78,26 @@ Supply at 20 uA, 10 MHz, typical, by branch. The branch figures are design value
 
 Changes after the review of the first version. The ramp and tap followers of the first version were dropped, because a 0.3 V shift leaves no room below vl (review finding H2). The pair's output drives a skewed inverter rather than a rail-to-rail stage (H3 stays open for fast_hot). Unused DAC units are switched off at the gate (H4). The NMOS segments are drawn as 0.5 um fingers (H5). C_r was sized after the comparator (H1). The on-level followers were replaced by the divider-tap replicas and the dump followers, the taps moved up (vl about 0.28 V, vh about 0.46 V), the divider gained R_3 and the tap vd, and the NMOS stacks gained their narrow top segment.
 
+Failures met on the reviewed plan
+---------------------------------
+
+Each entry is a failure met while building the reviewed plan above, with its cause and the fix or the attempts made. The figures come from single benches run through ``signoff sim`` at one corner on the schematic with the core's estimated wire loads, or from ngspice runs of one block, made outside CI; those runs are not kept. The figures of the CI run are in the datasheet.
+
+Benches drawing more than their stated current
+    Every bench had 100 MOhm from ICH and IHY to VSS beside its sink (design review, G4). The resistors are gone and ``tests/test_control_pins.py`` reads every deck. At fast_hot the dc bench then gave a copy-ratio change of 11.7 % and 4.8 nA with no I_ch, so the resistors were not the cause of the copy-ratio miss.
+
+Two-stage comparator
+    Three attempts were made at the comparator trip at 120 mV/ns (limit 0.5 ns at the slow corners), each at slow_cold on the comparator bench.
+
+    1. The single-stage pair widened from 2 um to 8 um and 16 um: 1.50 ns and 1.83 ns against 1.45 ns, with the tail margin up from -67 mV to -7 mV and +16 mV.
+    2. The reviewed topology, NMOS diode loads with 2 uA bleeds, d1 copied down and d2 folded up through a PMOS mirror into a push-pull node, 16 uA tail: 1.31 ns to 1.35 ns rising with a 4 um or a 24 um pair (24 um in 4 um fingers gives V_SG 0.46 V at 8 uA and +38 mV of tail margin).
+    3. The direct path taken on the rising trip (d2 pulls the gain node down, d1 is folded up), gain 2, with 3 fF of estimated wiring on every comparator node: 1.09 ns rising and 1.15 ns falling, tail margin +38 mV, first inverter at rest 0.29 uA at fast_hot. A 24 uA tail with a 32 um pair reached 0.86 ns to 1.08 ns.
+
+    On the whole cell the third attempt cut the crossing interval at 20 uA and slow_cold from 1.79 ns to 1.34 ns (overshoot 272 mV to 222 mV), but it broke two rows. The supply at 20 uA and 10 MHz rose to 148.4 uA at typical against the 135 uA target, and to 141.5 uA with the fold copy quartered, which slowed the trip to 1.33 ns. The wide pair's gate loads the ramp differently in each direction, because the ramp-side device conducts while the ramp rises towards vh and is off while it falls towards vl. The slope ratio became 12.2 % at typical, and the ramp took 193 fF rising and 213 fF falling. The single-stage comparator was restored with its estimated wiring, so the trip at slow_cold is now 1.79 ns rising and 1.02 ns falling. The remaining levers are a pair whose gate capacitance does not depend on the direction (for example a second ramp-side device working in antiphase) and less overshoot, because every ns of trip adds the overshoot's return as well. The tail cannot be made to follow I_ch without leaving the specification's comparator.
+
+Operating point and the shunt
+    The sign-off options put 10 GOhm on every node, and ngspice puts it on the internal nodes of every PSP instance as well. At slow_cold and 100 nA the 58 DAC unit gates then draw about 4.4 nA from the I_ch diode (105.6 nA through PR for 100 nA drawn, against 100.03 nA with 1 TOhm), and the discharge copy loses about 15 nA of its 139 nA. Without the shunt, or with 1 TOhm, one cell at slow_cold finds no operating point at 100 nA, and with 100 TOhm at none of 100 nA, 1 uA and 20 uA, each failing at the ICH node. A line of four cells at 20 uA (row line_four) finds none even with 10 GOhm: the divider of the last cell goes beyond the resistors' range during gmin stepping and every node ends as NaN.
+
 Failures met on the matched cell
 --------------------------------
 
