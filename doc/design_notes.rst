@@ -98,6 +98,8 @@ Two-stage comparator
 Operating point and the shunt
     The sign-off options put 10 GOhm on every node, and ngspice puts it on the internal nodes of every PSP instance as well. At slow_cold and 100 nA the 58 DAC unit gates then draw about 4.4 nA from the I_ch diode (105.6 nA through PR for 100 nA drawn, against 100.03 nA with 1 TOhm), and the discharge copy loses about 15 nA of its 139 nA. Without the shunt, or with 1 TOhm, one cell at slow_cold finds no operating point at 100 nA, and with 100 TOhm at none of 100 nA, 1 uA and 20 uA, each failing at the ICH node. A line of four cells at 20 uA (row line_four) finds none even with 10 GOhm: the divider of the last cell goes beyond the resistors' range during gmin stepping and every node ends as NaN.
 
+    Nothing stops an ideal sink from pulling ICH or IHY below VSS while the solver searches, so the copies of PR and HP0 can carry very large currents and drive the divider's rppd units beyond their range. Each pin now carries the drain junction of a 1 um by 0.13 um NMOS (drain, gate and source on the pin, body at VSS), which leaks 1.6 pA at 1.26 V, ff and 125 C and takes 2 uA at -0.6 V. Channel clamps were rejected: an NMOS with its gate at VSS leaked 2 nA to 18 nA at fast_hot and a PMOS diode 1.5 nA to 14 nA. With the clamps, one cell at slow_cold converges at 100 nA, 1 uA and 20 uA with 1 TOhm and with no shunt. Without a shunt the held ramp with IN low sits at 0.717 V at slow_cold, above vh, where q is held by the keeper alone, and before the clamps one case converged through the transient operating point into a state above VDD. The line of four at 20 uA still finds no operating point with any shunt (attempts: the sign-off options, 1 TOhm and no shunt before the clamps; the sign-off options after them).
+
 Failures met on the matched cell
 --------------------------------
 
