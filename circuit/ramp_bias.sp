@@ -14,7 +14,7 @@ XHP0 IHY IHY VDD VDD sg13_lv_pmos w=16u l=2u ng=1
 * pin clamps, drain junctions only: an ideal sink cannot pull a pin far below VSS, where
 * the copies of PR and HP0 would carry milliamperes into the divider and the mirrors
 * 1 um by 0.13 um: 1.6 pA at 1.26 V, ff and 125 C, and 2 uA at -0.6 V there
-XCLH ICH ICH ICH VSS sg13_lv_nmos w=1u l=0.13u ng=1
-XCLY IHY IHY IHY VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XJCH ICH ICH ICH VSS sg13_lv_nmos w=1u l=0.13u ng=1
+XJHY IHY IHY IHY VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 .ends ramp_bias
