@@ -23,8 +23,8 @@ def dac_subcircuit():
         for index in range(weight):
             lines.append(f"XB{bit}_{index + 1} out g{bit} VDD VDD sg13_lv_pmos {UNIT}")
         lines.append(f"XGN{bit} g{bit} TRIM{bit} pb VSS sg13_lv_nmos w=0.3u l=0.13u ng=1")
-        lines.append(f"XGP{bit} g{bit} t{bit}b pb VDD sg13_lv_pmos w=0.3u l=0.13u ng=1")
-        lines.append(f"XGU{bit} g{bit} TRIM{bit} VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1")
+        lines.append(f"XGP{bit} g{bit} t{bit}b pb VDD sg13_lv_pmos w=0.3u l=1u ng=1")
+        lines.append(f"XGU{bit} g{bit} TRIM{bit} VDD VDD sg13_lv_pmos w=0.15u l=1u ng=1")
         lines.append(f"XIN{bit} t{bit}b TRIM{bit} VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1")
         lines.append(f"XIP{bit} t{bit}b TRIM{bit} VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1")
 
@@ -41,6 +41,8 @@ def main():
         "* and 4.5 uA a square at 20 uA and slow_cold, where V_SG stays near 0.72 V",
         "* an unused unit has its gate at VDD and its drain on the output: it leaks 0.2 nA at ff and 125 C,",
         "* where a dump path cost 14.5 uA of supply at code 7 and an off drain switch leaked into pc",
+        "* the gate switches' PMOS are 0.15 um by 1 um: at 0.13 um the off one of each bit leaked",
+        "* about 1.6 nA from VDD into pb at ff and 125 C, 13 nA over both DACs against 100 nA of I_ch",
         "",
     ]
     text += dac_subcircuit()
