@@ -60,8 +60,12 @@ XNDP gate_nd dis von_n VDD sg13_lv_pmos w=1u l=0.13u ng=1
 * steering pairs, wide for an inversion coefficient near 1 at 28 uA
 XPR ramp gate_pr pc VDD sg13_lv_pmos w=9u l=0.3u ng=1
 XPD dumpp gate_pd pc VDD sg13_lv_pmos w=9u l=0.3u ng=1
-XNR ramp gate_nr dn VSS sg13_lv_nmos w=12u l=0.3u ng=1
-XND dumpn gate_nd dn VSS sg13_lv_nmos w=12u l=0.3u ng=1
+
+* 0.13 um keeps the halo threshold, so an off XNR leaks 0.3 nA off the ramp at fast_hot with dn
+* 0.18 V above its gate, against 3.8 nA at 0.3 um, and its drain-induced shift is no larger
+* 0.5 um fingers, as in the replica, so both sit at one threshold
+XNR ramp gate_nr dn VSS sg13_lv_nmos w=6u l=0.13u ng=12
+XND dumpn gate_nd dn VSS sg13_lv_nmos w=6u l=0.13u ng=12
 
 * dumps near the level where each traverse ends, so the two sides of each pair leave dn and pc
 * where the ramp side will hold them at the crossing and move no charge onto the ramp
@@ -72,12 +76,25 @@ XPF VSS VSS dumpp VDD sg13_lv_pmos w=20u l=0.5u ng=1
 
 * on-levels: replicas of XNR and XPR at their density, with their sources on the divider
 * taps vd and vt, so dn sits at vd and pc at vt
-* the discharge replica's current enters vd and lifts every tap by 35 mV at 20 uA, so it is
-* kept to two PR units; the charge replica is sunk to VSS through its own mirror
+* the discharge replica needs two PR units against the drivers' leakage on von_n at fast_hot,
+* and its current into vd lifts every tap; the charge replica is sunk to VSS through its own mirror
 XBNS1 von_n pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 XBNS2 von_n pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
-XBN von_n von_n vd VSS sg13_lv_nmos w=0.96u l=0.3u ng=1
+XBN von_n von_n vd VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCBN von_n VDD cap_cmim w=45u l=45u
+
+* return of one unit from vd
+* with vd eight R_1 units above VSS, the one unit left lifts vl and vh by 23 mV at 20 uA,
+* 6 mV less than two units did at five
+XVS von_v pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
+XVD1 von_v von_v vv1 VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XVD2 vv1 von_v vv2 VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XVD3 vv2 von_v vv3 VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XVD4 vv3 von_v VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XVK1 vd von_v vk1 VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XVK2 vk1 von_v vk2 VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XVK3 vk2 von_v vk3 VSS sg13_lv_nmos w=1u l=0.13u ng=2
+XVK4 vk3 von_v VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2
 
 XBPS1 vt pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 XBPS2 vt pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
