@@ -1,12 +1,10 @@
 * discharge mirror
 
-* one column of N0 or Nc, 66 segments of 0.13 um under a narrow top
-* three columns a device, each its own instances, because the kit draws its length and width
-* errors once an instance and a single column of 80 segments matched its twin to only 0.9 %
-* 0.5 um fingers, because a 145 um wide finger loses the halo threshold at fast_hot
-* the 8 um top, W/L 62 against the column's 6.7, holds the inner node still as a self-cascode,
-* and dn carries the drain of three narrow tops instead of a full-width column
-* at 4 um Nc lost 2.1 % of 20 uA at fast_hot with the ramp 50 mV below vl, at 8 um 1.6 %
+* one column of N0 or Nc, a narrow top over 66 segments of 0.13 um in 0.5 um fingers
+* the kit draws its length and width errors once an instance, so each device is three columns
+* of separate instances (one column of 80 segments matched its twin to only 0.9 %)
+* the 8 um top, W/L 62 against the column's 6.7, works as a self-cascode and keeps dn's capacitance small
+* (with 4 um tops Nc lost 2.1 % of 20 uA at fast_hot with the ramp 50 mV below vl, with 8 um 1.6 %)
 .subckt ncolumn d g s b
 XTOP d g n1 b sg13_lv_nmos w=8u l=0.13u ng=16
 XS1 n1 g n2 b sg13_lv_nmos w=57.5u l=0.13u ng=115
@@ -84,10 +82,10 @@ XS66 n66 g s b sg13_lv_nmos w=57.5u l=0.13u ng=115
 XMR nn von_p db VDD sg13_lv_pmos w=9u l=0.3u ng=1
 XMN nn von_n n0d VSS sg13_lv_nmos w=6u l=0.13u ng=12
 
-* N0 and the discharge copy Nc, 1:1, three columns each, W/L 20 and 1500 um2 a device
-* W/L 20 keeps V_GS near 0.15 V at 100 nA and fast_hot, and lowers nn at 28 uA and slow_cold
-* by about 30 mV against W/L 14, which gives the columns and XMR more room there
-* each instance on nn draws V(nn) / 10 GOhm through the sign-off's rshunt at its gate node
+* N0 and the discharge copy Nc, 1:1, W/L 20 and 1480 um2 each
+* V_GS stays near 0.15 V at 100 nA and fast_hot, and nn sits 30 mV lower than at W/L 14 at
+* 28 uA and slow_cold, which leaves the columns and XMR more room
+* every instance on nn draws V(nn) / 10 GOhm at its gate through the sign-off's rshunt
 XN0_1 n0d nn VSS VSS ncolumn
 XN0_2 n0d nn VSS VSS ncolumn
 XN0_3 n0d nn VSS VSS ncolumn
