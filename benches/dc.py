@@ -18,7 +18,7 @@ DEVICES = {
     "xnd": "xst.xnd.nsg13_lv_nmos",
     "daca": "xa.xf1.nsg13_lv_pmos",
     "dacb": "xb.xf1.nsg13_lv_pmos",
-    "nc": "xmir.xnc_1.xtop1.nsg13_lv_nmos",
+    "nc": "xmir.xnc_1.xtop.nsg13_lv_nmos",
 }
 CONDUCTING = {"chg": ("xpr", "xnd"), "dis": ("xnr", "xpd")}
 NODES = {"pc": "pc", "db": "db", "dn": "dn", "n0d": "xmir.n0d"}

@@ -31,14 +31,14 @@ XR26 r2_5 r2_6 VSS rppd w=1u l=12u b=0
 XR27 r2_6 vl VSS rppd w=1u l=12u b=0
 
 * R_1, 11 units from vl to VSS, so vl sits near 0.3 V where dn and XNR both keep their V_DS
-* vd, seven units above VSS, is where the replicas put dn; their current into it moves vl and vh alike
-* at five units Nc's current fell 0.9 % from vh to vl at fast_hot and 1 uA, at seven 0.5 %,
-* and the held ramp lost 4.9 nA through the off XNR against 1.4 nA
+* vd, eight units above VSS, is where the replicas put dn; their current into it moves vl and vh alike
+* at five units dn sat near 0.12 V at fast_hot, below what Nc's columns need, and Nc's current
+* fell 2 % from vh to vl at 1 uA, against 0.7 % at eight units
 XR11 vl r1_1 VSS rppd w=1u l=12u b=0
 XR12 r1_1 r1_2 VSS rppd w=1u l=12u b=0
-XR13 r1_2 r1_3 VSS rppd w=1u l=12u b=0
-XR14 r1_3 vd VSS rppd w=1u l=12u b=0
-XR15 vd r1_5 VSS rppd w=1u l=12u b=0
+XR13 r1_2 vd VSS rppd w=1u l=12u b=0
+XR14 vd r1_4 VSS rppd w=1u l=12u b=0
+XR15 r1_4 r1_5 VSS rppd w=1u l=12u b=0
 XR16 r1_5 r1_6 VSS rppd w=1u l=12u b=0
 XR17 r1_6 r1_7 VSS rppd w=1u l=12u b=0
 XR18 r1_7 r1_8 VSS rppd w=1u l=12u b=0

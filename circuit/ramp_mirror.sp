@@ -3,12 +3,10 @@
 * one column of N0 or Nc, a narrow top over 66 segments of 0.13 um in 0.5 um fingers
 * the kit draws its length and width errors once an instance, so each device is three columns
 * of separate instances (one column of 80 segments matched its twin to only 0.9 %)
-* the top, W/L 123 against the column's 6.7, works as a self-cascode and keeps dn's capacitance small
-* its two instances halve the per-instance part of its spread, which moves the column's current
-* 0.12 % a mV, against 0.23 % a mV for a single 8 um top
+* the 8 um top, W/L 62 against the column's 6.7, works as a self-cascode and keeps dn's capacitance small
+* (with 4 um tops Nc lost 2.1 % of 20 uA at fast_hot with the ramp 50 mV below vl, with 8 um 1.6 %)
 .subckt ncolumn d g s b
-XTOP1 d g n1 b sg13_lv_nmos w=8u l=0.13u ng=16
-XTOP2 d g n1 b sg13_lv_nmos w=8u l=0.13u ng=16
+XTOP d g n1 b sg13_lv_nmos w=8u l=0.13u ng=16
 XS1 n1 g n2 b sg13_lv_nmos w=57.5u l=0.13u ng=115
 XS2 n2 g n3 b sg13_lv_nmos w=57.5u l=0.13u ng=115
 XS3 n3 g n4 b sg13_lv_nmos w=57.5u l=0.13u ng=115
@@ -82,7 +80,7 @@ XS66 n66 g s b sg13_lv_nmos w=57.5u l=0.13u ng=115
 * N0's diode runs through copies of both conducting steering devices, so DAC B's drain
 * sits at pc like DAC A's, and N0's drain at dn like Nc's
 XMR nn von_p db VDD sg13_lv_pmos w=9u l=0.3u ng=1
-XMN nn von_n n0d VSS sg13_lv_nmos w=12u l=0.3u ng=1
+XMN nn von_n n0d VSS sg13_lv_nmos w=6u l=0.13u ng=12
 
 * N0 and the discharge copy Nc, 1:1, W/L 20 and 1480 um2 each
 * V_GS stays near 0.15 V at 100 nA and fast_hot, and nn sits 30 mV lower than at W/L 14 at

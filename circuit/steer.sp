@@ -61,18 +61,17 @@ XNDP gate_nd dis von_n VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XPR ramp gate_pr pc VDD sg13_lv_pmos w=9u l=0.3u ng=1
 XPD dumpp gate_pd pc VDD sg13_lv_pmos w=9u l=0.3u ng=1
 
-* 0.3 um, because at 0.13 um XNR against XND spread 5.1 mV in V_GS against 2.2 mV here,
-* and that spread on dn's capacitance puts charge on the ramp at every fall
-* the off XNR leaks 1.4 nA at fast_hot and 1 uA with dn near 0.2 V
-XNR ramp gate_nr dn VSS sg13_lv_nmos w=12u l=0.3u ng=1
-XND dumpn gate_nd dn VSS sg13_lv_nmos w=12u l=0.3u ng=1
+* 0.13 um keeps the halo threshold, so an off XNR leaks 0.3 nA off the ramp at fast_hot with dn
+* 0.18 V above its gate, against 3.8 nA at 0.3 um, and its drain-induced shift is no larger
+* 0.5 um fingers, as in the replica, so both sit at one threshold
+XNR ramp gate_nr dn VSS sg13_lv_nmos w=6u l=0.13u ng=12
+XND dumpn gate_nd dn VSS sg13_lv_nmos w=6u l=0.13u ng=12
 
 * dumps near the level where each traverse ends, so the two sides of each pair leave dn and pc
 * where the ramp side will hold them at the crossing and move no charge onto the ramp
 * the discharge dump follows vh one V_GS down, near vl; with it near vh, dn moved about
 * 9 mV a traverse on 100 fF and the fall ran 3 % long
-* 40 um wide, so XND keeps 44 mV across it at 1 uA and slow_cold with dn near 0.22 V
-XDF VDD vh dumpn VSS sg13_lv_nmos w=40u l=0.5u ng=1
+XDF VDD vh dumpn VSS sg13_lv_nmos w=20u l=0.5u ng=1
 XPF VSS VSS dumpp VDD sg13_lv_pmos w=20u l=0.5u ng=1
 
 * on-levels: replicas of XNR and XPR at their density, with their sources on the divider
@@ -81,12 +80,12 @@ XPF VSS VSS dumpp VDD sg13_lv_pmos w=20u l=0.5u ng=1
 * and its current into vd lifts every tap; the charge replica is sunk to VSS through its own mirror
 XBNS1 von_n pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 XBNS2 von_n pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
-XBN von_n von_n vd VSS sg13_lv_nmos w=0.96u l=0.3u ng=1
+XBN von_n von_n vd VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCBN von_n VDD cap_cmim w=45u l=45u
 
 * return of one unit from vd
-* with vd seven R_1 units above VSS, the one unit left lifts vl and vh by 20 mV at 20 uA,
-* 9 mV less than two units did at five
+* with vd eight R_1 units above VSS, the one unit left lifts vl and vh by 23 mV at 20 uA,
+* 6 mV less than two units did at five
 XVS von_v pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 XVD1 von_v von_v vv1 VSS sg13_lv_nmos w=1u l=0.13u ng=2
 XVD2 vv1 von_v vv2 VSS sg13_lv_nmos w=1u l=0.13u ng=2
