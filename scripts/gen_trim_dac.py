@@ -41,7 +41,7 @@ def main():
         "* and 4.5 uA a square at 20 uA and slow_cold, where V_SG stays near 0.72 V",
         "* an unused unit has its gate at VDD and its drain on the output: it leaks 0.2 nA at ff and 125 C,",
         "* where a dump path cost 14.5 uA of supply at code 7 and an off drain switch leaked into pc",
-        "* the gate switches' PMOS are 0.15 um by 1 um: at 0.13 um the off one of each bit leaked",
+        "* the gate switches' PMOS are 1 um long: at 0.13 um the off one of each bit leaked",
         "* about 1.6 nA from VDD into pb at ff and 125 C, 13 nA over both DACs against 100 nA of I_ch",
         "",
     ]
