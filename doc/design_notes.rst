@@ -96,9 +96,14 @@ Two-stage comparator
     On the whole cell the third attempt cut the crossing interval at 20 uA and slow_cold from 1.79 ns to 1.34 ns (overshoot 272 mV to 222 mV), but it broke two rows. The supply at 20 uA and 10 MHz rose to 148.4 uA at typical against the 135 uA target, and to 141.5 uA with the fold copy quartered, which slowed the trip to 1.33 ns. The wide pair's gate loads the ramp differently in each direction, because the ramp-side device conducts while the ramp rises towards vh and is off while it falls towards vl. The slope ratio became 12.2 % at typical, and the ramp took 193 fF rising and 213 fF falling. The single-stage comparator was restored with its estimated wiring, so the trip at slow_cold is now 1.79 ns rising and 1.02 ns falling. The remaining levers are a pair whose gate capacitance does not depend on the direction (for example a second ramp-side device working in antiphase) and less overshoot, because every ns of trip adds the overshoot's return as well. The tail cannot be made to follow I_ch without leaving the specification's comparator.
 
 Operating point and the shunt
-    The sign-off options put 10 GOhm on every node, and ngspice puts it on the internal nodes of every PSP instance as well. At slow_cold and 100 nA the 58 DAC unit gates then draw about 4.4 nA from the I_ch diode (105.6 nA through PR for 100 nA drawn, against 100.03 nA with 1 TOhm), and the discharge copy loses about 15 nA of its 139 nA. Without the shunt, or with 1 TOhm, one cell at slow_cold finds no operating point at 100 nA, and with 100 TOhm at none of 100 nA, 1 uA and 20 uA, each failing at the ICH node. A line of four cells at 20 uA (row line_four) finds none even with 10 GOhm: the divider of the last cell goes beyond the resistors' range during gmin stepping and every node ends as NaN.
+    The sign-off options put 10 GOhm on every node until the pin clamps below came in, and ngspice puts it on the internal nodes of every PSP instance as well. At slow_cold and 100 nA the 58 DAC unit gates then draw about 4.4 nA from the I_ch diode (105.6 nA through PR for 100 nA drawn, against 100.03 nA with 1 TOhm), and the discharge copy loses about 15 nA of its 139 nA. Without the shunt, or with 1 TOhm, one cell at slow_cold finds no operating point at 100 nA, and with 100 TOhm at none of 100 nA, 1 uA and 20 uA, each failing at the ICH node. A line of four cells at 20 uA (row line_four) finds none even with 10 GOhm: the divider of the last cell goes beyond the resistors' range during gmin stepping and every node ends as NaN.
 
-    Nothing stops an ideal sink from pulling ICH or IHY below VSS while the solver searches, so the copies of PR and HP0 can carry very large currents and drive the divider's rppd units beyond their range. Each pin now carries the drain junction of a 1 um by 0.13 um NMOS (drain, gate and source on the pin, body at VSS), which leaks 1.6 pA at 1.26 V, ff and 125 C and takes 2 uA at -0.6 V. Channel clamps were rejected: an NMOS with its gate at VSS leaked 2 nA to 18 nA at fast_hot and a PMOS diode 1.5 nA to 14 nA. With the clamps, one cell at slow_cold converges at 100 nA, 1 uA and 20 uA with 1 TOhm and with no shunt. Without a shunt the held ramp with IN low sits at 0.717 V at slow_cold, above vh, where q is held by the keeper alone, and before the clamps one case converged through the transient operating point into a state above VDD. The line of four at 20 uA still finds no operating point with any shunt (attempts: the sign-off options, 1 TOhm and no shunt before the clamps; the sign-off options after them).
+    Nothing stops an ideal sink from pulling ICH or IHY below VSS while the solver searches, so the copies of PR and HP0 can carry very large currents and drive the divider's rppd units beyond their range. Each pin now carries the drain junction of a 1 um by 0.13 um NMOS (drain, gate and source on the pin, body at VSS), which leaks 1.6 pA at 1.26 V, ff and 125 C and takes 2 uA at -0.6 V. Channel clamps were rejected: an NMOS with its gate at VSS leaked 2 nA to 18 nA at fast_hot and a PMOS diode 1.5 nA to 14 nA. With the clamps, one cell at slow_cold converges at 100 nA, 1 uA and 20 uA with 1 TOhm and with no shunt. Without a shunt the held ramp with IN low sits at 0.717 V at slow_cold, above vh, where q is held by the keeper alone, and before the clamps one case converged through the transient operating point into a state above VDD. The line of four at 20 uA still finds no operating point with any shunt (attempts: the sign-off options, 1 TOhm and no shunt before the clamps; the sign-off options after them). With the clamps in place the sign-off options carry a 1 TOhm shunt, which adds at most about 1 pA to a node.
+
+Discharge mirror in columns and short discharge steering devices
+    The plan's eight columns a device were built as three, each a narrow 8 um top over 66 segments of 0.13 um in 0.5 um fingers (W/L 62 at the top against 6.7 for the column), because three columns of separate instances already average over about 200 instances a device and keep the gate line's capacitance near the old stack's. The discharge steering devices XNR and XND and their replica went to 0.13 um in 0.5 um fingers, vd went from five to eight R_1 units above VSS with one replica unit's current returned from vd to VSS, and the trim DAC's gate-switch PMOS became 1 um long, because at 0.13 um the off one of each bit leaked about 1.6 nA from VDD into pb at fast_hot. One variant went back to 0.3 um steering devices with two-instance tops and vd seven units up; it doubled dn's capacitance to 64 fF and raised the current with no I_ch to 7.9 nA at fast_hot, and was dropped.
+
+    Single benches through ``signoff sim`` on the schematic with estimated wire loads and the sign-off options (shunt 1 TOhm), before and after the change, at fast_hot: held-ramp leakage 0.685 % to 0.073 % (limit 0.3 %), copy-ratio change 15.7 % to 5.9 % (2 %), current with no I_ch 4.77 nA to 3.64 nA (5 nA), DAC step error 4.30 % to 3.06 % (2 %), DAC match 2.76 % to 0.87 % (1 %), charge against discharge current 0.95 % to 0.43 % (0.2 %), pc against DAC B's drain 5.49 mV to 3.92 mV (3.5 mV), slope ratio 0.80 % to 0.17 % (0.3 %), short-pulse error 2.52 % after the change (3 %). Three rows moved the wrong way: dn against N0's drain 39.8 mV to 48.0 mV (0.8 mV), the smallest saturation margin -106.8 mV to -97.7 mV (30 mV, a small gain), and the charge moved at dn or pc over a traverse 0.68 fC to 0.88 fC (0.1 fC). The rise-to-fall error after a long park at 1 uA went from +14.7 % to -6.6 % (limit 1 %) and at 100 nA from +44.7 % to -14.8 % (3 %): with XNR no longer leaking, the parked-high ramp now creeps upwards, and the sign of the error turned. At slow_cold after the change the trim picked a delay of 41.25 ns at 1 uA, the sweep gave 5.88 ns at 20 uA (6.39 ns before) and 324 ns at 100 nA, and the divide bench found its operating point and counted a division of 15 against the 7 to 9 it derives from the ramp's steps; at typical the function bench passed.
 
 Failures met on the matched cell
 --------------------------------
@@ -187,16 +192,16 @@ Core bench judged past its last edge
 Failures met by the review tests
 --------------------------------
 
-The review tests added with commit 0e1d0b5 found the failures below. The figures are from the CI run of that commit (run 0e1d0b5). No circuit fix has been tried yet, and each row stays in the pending list.
+The review tests added with commit 0e1d0b5 found the failures below. The figures are from the CI run of that commit (run 0e1d0b5). The circuit changes made since are in the entries on the operating point and on the discharge mirror in columns above, with their single-bench figures; every row still missed stays in the pending list.
 
 Held ramp leaking at fast_hot
-    With IN held high at fast_hot and 1 uA the ramp loses 0.75 % of the ramp current (row hold_leak, limit 0.3 %). The cause is XNR, which leaks with its gate at VSS. The fix to try is XNR and XND as stacks of 0.13 um segments. The same leakage makes the delay depend on the park time before it, so the short-pulse row misses at fast_hot as well (4.49 % against 3 %).
+    With IN held high at fast_hot and 1 uA the ramp loses 0.75 % of the ramp current (row hold_leak, limit 0.3 %). The cause is XNR, which leaks with its gate at VSS. XNR and XND as single 0.13 um devices in 0.5 um fingers (stacked switches were rejected by the design review, P1) brought the leak to 0.073 % at fast_hot on the schematic, and the short-pulse error to 2.52 %. The same leakage makes the delay depend on the park time before it, so the short-pulse row misses at fast_hot as well (4.49 % against 3 %).
 
 Forced-current hold losing an edge
     At slow_hot and 100 nA with 1 nA forced into the ramp, the first cut of the forced-current bench lost an OUT edge. The low hold left the ramp above vh, OUT followed the next rising IN edge at once, and the falling delay that came after it started from 1.1 V and outlasted a 1.2 us input level. The bench now starts with two settling levels and follows the low hold with two levels, each three times its normal input level, and the datasheet states the port rule that this case needs. The circuit is unchanged.
 
 Steering levels and saturation
-    From 100 nA to 20 uA, dn sits up to 55 mV from N0's drain and pc up to 12.8 mV from DAC B's drain (slow_cold). The conducting steering devices and Nc's narrow top segment work about 100 mV below V_DSsat at fast_hot and slow_cold. The top segment is the likely cause of the dn mismatch. A wider top segment, or vd one R_1 unit higher, has not been tried.
+    From 100 nA to 20 uA, dn sits up to 55 mV from N0's drain and pc up to 12.8 mV from DAC B's drain (slow_cold). The conducting steering devices and Nc's narrow top segment work about 100 mV below V_DSsat at fast_hot and slow_cold. The top segment is the likely cause of the dn mismatch. An 8 um top (W/L 62) and vd three R_1 units higher were tried with the mirror in columns: dn then sits 48.0 mV from N0's drain at fast_hot and the smallest margin is -97.7 mV, so neither row moved towards its limit. The conducting steering devices still work below V_DSsat, and the next attempt is a steering device wide enough to work in weak inversion at 28 uA.
 
 First comparator inverter at fast_hot
     With vh selected and the ramp 50 mV above it, the skewed first inverter rests at 7.09 uA against a budget of 2.66 uA, because the mirror load's output sits near mid-supply at fast_hot. A longer PMOS in that inverter, or a current-limited inverter, has not been tried.

@@ -251,8 +251,8 @@ The cell with its drawn and extracted core (commit cb096c2) was read as netlists
    * - G1
      - typical, 1 uA: with mismatch on one block only, N0 and Nc give a rise-to-fall sigma of 2.96 %, their narrow top segments alone 1.68 %, the steering devices with replicas and dumps 0.59 %, PR and the DACs 0.24 %, the comparator 0.21 %. The kit draws 2 nm of length and 4 nm of width error for each instance, so a one-column stack averages over only 80 draws, and the narrow top segment sets the current of the stack below it
      - high
-     - N0 and Nc as parallel columns of 0.13 um segments, with the narrow device at dn kept as a saturated self-cascode (P2, P4); see the design notes for what was built and measured
-     - record ``make mismatch-blocks``; row rise_fall; record ``make mismatch-300``
+     - built: N0 and Nc as three parallel columns of 66 segments of 0.13 um under an 8 um top, a saturated self-cascode (P2, P4); design notes, discharge mirror in columns
+     - row rise_fall (30 samples, CI); records ``make mismatch-blocks`` and ``make mismatch-300``, not rerun after the change
    * - G2
      - the drawing puts 10 to 23 fF of wiring on every stop-path net (cs 23.3 fF, q 16.0, cmp 15.0, gate_pr 12.6) and 54 fF on pc, which adds 0.7 to 1.4 ns to the delay at 20 uA
      - high
@@ -261,7 +261,7 @@ The cell with its drawn and extracted core (commit cb096c2) was read as netlists
    * - G3
      - slow_cold: the single-stage comparator's tail keeps -68 mV above V_DSsat at the vh trip, and the trip takes 1.46 to 1.53 ns at 120 mV/ns. The specification allows a gain stage after the PMOS pair
      - high
-     - a second gain stage biased from I_hy (P3); see the design notes
+     - three attempts at a second gain stage biased from I_hy (P3), none kept: the best cut the crossing interval at 20 uA from 1.79 ns to 1.34 ns but raised the supply above 135 uA and the slope ratio to 12.2 % (design notes, two-stage comparator); open
      - rows comparator_trip, tail_headroom, stop_20u, delay_20u, supply
    * - G4
      - every bench put 100 MOhm from ICH and IHY to VSS, so "100 nA" was about 110 nA and "1 uA" about 1.008 uA
@@ -271,8 +271,8 @@ The cell with its drawn and extracted core (commit cb096c2) was read as netlists
    * - G5
      - fast_hot, 1 uA: XNR leaks about 8.6 nA off the parked ramp, so a line of cells at a 1 MHz clock gives a rise-to-fall error of +15 %, and +38 % at 100 nA and 250 kHz
      - high
-     - see P1 and the design notes
-     - rows hold_leak and short_pulse; park-time rows at fast_hot and slow_hot (open)
+     - built: XNR and XND as single 0.13 um devices in 0.5 um fingers (P1): held-ramp leakage 0.073 % and short-pulse error 2.52 % at fast_hot on the schematic; after a long park the parked-high ramp now creeps upwards instead (design notes, discharge mirror in columns)
+     - rows hold_leak and short_pulse; rows park_1u and park_100n at fast_hot and slow_hot (unmet)
    * - G6
      - the first delay after an operating point is 58 % (typical) to 85 % (slow_cold) long, because the operating point leaves the ramp below vl
      - low
@@ -286,8 +286,8 @@ The cell with its drawn and extracted core (commit cb096c2) was read as netlists
    * - G8
      - slow_cold, 20 uA: a line of four cells finds no operating point with the sign-off options; the eight-cell record fails at 1 uA and 100 nA too
      - medium
-     - open: every node of the cell with a defined DC level in every state
-     - the line record at slow_cold and fast_hot; a row on a line of four cells (open)
+     - built in part: a junction clamp on each control pin (design notes, operating point and the shunt), after which one cell converges at slow_cold at every current; the line of four still finds no operating point; open
+     - the line record at slow_cold and fast_hot (``make line``); row line_four (unmet)
 
 Review of the plan for matched stacks and a two-stage comparator
 ----------------------------------------------------------------
@@ -316,12 +316,12 @@ The plan for the changes above (in the design notes) was read by a reviewer who 
    * - P3
      - slow_cold, 120 mV/ns, ref at vh: the plan's two-stage comparator (8 uA tail, 0.5 um pair, diode loads, folded push-pull output) takes 2.50 to 3.15 ns for the rising trip, against 1.47 ns for the present comparator. An ideal first stage needs about 0.82 ns, because the branch current grows at about 17 uA/ns and must move 10 fF by 0.57 V. The budget also books 0.2 ns for the return from the overshoot where a 0.8 ns stop needs 0.8 ns
      - high
-     - both branches bled so that no diode node recovers from cutoff, and the tail kept a multiple of I_hy; the budget books the whole stop time as the overshoot's return
+     - both branches bled so that no diode node recovers from cutoff, and the tail kept a multiple of I_hy; the budget books the whole stop time as the overshoot's return. Built in the two-stage attempts and not kept (G3)
      - rows comparator_trip, stop_20u and delay_20u at every corner; the stop_path bench
    * - P4
      - slow_cold, 28 uA: Nc loses 1 % of its current at V_DS 0.193 V and 3 % at 0.160 V, while dn sits at 0.137 V to 0.150 V; the discharge dump leaves XND 38 mV, in triode, so dn moves 14 mV each fall (about 2 fC, hand estimate)
      - medium
-     - dn and the dump level raised within the divider string (vl and vh unchanged), or the columns made less dense
+     - dn's level vd raised from five to eight R_1 units within the divider string (vl and vh unchanged); the saturation margin is still about -98 mV at fast_hot (T1)
      - rows level_saturation, level_dn_n0d and charge_dn_pc
 
 The reviewer found no fault in the supply budget (116 uA at typical, 20 uA and 10 MHz on the present cell), the comparator's resting current, the DC leakage of a stacked XNR (0.83 nA at fast_hot), the tail headroom with ref at vh, and the sum of the 20 uA budget.
@@ -329,7 +329,7 @@ The reviewer found no fault in the supply budget (116 uA at typical, 20 uA and 1
 Findings from the review tests
 ------------------------------
 
-Building the tests for R11, S1, S2, F7, H3, B3 and B4 brought out the cases below, from single benches run through ``signoff sim`` at one corner on the extracted core (DC and comparator benches on the block schematics). No fix has been tried for any of them.
+Building the tests for R11, S1, S2, F7, H3, B3 and B4 brought out the cases below, from single benches run through ``signoff sim`` at one corner on the extracted core (DC and comparator benches on the block schematics). The fix column says what was tried since.
 
 .. list-table::
    :header-rows: 1
@@ -343,7 +343,7 @@ Building the tests for R11, S1, S2, F7, H3, B3 and B4 brought out the cases belo
    * - T1
      - fast_hot, slow_cold, 100 nA to 20 uA: the narrow top segments of N0 and Nc work below V_DSsat, so Nc's current moves about 0.1 % per mV of dn, and dn sits 15 mV to 56 mV above vd and up to 55 mV from N0's drain (slow_cold, 20 uA, charge state)
      - high
-     - none yet; a wider top segment or vd one R_1 unit higher are candidates
+     - tried: 8 um tops (W/L 62) and vd three R_1 units higher; dn 48.0 mV from N0's drain at fast_hot on the schematic, no better
      - rows level_dn_n0d and level_saturation (unmet)
    * - T2
      - fast_hot: XNR leaves saturation (V_DS 36 mV to 60 mV below V_DSsat) with the ramp at vl; slow_cold, 20 uA: XND 101 mV below
@@ -353,8 +353,8 @@ Building the tests for R11, S1, S2, F7, H3, B3 and B4 brought out the cases belo
    * - T3
      - typical and fast_hot, 5 mV/ns: cmp falls 1.2 ns (typical) to 5.5 ns (fast_hot) before the ramp reaches vl, so the falling trip is early by up to 27 mV
      - medium
-     - none yet; the comparator bench's trip_5_ns takes the later direction and does not judge an early trip
-     - printed as comparator.trip_fall_5_ns; no row
+     - none; the comparator bench's trip_5_ns takes the later direction, and a row of its own judges the early trip
+     - row early_trip
    * - T4
      - typical, 1 uA: after a start with the ramp at VDD the next two delays are 4 % to 5 % longer than after a start at VSS (9 % at fast_hot)
      - low
