@@ -10,40 +10,38 @@ SETTLED = 24e-6
 CLOCK_START = 1e-6
 
 
-def judge(name, output, settled):
-    table = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / name
-    columns = spice.read_table(table, ["time", "v(in)", output])
+def evaluate(table):
+    columns = spice.read_table(table, ["time", "v(in)", "v(out)"])
     time = columns["time"]
     level = max(columns["v(in)"]) / 2
     inputs = measure.crossings(time, columns["v(in)"], level)
-    outputs = measure.crossings(time, columns[output], level)
-    pairs = measure.pair_edges(inputs, outputs, settled, time[-1])
+    outputs = measure.crossings(time, columns["v(out)"], level)
+    pairs = measure.pair_edges(inputs, outputs, SETTLED, time[-1])
     if len(pairs) < 4:
-        sys.exit(f"only {len(pairs)} input edges after {settled:g} s")
-    ok = measure.edges_ok(pairs)
-    print(f"edges_ok = {ok}")
-    print(f"input_edges = {len(pairs)}")
-    if ok:
-        mean, rise_fall, rise, fall = measure.cell_delay(pairs)
-        print(f"delay_ns = {mean * 1e9:.4f}")
-    return inputs, outputs, time[-1]
+        raise ValueError(f"{table}: only {len(pairs)} input edges after {SETTLED:g} s")
+    figures = {"edges_ok": measure.edges_ok(pairs), "input_edges": len(pairs)}
 
-
-def start_up(inputs, outputs, end):
-    """Input edges after the supply ramp until every delay is within 1 % of its steady value."""
-    pairs = measure.pair_edges(inputs, outputs, CLOCK_START, end)
-    count, first = measure.settling(pairs)
-    print(f"settle_edges = {count}")
-    print(f"settle_us = {pairs[count].edge.time * 1e6:.3f}")
-    print(f"first_over_steady = {first:.4f}")
+    # delay and start-up only mean something while OUT follows IN
+    if figures["edges_ok"]:
+        figures["delay_ns"] = measure.cell_delay(pairs)[0] * 1e9
+        start = measure.pair_edges(inputs, outputs, CLOCK_START, time[-1])
+        count, first = measure.settling(start)
+        figures["settle_edges"] = count
+        figures["settle_us"] = start[count].edge.time * 1e6
+        figures["first_over_steady"] = first
+    else:
+        print("function: OUT lost or gained edges, so no delay or start-up is given", file=sys.stderr)
+    return figures
 
 
 def main():
-    inputs, outputs, end = judge("function.txt", "v(out)", SETTLED)
+    table = pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")) / "function.txt"
     try:
-        start_up(inputs, outputs, end)
+        figures = evaluate(table)
     except ValueError as error:
         sys.exit(f"function: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
 
 
 if __name__ == "__main__":
