@@ -24,9 +24,7 @@ XM4 d2 d1 VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 * two inverters, cmp high when the ramp is above ref
 * the first is skewed low, because d2 rises no higher than cs, 0.63 V at fast_hot
 XI1N cmpb d2 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-* 0.15 um by 0.35 um, because at 0.3 um by 0.13 um it rested at 7.2 uA at fast_hot with d2 high
-* kept narrow, since a 0.3 um device long enough to cut that current loads d2 and slows the rising trip
-XI1P cmpb d2 VDD VDD sg13_lv_pmos w=0.15u l=0.35u ng=1
+XI1P cmpb d2 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
 XI2N cmp cmpb VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XI2P cmp cmpb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 

@@ -204,7 +204,7 @@ Steering levels and saturation
     From 100 nA to 20 uA, dn sits up to 55 mV from N0's drain and pc up to 12.8 mV from DAC B's drain (slow_cold). The conducting steering devices and Nc's narrow top segment work about 100 mV below V_DSsat at fast_hot and slow_cold. The top segment is the likely cause of the dn mismatch. An 8 um top (W/L 62) and vd three R_1 units higher were tried with the mirror in columns: dn then sits 48.0 mV from N0's drain at fast_hot and the smallest margin is -97.7 mV, so neither row moved towards its limit. The conducting steering devices still work below V_DSsat, and the next attempt is a steering device wide enough to work in weak inversion at 28 uA.
 
 First comparator inverter at fast_hot
-    With vh selected and the ramp 50 mV above it, d2 rises only to near the tail node at fast_hot, and the skewed first inverter's PMOS, at 0.3 um by 0.13 um, rested at 7.19 uA against a budget of 2.66 uA (row crowbar_rest). The PMOS is now 0.15 um by 0.35 um and rests at 1.49 uA. At 0.3 um wide, lengths of 0.4 um and 0.5 um rested at 2.40 uA and 2.02 uA, but their gates loaded d2 and the rising trip at 120 mV/ns and slow_cold went from 1.785 ns to 1.877 ns and 1.910 ns. At 0.15 um wide, lengths of 0.26 um, 0.3 um and 0.35 um gave 1.98 uA, 1.72 uA and 1.49 uA with rising trips of 1.773 ns, 1.779 ns and 1.787 ns, and only the longest also meets early_trip at fast_hot (-27.0 mV before, -6.9 mV and -5.1 mV for the two shorter ones, -3.3 mV). A current-limited inverter was not tried, because a pull-up limited to about I_hy would charge cmpb too slowly on the falling trip. The weaker pull-up slows the falling trip at slow_cold from 1.02 ns to 1.31 ns at 120 mV/ns and from 1.91 ns to 2.85 ns at 5 mV/ns, and the rising trip stays the slower one. The figures come from the comparator bench on the schematic with estimated wire loads, single runs outside CI that were not kept.
+    With vh selected and the ramp 50 mV above it, d2 rises only to near the tail node at fast_hot, and the skewed first inverter's PMOS, at 0.3 um by 0.13 um, rested at 7.19 uA against a budget of 2.66 uA (row crowbar_rest). At 0.15 um by 0.35 um the PMOS rests at 1.49 uA. At 0.3 um wide, lengths of 0.4 um and 0.5 um rested at 2.40 uA and 2.02 uA, but their gates loaded d2 and the rising trip at 120 mV/ns and slow_cold went from 1.785 ns to 1.877 ns and 1.910 ns. At 0.15 um wide, lengths of 0.26 um, 0.3 um and 0.35 um gave 1.98 uA, 1.72 uA and 1.49 uA with rising trips of 1.773 ns, 1.779 ns and 1.787 ns, and only the longest also meets early_trip at fast_hot (-27.0 mV before, -6.9 mV and -5.1 mV for the two shorter ones, -3.3 mV). A current-limited inverter was not tried, because a pull-up limited to about I_hy would charge cmpb too slowly on the falling trip. The weaker pull-up slows the falling trip at slow_cold from 1.02 ns to 1.31 ns at 120 mV/ns and from 1.91 ns to 2.85 ns at 5 mV/ns. The rising trip stays the slower one, so the comparator's row does not move, but the whole cell's delay at 20 uA and slow_cold rose from 5.88 ns to 6.15 ns (sweep bench), and the 0.3 um by 0.13 um PMOS was restored, because delay_20u is the binding row. A pull-up that is weak at rest and strong in the falling trip, such as a second PMOS switched on by cmp, is the next candidate. The figures come from the comparator and sweep benches on the schematic with estimated wire loads, single runs outside CI that were not kept.
 
 Charge at pc
     Over a traverse at 1 uA, pc moves 0.73 fC (slow_cold) to 1.05 fC (fast_hot) and dn up to 0.77 fC, against 0.1 fC. pc steps by about 8 mV when each charge traverse starts. No fix has been tried.

@@ -353,7 +353,7 @@ Building the tests for R11, S1, S2, F7, H3, B3 and B4 brought out the cases belo
    * - T3
      - typical and fast_hot, 5 mV/ns: cmp falls 1.2 ns (typical) to 5.5 ns (fast_hot) before the ramp reaches vl, so the falling trip is early by up to 27 mV
      - medium
-     - the weaker pull-up of the first inverter (T6) moved the early trip at fast_hot from -27.0 mV to -3.3 mV on the schematic; the comparator bench's trip_5_ns takes the later direction, and a row of its own judges the early trip
+     - the weaker pull-up of the first inverter tried for T6 moved the early trip at fast_hot from -27.0 mV to -3.3 mV on the schematic, but was not kept; the comparator bench's trip_5_ns takes the later direction, and a row of its own judges the early trip
      - row early_trip
    * - T4
      - typical, 1 uA: after a start with the ramp at VDD the next two delays are 4 % to 5 % longer than after a start at VSS (9 % at fast_hot)
@@ -368,6 +368,6 @@ Building the tests for R11, S1, S2, F7, H3, B3 and B4 brought out the cases belo
    * - T6
      - fast_hot: the first comparator inverter rests at 7.1 uA with vh selected and the ramp 50 mV above it, against a budget of 2.66 uA (a tenth of the I_hy branch)
      - medium
-     - built: the first inverter's PMOS at 0.15 um by 0.35 um, 1.49 uA at fast_hot on the schematic (design notes, first comparator inverter at fast_hot)
-     - row crowbar_rest
+     - tried: the first inverter's PMOS at 0.15 um by 0.26 um to 0.35 um, down to 1.49 uA at fast_hot on the schematic, not kept because the slower falling trip raised the delay at 20 uA and slow_cold from 5.88 ns to 6.15 ns (design notes, first comparator inverter at fast_hot)
+     - row crowbar_rest (unmet)
 
