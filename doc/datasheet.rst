@@ -5,7 +5,7 @@ gantry-delay is a current-controlled delay cell for the delay line of a DLL on I
 
     delay = C_r * m_h * I_hy * R_2 / (k * I_ch) + t_int
 
-A 4-bit trim sets k = (18 + code) / 22 for both ramp currents together. The charge current comes from a PMOS DAC of 2 um by 10 um units, and the discharge current from a second, interleaved DAC through a 1:1 mirror of large 0.13 um NMOS stacks. The core is drawn, and every whole-cell figure below comes from ngspice on the core's capacitance extraction, with ``ramp_bias`` and ``out_buffer`` on their schematics and estimated wire loads between them and the core. The comparator and DC rows simulate single blocks on their schematics. The run that made each figure is named beside it.
+A 4-bit trim sets k = (18 + code) / 22 for both ramp currents together. The charge current comes from a PMOS DAC of 2 um by 10 um units, and the discharge current from a second, interleaved DAC through a 1:1 mirror of large 0.13 um NMOS stacks. The whole-cell figures below come from ngspice on the schematic with estimated wire loads on the stop-path nets, pc and dn, and the comparator and DC rows simulate single blocks on their schematics. The core was drawn and extracted for an earlier version of the circuit. The drawing predates the pin clamps, the discharge mirror in columns and the 0.13 um discharge steering devices, so it no longer matches the schematic and is not simulated in the cell's rows until it is drawn again (see Layout and extraction). The run that made each figure is named beside it.
 
 Pins
 ----
@@ -418,7 +418,7 @@ Layout and extraction
 
 The core (the ramp capacitor, the switch stage, both DACs with N0 and Nc, the comparator and the divider) is drawn by ``scripts/draw_core.py`` with the kit's PCells. The two DACs are interleaved common-centroid with a ring of dummies, the divider's rppd units sit in one row with dummy ends, and every block has a substrate tie ring. The ramp mirror's rows are broken twice for substrate tie columns, so that no N+ area lies more than 20 um from a tie. ``ramp_bias`` and ``out_buffer`` stay outside the core and are simulated from their schematics.
 
-CI draws the core, measures the kit's rules LU.b and wide-metal spacing on it with ``scripts/rule_check.py``, and runs the sign-off command on the core's own configuration (``signoff/core.toml``): DRC, LVS, extraction, area and a short bench of the drawn core alone at every corner (``benches/core.sp``, one q edge for every IN edge at 1 uA). Two planted faults run there: a Via1 left out of the von_p route in the drawing, and the switch stage's discharge pair with swapped gate drives in its schematic. LVS catches both.
+CI draws the core, measures the kit's rules LU.b and wide-metal spacing on it with ``scripts/rule_check.py``, and runs the sign-off command on the core's own configuration (``signoff/core.toml``): DRC, LVS, extraction, area and a short bench of the drawn core alone at every corner (``benches/core.sp``, one q edge for every IN edge at 1 uA). A planted fault runs there, a Via1 left out of the von_p route in the drawing, which LVS should catch. Since the drawing no longer matches the schematic, LVS fails without the fault as well, and both items are open. A second planted fault runs in the cell's configuration: the switch stage's discharge pair with swapped gate drives in its schematic, which the row function_typical catches, because OUT stops following IN.
 
 Magic's capacitance extraction of the core holds 46,094 single fingers and 10,897 capacitors (run 0e1d0b5). ``scripts/reduce_extracted.py`` merges the parallel fingers into 282 multi-finger devices with summed areas and perimeters, grounds the couplings between two nodes inside the N0 and Nc stacks at both ends, and sums the capacitors that join the same two nets, which leaves 1,333. The stack couplings formed a dense block that made every time step about six times slower, and the separate capacitors made the whole-cell benches 1.6 to 2 times slower than the schematic (run 71e67ea). In a 300 ns transient at typical on the core as first routed, made by hand and not kept, grounding the stack couplings moved the delay from 40.277 ns to 40.253 ns, and summing the capacitors changed nothing. Couplings to every other net are kept. The sign-off command's extraction check accepts the reduced netlist as matching the schematic and holding at least half of Magic's capacitance, and every whole-cell bench simulates it.
 
