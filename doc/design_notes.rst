@@ -206,13 +206,25 @@ Steering levels and saturation
 First comparator inverter at fast_hot
     With vh selected and the ramp 50 mV above it, d2 rises only to near the tail node at fast_hot, and the skewed first inverter's PMOS, at 0.3 um by 0.13 um, rested at 7.19 uA against a budget of 2.66 uA (row crowbar_rest). At 0.15 um by 0.35 um the PMOS rests at 1.49 uA. At 0.3 um wide, lengths of 0.4 um and 0.5 um rested at 2.40 uA and 2.02 uA, but their gates loaded d2 and the rising trip at 120 mV/ns and slow_cold went from 1.785 ns to 1.877 ns and 1.910 ns. At 0.15 um wide, lengths of 0.26 um, 0.3 um and 0.35 um gave 1.98 uA, 1.72 uA and 1.49 uA with rising trips of 1.773 ns, 1.779 ns and 1.787 ns, and only the longest also meets early_trip at fast_hot (-27.0 mV before, -6.9 mV and -5.1 mV for the two shorter ones, -3.3 mV). A current-limited inverter was not tried, because a pull-up limited to about I_hy would charge cmpb too slowly on the falling trip. The weaker pull-up slows the falling trip at slow_cold from 1.02 ns to 1.31 ns at 120 mV/ns and from 1.91 ns to 2.85 ns at 5 mV/ns. The rising trip stays the slower one, so the comparator's row does not move, but the whole cell's delay at 20 uA and slow_cold rose from 5.88 ns to 6.15 ns (sweep bench), and the 0.3 um by 0.13 um PMOS was restored, because delay_20u is the binding row. A pull-up that is weak at rest and strong in the falling trip, such as a second PMOS switched on by cmp, is the next candidate. The figures come from the comparator and sweep benches on the schematic with estimated wire loads, single runs outside CI that were not kept.
 
-Charge at pc
-    Over a traverse at 1 uA, pc moves 0.73 fC (slow_cold) to 1.05 fC (fast_hot) and dn up to 0.77 fC, against 0.1 fC. pc steps by about 8 mV when each charge traverse starts. No fix has been tried.
+Charge at dn and pc
+    Over a traverse at 1 uA, pc moves 0.73 fC (slow_cold) to 1.05 fC (fast_hot) and dn up to 0.77 fC in run 0e1d0b5, against 0.1 fC, and 0.88 fC at fast_hot after the mirror in columns. The edges bench at fast_hot, with a copy of its deck that saves the inner nodes, shows two parts at dn. The discharge dump follower XDF has about 20 mV of V_GS at fast_hot, so dumpn sits near vh and dn is 11 mV higher while dumping than at the end of the discharge. At the stop of a discharge, gate_nr falls through XNRD at once while XNDD holds gate_nd low until ``dis`` falls, so both steering gates pass about 0.13 V together and Nc pulls dn 15 mV down at the instant the bench takes as the crossing. The charge at pc is von_p rising about 8 mV when gate_pr falls to it at each charge start (about 28 fC onto 3 pF), which the replica restores over about 1 us. Three attempts were made on the edges bench at fast_hot, on the schematic with estimated wire loads, in single runs outside CI.
+
+    1. XNRD at 0.3 um by 0.26 um and XNDD at 0.3 um wide, so that gate_nd is up before gate_nr falls: dn 0.23 fC, pc 0.66 fC, slope ratio 0.17 % to 0.03 %, stop time at 20 uA unchanged at 1.85 ns, and the function bench passed at typical. The sweep at slow_cold then stopped at 97 ns with a time step too small at the load's supply, so the change was not kept.
+    2. The same with an inverter on ``chg`` kicking 20 fF onto von_p at each charge start: pc 0.15 fC, but the kick returns at the stop edge, so von_p sat about 16 mV higher during the discharge and the slope ratio rose to 0.35 %.
+    3. The first attempt with a 64 um on-level capacitor on von_p in place of the 45 um one: pc 0.37 fC, slope ratio 0.25 %.
+
+    The charge at pc needs the gate charge kept off von_p, or von_p driven from a rail that does not scale with I_ch. A narrower dump follower was not tried, because at typical it would put the dump below vl.
+
+Operating point under mismatch
+    After the mirror in columns, 2 of the 30 samples of the mismatch bench at typical (samples 19 and 27, on the schematic) found no operating point: gmin stepping, source stepping and the transient operating point failed, the last with a time step too small at ICH, and a divider resistor was driven beyond its range during source stepping. The same happened in 1 of 10 samples of the comparator alone in the record by block. The 30 samples of the circuit before the change converged. The cause is not analysed yet. The 28 samples that converged give a rise-to-fall sigma of 2.06 % (mean -0.22 %, samples from -3.25 % to +4.43 %), against 2.43 % on the 30 samples of the circuit before the change (mean -0.19 %, samples from -4.54 % to +5.10 %), both on the schematic at typical and 1 uA, each sample trimmed.
 
 Records outside CI
 ------------------
 
 The make targets ``mismatch-300``, ``line``, ``crossings`` and ``settle`` run benches that are too long for CI through ``signoff sim`` (``records/records.toml`` adds the crossing corners and the line and settling benches to the sign-off configuration). The mismatch, line, settling and edges benches and the sweep simulate the whole cell on the extracted core, and the dc and comparator benches simulate single blocks on their schematics. The figures below come from those runs on the sources of commit 0e1d0b5, whose circuit and drawn core are those of run d929a43, and every miss is kept.
+
+Mismatch by block after the mirror in columns
+    ``make mismatch-blocks SAMPLES=10`` on the schematic of commit ab87a2d (the mirror in columns, before the notes that follow it), typical, 1 uA, each sample trimmed, mismatch on one block at a time, gave these rise-to-fall sigmas: ramp_mirror (N0 and Nc) 1.94 %, steer 1.10 %, comparator 1.04 % over the 9 samples that converged (the tenth found no operating point), trim_dac 0.23 %, ramp_bias 0.016 %, out_buffer 0.016 %, divider 0.005 % and ramp_cap 0.001 %. The root sum is 2.47 %. N0 and Nc still set the spread, although each device is now three columns, and the steering devices and the comparator come next at about half of it. The design review measured 2.96 % for N0 and Nc in one column, 0.59 % for the steering devices and 0.21 % for the comparator on the circuit before the clamps and the change.
 
 300 mismatch samples
     At typical and 1 uA, each sample trimmed, the rise-to-fall error has a mean of +0.30 % and a sigma of 2.65 %, so mean and 3 sigma reach -7.66 % and +8.26 % against the specification's 3 %. The samples lie between -7.32 % and +9.06 %, and 73 of the 300 fall beyond 3 %. The trim picked code 7 in 192 samples, 8 in 104 and 6 in 4. The first 30 samples are the CI row's own (sample 1 gives 0.4285 % in both), and their sigma of 1.59 % understated the spread. With this mean the row needs a sigma of about 0.9 %, three times less than measured.
