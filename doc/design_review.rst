@@ -252,7 +252,7 @@ The cell with its drawn and extracted core (commit cb096c2) was read as netlists
      - typical, 1 uA: with mismatch on one block only, N0 and Nc give a rise-to-fall sigma of 2.96 %, their narrow top segments alone 1.68 %, the steering devices with replicas and dumps 0.59 %, PR and the DACs 0.24 %, the comparator 0.21 %. The kit draws 2 nm of length and 4 nm of width error for each instance, so a one-column stack averages over only 80 draws, and the narrow top segment sets the current of the stack below it
      - high
      - built: N0 and Nc as three parallel columns of 66 segments of 0.13 um under an 8 um top, a saturated self-cascode (P2, P4); design notes, discharge mirror in columns
-     - row rise_fall (30 samples, CI); records ``make mismatch-blocks`` and ``make mismatch-300``, not rerun after the change
+     - row rise_fall (30 samples, CI); record ``make mismatch-blocks``, rerun after the change with 10 samples a block (N0 and Nc 1.94 %, still the largest; design notes, records outside CI); record ``make mismatch-300``, not rerun after the change
    * - G2
      - the drawing puts 10 to 23 fF of wiring on every stop-path net (cs 23.3 fF, q 16.0, cmp 15.0, gate_pr 12.6) and 54 fF on pc, which adds 0.7 to 1.4 ns to the delay at 20 uA
      - high
