@@ -215,6 +215,11 @@ Charge at dn and pc
 
     The charge at pc needs the gate charge kept off von_p, or von_p driven from a rail that does not scale with I_ch. A narrower dump follower was not tried, because at typical it would put the dump below vl.
 
+Divided mode at 100 nA
+    The divide bench (100 nA, 10 MHz input, code 7) misses at slow_cold after the mirror in columns because the division is irregular, not because of a counting error. The division is counted in input periods and N in levels of one sense, so a regular division is 2 N - 1. The run gave counts of 7, then seven of 8, then 9, and periods of 14 to 16 (mostly 15). The bench's swing over gain was 7.05 in both directions, so the expected N is 8, which equals the steady count. The taps are 190.5 mV apart, and the ramp moves a net 27.5 mV (rising) to about 30 mV (falling) a period. Each switch of a steering pair kicks the ramp through the gate coupling of XPR (-13.9 mV on, +16.5 mV off) or XNR (+5.5 mV on, -9.1 mV off). With the trip within a few mV of a level boundary, the turn-off kick and the comparator's delay put eight of ten trips into the level of the other sense, and q then waits for the next level of its own sense, so a phase takes 7, 8 or 9 levels depending on where it parked. The on-levels were not pumped: the gain a period of later phases matches the first within 0.2 mV.
+
+    One attempt was made on the divide bench at slow_cold. A MIM from each dump-side gate to the ramp (3.2 fF from gate_pd and 2.1 fF from gate_nd) cut the kicks to 2.7 mV or less, but the first rising trip still came 5.1 ns after IN fell, because the comparator takes about 10 ns at 100 nA. With the top plate on the ramp the operating point at slow_cold failed, and with the plates swapped the transient stopped at 3.48 us with a time step too small at the supply of the testbench's load, so the bench gave no figure. The change was not kept. The figures come from the schematic with estimated wire loads, in single runs outside CI that were not kept.
+
 Operating point under mismatch
     After the mirror in columns, 2 of the 30 samples of the mismatch bench at typical (samples 19 and 27, on the schematic) found no operating point: gmin stepping, source stepping and the transient operating point failed, the last with a time step too small at ICH, and a divider resistor was driven beyond its range during source stepping. The same happened in 1 of 10 samples of the comparator alone in the record by block. The 30 samples of the circuit before the change converged. The cause is not analysed yet. The 28 samples that converged give a rise-to-fall sigma of 2.06 % (mean -0.22 %, samples from -3.25 % to +4.43 %), against 2.43 % on the 30 samples of the circuit before the change (mean -0.19 %, samples from -4.54 % to +5.10 %), both on the schematic at typical and 1 uA, each sample trimmed.
 
