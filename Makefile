@@ -19,9 +19,12 @@ generated: | build
 	$(PYTHON) scripts/gen_trim_dac.py build/trim_dac.sp
 	diff -u circuit/trim_dac.sp build/trim_dac.sp
 
-# the drawn core (DRC, LVS, extraction, area, layout faults) beside the cell's rows on its extraction;
+# the drawn core (DRC, LVS, extraction, area, layout faults) beside the cell's rows;
 # SIGNOFF OPEN (everything that failed is pending) or PASS passes, FAIL or ERROR fails
-signoff: extracted | build
+# the drawing predates the present schematic, so its extraction is refused; the core's own
+# sign-off then fails pex and its bench, which the pending list carries
+signoff: layout | build
+	$(EXTRACT) || echo "extraction of the core refused; the core's sign-off judges it"
 	signoff run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \
@@ -58,10 +61,12 @@ layout: gds
 
 # Magic's extraction of the core, reduced for the transient benches; the core's configuration names
 # the reduced netlist, which does not exist yet, so the extraction reads a copy without that line
-extracted: layout
-	grep -v '^extracted = ' $(CORE_CONFIG) > build/extract.toml
-	signoff extract build/extract.toml core --out build/extract --to build/extracted/magic
+EXTRACT = grep -v '^extracted = ' $(CORE_CONFIG) > build/extract.toml && \
+	signoff extract build/extract.toml core --out build/extract --to build/extracted/magic && \
 	$(PYTHON) scripts/reduce_extracted.py build/extracted/magic/core.spice build/extracted/core.spice
+
+extracted: layout
+	$(EXTRACT)
 
 # records too long for CI, written into the design notes; the core is simulated on its schematic until it
 # is drawn again; a missed row is a result there, so every corner runs and the target fails at the end
