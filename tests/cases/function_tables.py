@@ -5,9 +5,9 @@ Run it with python3 from any folder, and the tables are written beside it.
 
 import pathlib
 
+from hold_leak_tables import at, square
+
 HERE = pathlib.Path(__file__).resolve().parent
-VDD = 1.2
-EDGE = 1e-9
 STOP = 26.2e-6
 HEADER = ["time", "v(in)", "v(out)"]
 
@@ -18,24 +18,8 @@ INPUTS = [(1e-6 + index * 0.5e-6, 1 if index % 2 == 0 else -1) for index in rang
 DELAYS = [60e-9, 50e-9] + [40e-9 if index % 2 == 0 else 44e-9 for index in range(2, 51)]
 
 
-def square(edges):
-    knots = [(0.0, 0.0)]
-    for time, sense in sorted(edges):
-        knots.append((time, knots[-1][1]))
-        knots.append((time + EDGE, VDD if sense > 0 else 0.0))
-    knots.append((STOP, knots[-1][1]))
-    return knots
-
-
-def at(knots, moment):
-    for (left, low), (right, high) in zip(knots, knots[1:]):
-        if left <= moment <= right:
-            return low if right == left else low + (high - low) * (moment - left) / (right - left)
-    raise ValueError(f"{moment} outside the knots")
-
-
 def write(name, output_edges):
-    signals = [square(INPUTS), square(output_edges)]
+    signals = [square(INPUTS, STOP), square(output_edges, STOP)]
     times = sorted({time for knots in signals for time, _ in knots})
     lines = [" ".join(f"{label:<18}" for label in HEADER)]
     for time in times:
