@@ -49,11 +49,11 @@ Operation
 
 Charge runs while IN is high, q is low and the ramp is below the selected tap; discharge runs while IN is low, q is high and the ramp is above it. When the ramp crosses the tap, the comparator output stops the ramp, q follows IN, and the tap select moves to the other tap. The ramp is never reset to a tap, so the comparator's offset moves both trip points alike and drops out of the delay. While neither pair steers, each pair's current flows into a dump held near the level where its traverse ends (vl for the discharge pair, vh for the charge pair), so the node above each pair stays where the next traverse needs it.
 
-A held input leaves the ramp on leakage alone. q cannot move against IN, so a hold produces no output edge, but leakage or an outside current can carry the parked ramp to a rail or past the tap it waits for. The first delay after a hold then lies between the logic delay alone (0.6 ns to 1.2 ns in run 0e1d0b5, extracted core) and (VDD - vl) / (vh - vl) normal delays after a high hold (at most 6.0) or vh / (vh - vl) after a low hold (at most 2.8). When the ramp left a low hold above vh, OUT follows at once and the second delay, which starts from near VDD, takes up to 6.0 delays. At power-up the ramp can start anywhere between the rails, and with I_hy at 2 uA the first delay is at most 3 delays for a rising edge from VSS and 6.5 delays for a falling edge from VDD. The first two levels of IN after power-up or a hold must therefore each last at least 6.5 delays, or an OUT edge can be lost. At fast_hot and 1 uA the net current onto the held ramp is 0.75 % of the ramp current (run 0e1d0b5, extracted core), so a cell parked for three delays comes back about 2 % off, by calculation.
+A held input leaves the ramp on leakage alone. q cannot move against IN, so a hold produces no output edge, but leakage or an outside current can carry the parked ramp to a rail or past the tap it waits for. The first delay after a hold then lies between the logic delay alone (0.6 ns to 1.2 ns in run 0e1d0b5, extracted core of the earlier circuit) and (VDD - vl) / (vh - vl) normal delays after a high hold (at most 6.0) or vh / (vh - vl) after a low hold (at most 2.8). When the ramp left a low hold above vh, OUT follows at once and the second delay, which starts from near VDD, takes up to 6.0 delays. At power-up the ramp can start anywhere between the rails, and with I_hy at 2 uA the first delay is at most 3 delays for a rising edge from VSS and 6.5 delays for a falling edge from VDD. The first two levels of IN after power-up or a hold must therefore each last at least 6.5 delays, or an OUT edge can be lost. At fast_hot and 1 uA the net current off the held ramp is 0.073 % of the ramp current (run 693c542, schematic), so a cell parked for three delays comes back about 0.2 % off, by calculation. After a park of 32 delays at 1 uA, however, the falling delay comes back 6.6 % longer than the rising one at fast_hot, because the ramp parked high creeps upwards (row park_1u, unmet).
 
 At power-up the gate line of N0 and Nc (about 40 pF) is charged from 0 V by DAC B alone, which takes about 15 us at 1 uA and about ten times as long at 100 nA, so the cell delays correctly only after that time (function bench from a supply ramp, edges judged after 24 us). After a step of I_ch the two gate lines settle as in the table below, and the NMOS line of N0 and Nc, the slower one, sets the bandwidth of the delay control. The figures come from the settling record (``make settle``, extracted core, IN held low, a step of +10 % of I_ch, settled to within 1 % of the step, on the sources of commit 0e1d0b5).
 
-.. list-table:: Settling of the gate lines after a 10 % step of I_ch (us), extracted core
+.. list-table:: Settling of the gate lines after a 10 % step of I_ch (us), extracted core of the earlier circuit (settling record, sources of commit 0e1d0b5)
    :header-rows: 1
 
    * - Corner
@@ -85,7 +85,7 @@ At power-up the gate line of N0 and Nc (about 40 pF) is charged from 0 V by DAC 
      - 0.51
      - 0.62
 
-A level of IN shorter than the delay leaves the ramp part-way, and it parks there until IN returns. The level is swallowed without an OUT edge and shortens the next delay of the same sense by its width, within 3 % of the delay (row short_pulse, which fast_hot misses). A clock whose half period is shorter than the delay is therefore divided rather than delayed. The division is not regular yet (see Open items). A DLL built from the cell must therefore acquire from the 20 uA end and keep the delay below half its input period.
+A level of IN shorter than the delay leaves the ramp part-way, and it parks there until IN returns. The level is swallowed without an OUT edge and shortens the next delay of the same sense by its width, within 3 % of the delay (row short_pulse, 1.39 % to 2.52 % in run 693c542, schematic). A clock whose half period is shorter than the delay is therefore divided rather than delayed. The division is not regular yet (see Open items). A DLL built from the cell must therefore acquire from the 20 uA end and keep the delay below half its input period.
 
 Trim
 ----
@@ -95,215 +95,13 @@ The production trim runs once per part at 1.2 V and 27 C. It measures one mean d
 Results
 -------
 
-All figures come from the CI run of ``make test`` on commit 0e1d0b5 in a clean clone with an empty HOME (run 0e1d0b5 below). The whole-cell rows (trim, delay, jitter, function, hold, forced-current hold, start from a rail, short pulse, divided mode, slopes, stop time, charge at dn and pc, supply and rise-to-fall) simulate the core's reduced capacitance extraction, and the comparator and DC rows (comparator trip, tail and first inverter, copy ratio, zero input, trim steps, DAC matching, charge against discharge, headroom, steering levels) simulate single blocks on their schematics. The corners are those of the locked limits: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -30 C, wcs R and C), slow_hot (ss, 1.14 V, 125 C, wcs R and C) and fast_hot (ff, 1.26 V, 125 C, bcs R and C). The rows below the jitter row are the design review's own checks; some hold at fewer corners, as named in the limit column, and a figure at another corner is printed by the same bench but not judged.
+The figures of the table come from the CI run of ``make test`` on commit 693c542 in a clean clone with an empty HOME (run 693c542). The whole-cell rows simulate the schematic with ``ramp_bias``, ``out_buffer`` and the floorplan's wire budgets as estimated loads (3 fF on each stop-path net, 10 fF on pc and dn, 13 fF on the ramp, 20 fF on db and nn), and the comparator and DC rows simulate single blocks on their schematics. The drawn core of the earlier circuit gave 0.7 ns to 1.4 ns more at 20 uA than its schematic (runs 0e1d0b5 and b646bf5), and the present circuit has not been drawn. The corners are those of the locked limits: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -30 C, wcs R and C), slow_hot (ss, 1.14 V, 125 C, wcs R and C) and fast_hot (ff, 1.26 V, 125 C, bcs R and C). A blank cell is a corner at which the row is not judged. Where a bench runs several cases at one corner (forced-current hold, both park times), the cell gives the last case, and every miss is listed in ``signoff/pending`` with its worst figure. The rise-to-fall row has no value, because 2 of its 30 mismatch samples find no operating point; the 28 others give a mean of -0.22 % and a sigma of 2.06 %, so mean and 3 sigma reach -6.38 % and +5.95 % against 3 %. The trimmed delay is measured at 1.2 V and 27 C with each corner's process. The model row is not built.
 
-.. list-table:: Run 0e1d0b5, whole cell on the extracted core, blocks on their schematics
-   :header-rows: 1
+.. include:: results.rst
 
-   * - Figure
-     - Limit
-     - typical
-     - slow_cold
-     - slow_hot
-     - fast_hot
-   * - Trim code picked
-     - 0 to 15
-     - 7
-     - 12
-     - 12
-     - 3
-   * - Trimmed delay at 1 uA, 1.2 V, 27 C (ns)
-     - 37.6 to 42.4
-     - 40.54
-     - 41.33
-     - 41.33
-     - 39.52
-   * - Delay at 20 uA (ns)
-     - 4.0 or less (stretch 2.5)
-     - 5.66
-     - 7.27
-     - 6.97
-     - 5.06
-   * - Delay at 1 uA, corner's supply and temperature (ns)
-     - 
-     - 40.54
-     - 43.27
-     - 42.42
-     - 38.47
-   * - Delay at 100 nA (ns)
-     - 200 or more
-     - 304.0
-     - 304.8
-     - 289.4
-     - 317.8
-   * - Delay monotonic from 20 uA to 100 nA
-     - yes
-     - 1
-     - 1
-     - 1
-     - 1
-   * - Estimated rms jitter at 1 uA (ps)
-     - 250 or less
-     - 160.2
-     - 134.8
-     - 160.3
-     - 222.2
-   * - Function from a supply ramp (edges_ok)
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-   * - Hold, 200 us each way (edges_ok)
-     - 1
-     - 1
-     - 1
-     - 1
-     - 1
-   * - Divided mode at 100 nA, 10 MHz (division_ok)
-     - 1
-     - 0
-     - 0
-     - 0
-     - 0
-   * - Slope ratio at 1 uA (%)
-     - -0.3 to 0.3
-     - 0.87
-     - 0.61
-     - 1.27
-     - 1.17
-   * - Crossing to ramp stop at 20 uA (ns)
-     - 0.5 or less
-     - 2.22
-     - 2.97
-     - 2.82
-     - 2.20
-   * - Comparator, crossing to cmp at 120 mV/ns (ns)
-     - 0.5 or less (slow corners)
-     - 
-     - 1.46
-     - 1.53
-     - 1.35
-   * - Comparator tail above V_DSsat, both inputs at vh, 20 uA (mV)
-     - 30 or more (slow_cold, fast_hot)
-     - 
-     - -68
-     - -82
-     - 202
-   * - Copy ratio change, 1 uA to 100 nA (%)
-     - 2 or less (hot corners)
-     - 13.4
-     - 12.1
-     - 14.9
-     - 2.9
-   * - Ramp current with no I_ch (nA)
-     - 5 or less (hot corners)
-     - 18.2
-     - 19.1
-     - 24.8
-     - 6.7
-   * - Trim step error at 100 nA (%)
-     - 2 or less (fast_hot)
-     - 3.23
-     - 3.72
-     - 1.87
-     - 1.63
-   * - Discharge against charge at 100 nA (%)
-     - 1 or less (fast_hot)
-     - 6.19
-     - 8.40
-     - 6.20
-     - 5.50
-   * - Discharge at vl against charge at vh, 1 uA (%)
-     - 0.2 or less (typical)
-     - 1.15
-     - 1.11
-     - 1.11
-     - 1.40
-   * - Current lost 50 mV past a tap, 20 uA (%)
-     - 2 or less (slow_cold, fast_hot)
-     - 0.59
-     - 0.24
-     - 0.65
-     - 1.77
+The two tables below are records of the earlier circuit (before the pin clamps and the discharge mirror in columns) on its extracted core, from run 0e1d0b5. They show the behaviour around a hold, which the present circuit keeps in kind, and are not yet rerun.
 
-.. list-table:: Run 0e1d0b5, the design review's tests
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - typical
-     - slow_cold
-     - slow_hot
-     - fast_hot
-   * - Start from a rail, 1 uA (edges_ok)
-     - 1 (typical, slow_cold, fast_hot)
-     - 1
-     - 1
-     - 
-     - 1
-   * - First rising delay from VSS (delays)
-     - 3.0 or less (typical, slow_cold, fast_hot)
-     - 2.02
-     - 1.87
-     - 
-     - 2.06
-   * - First falling delay from VDD (delays)
-     - 6.5 or less (typical, slow_cold, fast_hot)
-     - 3.62
-     - 3.04
-     - 
-     - 4.32
-   * - Delay after a swallowed pulse of half the delay, error (%)
-     - 3 or less (typical, slow_cold, fast_hot)
-     - 1.33
-     - 1.58
-     - 
-     - 4.49
-   * - Net current onto the held ramp over the ramp current, 1 uA (%)
-     - 0.3 or less (fast_hot)
-     - 0.017
-     - 0.015
-     - 0.039
-     - 0.754
-   * - Charge moved at dn or pc over a traverse, 1 uA (fC)
-     - 0.1 or less
-     - 0.89
-     - 0.73
-     - 0.81
-     - 1.05
-   * - pc against DAC B's drain, 100 nA to 20 uA (mV)
-     - 3.5 or less (slow_cold, fast_hot)
-     - 
-     - 12.8
-     - 
-     - 5.2
-   * - dn against N0's drain, 100 nA to 20 uA (mV)
-     - 0.8 or less (slow_cold, fast_hot)
-     - 
-     - 55.1
-     - 
-     - 37.3
-   * - Smallest saturation margin, steering devices, DAC units and Nc (mV)
-     - 30 or more (slow_cold, fast_hot)
-     - 
-     - -101
-     - 
-     - -103
-   * - First comparator inverter at rest (uA)
-     - 2.66 or less (fast_hot)
-     - 
-     - 
-     - 
-     - 7.09
-   * - First comparator inverter's gap from its rail (% of VDD)
-     - 10 or less (fast_hot)
-     - 
-     - 
-     - 
-     - 2.30
-
-.. list-table:: Run 0e1d0b5, extracted core, forced-current hold, 200 us each way, 1 nA into (+) or out of (-) the ramp
+.. list-table:: Run 0e1d0b5, extracted core of the earlier circuit, forced-current hold, 200 us each way, 1 nA into (+) or out of (-) the ramp
    :header-rows: 1
 
    * - Corner, I_ch, forced current
@@ -354,20 +152,7 @@ All figures come from the CI run of ``make test`` on commit 0e1d0b5 in a clean c
 
 A first delay near zero is the logic delay alone: the hold left the ramp past the tap it waited for, so OUT followed IN at once.
 
-.. list-table:: Run 0e1d0b5, extracted core, typical only
-   :header-rows: 1
-
-   * - Figure
-     - Limit
-     - Value
-   * - Supply current, 20 uA, 10 MHz, control currents included (uA)
-     - 150 or less
-     - 118.6
-   * - Rise-to-fall error at 1 uA, 30 trimmed mismatch samples (%)
-     - -3 to 3 as mean plus and minus 3 sigma
-     - mean -0.04, sigma 1.59, mean and 3 sigma from -4.82 to 4.74, samples from -2.30 to 2.96 (unmet)
-
-.. list-table:: Run 0e1d0b5, extracted core, hold bench at 1 uA, 200 us each way
+.. list-table:: Run 0e1d0b5, extracted core of the earlier circuit, hold bench at 1 uA, 200 us each way
    :header-rows: 1
 
    * - Corner
@@ -396,15 +181,15 @@ A first delay near zero is the logic delay alone: the hold left the ramp past th
      - -315.6
      - -1.1
 
-The steady delay at 1 uA is 33.2 ns (fast_hot) to 50.4 ns (slow_cold) in the same runs. A hold of 200 us moves the first delay after it by up to the whole delay, because the parked ramp drifts by up to 0.32 V (fast_hot); a DLL should not take the first edge after a long hold as a measurement.
+The steady delay at 1 uA was 33.2 ns (fast_hot) to 50.4 ns (slow_cold) in the same runs. A hold of 200 us moves the first delay after it by up to the whole delay, because the parked ramp drifts by up to 0.32 V (fast_hot); a DLL should not take the first edge after a long hold as a measurement.
 
 .. figure:: delay_vs_ich.png
 
-   Delay against I_ch at the trimmed code, each corner, run 0e1d0b5 (extracted core). The dotted lines are the 4 ns and 200 ns limits.
+   Delay against I_ch at the trimmed code, each corner, run 0e1d0b5 (extracted core of the earlier circuit, not yet redrawn for the present one). The dotted lines are the 4 ns and 200 ns limits.
 
 .. figure:: rise_fall_mismatch.png
 
-   Rise-to-fall error of 30 mismatch samples at typical and 1 uA, each trimmed, run 0e1d0b5 (extracted core).
+   Rise-to-fall error of 30 mismatch samples at typical and 1 uA, each trimmed, run 0e1d0b5 (extracted core of the earlier circuit, not yet redrawn for the present one).
 
 
 The jitter figures are estimates from .noise at fixed operating points, because ngspice has no periodic noise analysis and its devices are silent in transient. The cell is trimmed at the corner's process, 1.2 V and 27 C, and a transient at the corner's own supply and temperature gives each ramp's slope and duration. With the ramp node held at mid-swing by a source, .noise reads the ramp current, once with the charge path conducting and once with the discharge path, and the density is weighted by the ramp's own integration window. With the ramp held where the comparator balances, at each tap in turn, .noise at the comparator's gain node gives the noise of the taps and the comparator, referred to the ramp by the stage's low-frequency gain. Everything is integrated from 10 kHz, since the DLL tracks slower wander. Each delay carries its ramp noise and the noise of both trips, counted as independent, so the estimate errs high.
@@ -414,15 +199,15 @@ Layout and extraction
 
 .. figure:: core_layout.png
 
-   The drawn core, from ``build/layout/core.gds`` (``make gds``, then ``scripts/plot_layout.py``). The ramp mirror lies along the bottom, the DAC pair above it, the divider and comparator at the top and the switch stage under its two 3 pF MIMs on the right.
+   The drawn core of the earlier circuit, from ``build/layout/core.gds`` (``make gds``, then ``scripts/plot_layout.py``). The ramp mirror lies along the bottom, the DAC pair above it, the divider and comparator at the top and the switch stage under its two 3 pF MIMs on the right.
 
-The core (the ramp capacitor, the switch stage, both DACs with N0 and Nc, the comparator and the divider) is drawn by ``scripts/draw_core.py`` with the kit's PCells. The two DACs are interleaved common-centroid with a ring of dummies, the divider's rppd units sit in one row with dummy ends, and every block has a substrate tie ring. The ramp mirror's rows are broken twice for substrate tie columns, so that no N+ area lies more than 20 um from a tie. ``ramp_bias`` and ``out_buffer`` stay outside the core and are simulated from their schematics.
+The core (the ramp capacitor, the switch stage, both DACs with N0 and Nc, the comparator and the divider) is drawn by ``scripts/draw_core.py`` with the kit's PCells. The drawing is that of the earlier circuit, with N0 and Nc as single stacks under a narrow top and 0.3 um discharge steering devices, and it does not yet carry the floorplan around the stop path. The two DACs are interleaved common-centroid with a ring of dummies, the divider's rppd units sit in one row with dummy ends, and every block has a substrate tie ring. The ramp mirror's rows are broken twice for substrate tie columns, so that no N+ area lies more than 20 um from a tie. ``ramp_bias`` and ``out_buffer`` stay outside the core and are simulated from their schematics.
 
-CI draws the core, measures the kit's rules LU.b and wide-metal spacing on it with ``scripts/rule_check.py``, and runs the sign-off command on the core's own configuration (``signoff/core.toml``): DRC, LVS, extraction, area and a short bench of the drawn core alone at every corner (``benches/core.sp``, one q edge for every IN edge at 1 uA). A planted fault runs there, a Via1 left out of the von_p route in the drawing, which LVS should catch. Since the drawing no longer matches the schematic, LVS fails without the fault as well, and both items are open. A second planted fault runs in the cell's configuration: the switch stage's discharge pair with swapped gate drives in its schematic, which the row function_typical catches, because OUT stops following IN.
+CI draws the core, measures the kit's rules LU.b and wide-metal spacing on it with ``scripts/rule_check.py``, and runs the sign-off command on the core's own configuration (``signoff/core.toml``): DRC, LVS, extraction, area and a short bench of the drawn core alone at every corner (``benches/core.sp``, one q edge for every IN edge at 1 uA). In run 693c542 DRC and the rule measurement pass and the area is 52,364 um2, but the extraction is refused because the drawing no longer matches the schematic, so the extraction, the core's bench and its wiring rows have no value and are open. A planted fault runs there, a Via1 left out of the von_p route in the drawing, which LVS should catch. Since the drawing no longer matches the schematic, LVS fails without the fault as well, and both items are open. A second planted fault runs in the cell's configuration: the switch stage's discharge pair with swapped gate drives in its schematic, which the row function_typical catches, because OUT stops following IN.
 
-Magic's capacitance extraction of the core holds 46,094 single fingers and 10,897 capacitors (run 0e1d0b5). ``scripts/reduce_extracted.py`` merges the parallel fingers into 282 multi-finger devices with summed areas and perimeters, grounds the couplings between two nodes inside the N0 and Nc stacks at both ends, and sums the capacitors that join the same two nets, which leaves 1,333. The stack couplings formed a dense block that made every time step about six times slower, and the separate capacitors made the whole-cell benches 1.6 to 2 times slower than the schematic (run 71e67ea). In a 300 ns transient at typical on the core as first routed, made by hand and not kept, grounding the stack couplings moved the delay from 40.277 ns to 40.253 ns, and summing the capacitors changed nothing. Couplings to every other net are kept. The sign-off command's extraction check accepts the reduced netlist as matching the schematic and holding at least half of Magic's capacitance, and every whole-cell bench simulates it.
+The rest of this section describes the extraction of the earlier drawing (run 0e1d0b5). Magic's capacitance extraction of the core held 46,094 single fingers and 10,897 capacitors (run 0e1d0b5). ``scripts/reduce_extracted.py`` merges the parallel fingers into 282 multi-finger devices with summed areas and perimeters, grounds the couplings between two nodes inside the N0 and Nc stacks at both ends, and sums the capacitors that join the same two nets, which leaves 1,333. The stack couplings formed a dense block that made every time step about six times slower, and the separate capacitors made the whole-cell benches 1.6 to 2 times slower than the schematic (run 71e67ea). In a 300 ns transient at typical on the core as first routed, made by hand and not kept, grounding the stack couplings moved the delay from 40.277 ns to 40.253 ns, and summing the capacitors changed nothing. Couplings to every other net are kept. The sign-off command's extraction check accepted the reduced netlist as matching the schematic and holding at least half of Magic's capacitance, and every whole-cell bench simulated it.
 
-The core measures 277.0 um by 189.0 um, 52,364 um2 (figure core.area_um2 of the core's sign-off run in run 0e1d0b5). The blocks' bounding boxes are:
+The core measures 277.0 um by 189.0 um, 52,364 um2 (figure core.area_um2 of the core's sign-off run, runs 0e1d0b5 and 693c542). The blocks' bounding boxes are:
 
 .. list-table::
    :header-rows: 1
@@ -452,14 +237,16 @@ The core measures 277.0 um by 189.0 um, 52,364 um2 (figure core.area_um2 of the 
 Open items
 ----------
 
-These are unmet or not built, and each is listed in ``signoff/pending``. The figures are from run 0e1d0b5.
+These are unmet or not built, and each is listed in ``signoff/pending`` with its figure and the attempts made (design notes). The figures are from run 693c542 on the schematic unless another run is named.
 
-* Delay at 20 uA: 5.06 ns (fast_hot) to 7.27 ns (slow_cold) on the extracted core against 4 ns, up from 4.35 ns to 5.87 ns on the schematic with estimated wire loads (run b646bf5). The comparator takes 1.35 ns to 1.53 ns a trip at 120 mV/ns, its tail falls out of saturation with both inputs at vh at the slow corners (-68 mV and -82 mV against the 30 mV margin the design review asks), and the ramp runs past each tap for 2.2 ns to 3.0 ns before it stops (design notes, delay at 20 uA).
-* Rise-to-fall error: mean -0.04 % and sigma 1.59 % over the 30 samples of the row, so mean and 3 sigma reach -4.82 % and +4.74 % against 3 %. The 300-sample record on the same circuit gives mean +0.30 % and sigma 2.65 %, mean and 3 sigma from -7.66 % to +8.26 % (design notes). The sigma is about five times the mirrors' estimate and is not yet analysed.
-* Slopes: the rising ramp is 0.61 % to 1.27 % faster than the falling one on the extracted core against 0.3 %, up from 0.26 % to 0.78 % on the schematic.
-* Divided mode at 100 nA and 10 MHz: OUT divides IN by 14.6 to 17.6 at three corners, and at slow_cold the cell stops toggling after 5 OUT edges.
-* The design review's DC checks on copy ratio, zero-input current, DAC matching and charge against discharge.
-* The design review's tests that miss: the held ramp loses 0.75 % of the ramp current at fast_hot, a swallowed pulse moves the next delay 4.5 % off its rule at fast_hot, dn and pc move 0.73 fC to 1.05 fC over a traverse, dn and pc differ from their matched nodes by up to 55 mV and 12.8 mV, the steering devices and Nc's top segment work about 100 mV below saturation, and the first comparator inverter rests at 7.1 uA at fast_hot.
-* A line of eight cells finds no operating point at slow_cold with the sign-off options (design notes, records outside CI).
-* The findings T3 and T4 of the design review have no row.
-* The Python model and its planted fault.
+* Delay at 20 uA: 4.29 ns (fast_hot) to 5.92 ns (slow_hot) against 4 ns. The tap crossing to cmp alone takes 1.99 ns to 2.19 ns at the slow corners, and the comparator trips in 1.79 ns to 1.86 ns at 120 mV/ns with its tail 65 mV below saturation at slow_cold. Three two-stage comparators were tried and none was kept. The extracted core of the earlier circuit added 0.7 ns to 1.4 ns (run 0e1d0b5).
+* Rise-to-fall error: no value in the row, because 2 of 30 mismatch samples find no operating point. The 28 others give a sigma of 2.06 % (mean and 3 sigma from -6.38 % to +5.95 %) against 3 %, and N0 and Nc still set most of the spread (1.94 % alone).
+* Stop path: IN to ramp start 0.71 ns to 0.78 ns, crossing to cmp 1.99 ns to 2.19 ns, cmp to ramp stop 0.56 ns to 0.62 ns and cmp to q 0.46 ns to 0.48 ns at the slow corners, against 0.3 ns, 0.5 ns, 0.3 ns and 0.3 ns. q to OUT meets its 0.2 ns.
+* Slopes: the rising ramp is 1.06 % slower than the falling one at slow_cold and 0.45 % at typical, against 0.3 %.
+* Divided mode at 100 nA and 10 MHz: the division is irregular at every corner.
+* Park: after a park of 32 delays at 1 uA the delays differ by 6.6 % at fast_hot against 1 %, and by 14.8 % after 16 delays at 100 nA against 3 %.
+* The design review's DC checks on copy ratio (5.9 % at fast_hot), trim steps (3.06 %), charge against discharge (0.40 %), the steering levels and saturation margins, the first comparator inverter's rest current (7.19 uA at fast_hot), the early falling trip (27 mV at fast_hot) and the charge at dn and pc (up to 0.88 fC).
+* A line of four cells at slow_cold and 20 uA does not pass every edge, and a line of eight found no operating point at slow_cold before the pin clamps.
+* The drawn core: it is to be drawn again with the present circuit around the stop path, and until then LVS, its extraction, its bench and its wiring rows are open, and the planted via fault can't be caught.
+* The Python model, its planted fault and the trim procedure on the model.
+* The finding T4 of the design review has no row.
