@@ -20,26 +20,26 @@ The delay is C_r times the tap difference over k I_ch, plus the comparator, gati
 
 ## Results
 
-Figures from the CI run of `make test` on commit 0e1d0b5 in a clean clone (run 0e1d0b5). The whole-cell rows simulate the core's capacitance extraction, reduced by `scripts/reduce_extracted.py`, with `ramp_bias` and `out_buffer` on their schematics; the datasheet gives every corner, the design review's own rows and which of them simulate single blocks on their schematics.
+Figures from the CI run of `make test` on commit 693c542 in a clean clone with an empty HOME (run 693c542). The whole-cell rows simulate the schematic with the floorplan's wire budgets as estimated loads, because the drawn core is that of an earlier version of the circuit and is not yet drawn again; the comparator and DC rows simulate single blocks on their schematics. The datasheet gives every row at every corner.
 
 | Figure | Limit | typical | worst corner | Source | Status |
 |---|---|---|---|---|---|
-| Trimmed delay at 1 uA, 1.2 V, 27 C | 37.6 ns to 42.4 ns | 40.54 ns at code 7 | 39.52 ns to 41.33 ns over the corners | extracted | met |
-| Delay at 20 uA | at most 4 ns | 5.66 ns | 7.27 ns (slow_cold) | extracted | unmet |
-| Delay at 100 nA | at least 200 ns | 304.0 ns | 289.4 ns (slow_hot) | extracted | met |
-| Delay monotonic in I_ch | yes | yes | yes at every corner | extracted | met |
-| Rise-to-fall error at 1 uA, 30 samples | within 3 % | mean -0.04 %, sigma 1.59 % | -4.82 % to +4.74 % as mean and 3 sigma | extracted | unmet |
-| Estimated rms jitter at 1 uA | at most 250 ps | 160.2 ps | 222.2 ps (fast_hot) | extracted | met |
-| Supply current, 20 uA, 10 MHz | at most 150 uA | 118.6 uA | typical only | extracted | met |
-| Function from a supply ramp | every edge | yes | yes at every corner | extracted | met |
+| Trimmed delay at 1 uA, 1.2 V, 27 C | 37.6 ns to 42.4 ns | 39.69 ns | 38.60 ns to 41.25 ns over the corners | schematic | met |
+| Delay at 20 uA | at most 4 ns | 4.87 ns | 5.92 ns (slow_hot) | schematic | unmet |
+| Delay at 100 nA | at least 200 ns | 326.2 ns | 283.1 ns (fast_hot) | schematic | met |
+| Delay monotonic in I_ch | yes | yes | yes at every corner | schematic | met |
+| Rise-to-fall error at 1 uA, 30 samples | within 3 % | 2 samples find no operating point; the other 28 give mean -0.22 %, sigma 2.06 % | -6.38 % to +5.95 % as mean and 3 sigma | schematic | unmet |
+| Estimated rms jitter at 1 uA | at most 250 ps | 160.3 ps | 211.5 ps (fast_hot) | schematic | met |
+| Supply current, 20 uA, 10 MHz | at most 150 uA | 116.5 uA | typical only | schematic | met |
+| Function from a supply ramp | every edge | yes | yes at every corner | schematic | met |
 | Model agreement | within 5 % | not built | | | open |
-| Core area | | 52,364 um2 (277.0 um by 189.0 um) | | layout | |
+| Core area | at most 60,000 um2 | 52,364 um2 (277.0 um by 189.0 um) | | layout of the earlier circuit | met |
 
-The jitter figure is an estimate from .noise of the ramp sources, the divider and the comparator at both trips. The 300-sample mismatch record made outside CI (`make mismatch-300` on the sources of commit 0e1d0b5, extracted core; figures in the design notes) gives a rise-to-fall sigma of 2.65 % and mean and 3 sigma from -7.66 % to +8.26 %, wider than the 30 samples of the row. The drawn core's own configuration passed in the same run: DRC, LVS, extraction, its bench at every corner and both planted faults.
+The jitter figure is an estimate from .noise of the ramp sources, the divider and the comparator at both trips. The drawn core's own configuration passes DRC and its area in the same run, and its LVS, extraction and bench are open until the core is drawn again.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the project's machines, together with ngspice 45, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN` for the cell, whose every failing item is listed with its reason in [signoff/pending](signoff/pending), which CI prints, and `SIGNOFF PASS` for the drawn core's own configuration.
+The project needs the `signoff` command, which is installed on the project's machines, together with ngspice 45, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of `SIGNOFF PASS` is signed off. The current verdict is `SIGNOFF OPEN` for the cell and for the drawn core's own configuration: every failing item is listed with its reason in [signoff/pending](signoff/pending), which CI prints.
 
 On a fresh machine of this kind, from the repository's root:
 
@@ -48,7 +48,7 @@ On a fresh machine of this kind, from the repository's root:
 | Main job, the drawn core and the sign-off runs | `python3 -m pip install -r requirements.txt && make signoff` |
 | Tests: generated netlists, pytest, the drawn core, then the sign-off runs | `python3 -m pip install -r requirements.txt && make test` |
 
-CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It passes when both sign-off runs end on `SIGNOFF OPEN` or `SIGNOFF PASS`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On 8 cores the whole of `.ci/run` took about 24 minutes (1,433 s) in run 0e1d0b5.
+CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It passes when both sign-off runs end on `SIGNOFF OPEN` or `SIGNOFF PASS`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On 8 cores the whole of `.ci/run` took about 62 minutes (3,698 s) in run b2a4a83, most of it in the whole-cell benches on the schematic.
 
 ## Layout of the repository
 
@@ -63,4 +63,4 @@ CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It pas
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and plots (`make plots` redraws the plots from a sign-off run) |
 
-`make test` draws the core (`make gds`), measures LU.b and the wide-metal spacing on it (`make layout`), extracts it and reduces the extraction (`make extracted`), and then runs the sign-off command on the drawn core's configuration and on the cell's at the same time. The core's configuration holds DRC, LVS, extraction, area, a bench of the core alone and the two planted faults: a via left out of the von_p route in the drawing, and swapped gate drives of the discharge steering pair in the switch stage's schematic, both caught by LVS.
+`make test` draws the core (`make gds`), measures LU.b and the wide-metal spacing on it (`make layout`), tries to extract it and reduce the extraction, and then runs the sign-off command on the drawn core's configuration and on the cell's at the same time. The core's configuration holds DRC, LVS, extraction, area, a bench of the core alone and a planted fault, a via left out of the von_p route in the drawing. The cell's configuration holds the planted fault of swapped gate drives of the discharge steering pair in the switch stage's schematic, which the row function_typical catches.
