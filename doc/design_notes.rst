@@ -189,6 +189,12 @@ Extraction before the reduced netlist exists
 Core bench judged past its last edge
     The first cut of the core bench stopped 20 ns after its last IN edge, so that edge had no q edge and the bench reported a missed edge at typical. The transient now ends 120 ns after the last judged edge.
 
+Extraction refused after the circuit changed
+    In the first CI run after the mirror in columns (commit 7f8a32c), ``signoff extract`` refused the drawn core, because the drawing held 214 NMOS against 464 in the schematic, and ``make test`` stopped before either sign-off run. The Makefile now goes on when the extraction is refused, and the core's own sign-off judges the missing extraction (pex, its bench and its wiring rows fail and are listed as pending) until the core is drawn again.
+
+Planted fault lost in the function bench's post
+    With the discharge pair's gate drives swapped, the function bench at typical printed ``edges_ok = 0`` and then exited with an error, because the start-up figures need steady delays of both senses. The sign-off counts a crash as no catch. The post now gives the start-up figures only while OUT follows IN, and ``tests/test_function_post.py`` holds a stalled and a one-edge-lost table that give ``edges_ok = 0`` without an error.
+
 Failures met by the review tests
 --------------------------------
 
