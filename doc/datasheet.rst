@@ -185,11 +185,11 @@ The steady delay at 1 uA was 33.2 ns (fast_hot) to 50.4 ns (slow_cold) in the sa
 
 .. figure:: delay_vs_ich.png
 
-   Delay against I_ch at the trimmed code, each corner, run 0e1d0b5 (extracted core of the earlier circuit, not yet redrawn for the present one). The dotted lines are the 4 ns and 200 ns limits.
+   Delay against I_ch at the trimmed code, each corner, run 693c542 (schematic with estimated wire loads). slow_cold and slow_hot nearly coincide. The dotted lines are the 4 ns and 200 ns limits.
 
 .. figure:: rise_fall_mismatch.png
 
-   Rise-to-fall error of 30 mismatch samples at typical and 1 uA, each trimmed, run 0e1d0b5 (extracted core of the earlier circuit, not yet redrawn for the present one).
+   Rise-to-fall error of the 28 of 30 mismatch samples at typical and 1 uA that found an operating point, each trimmed, run 693c542 (schematic with estimated wire loads).
 
 
 The jitter figures are estimates from .noise at fixed operating points, because ngspice has no periodic noise analysis and its devices are silent in transient. The cell is trimmed at the corner's process, 1.2 V and 27 C, and a transient at the corner's own supply and temperature gives each ramp's slope and duration. With the ramp node held at mid-swing by a source, .noise reads the ramp current, once with the charge path conducting and once with the discharge path, and the density is weighted by the ramp's own integration window. With the ramp held where the comparator balances, at each tap in turn, .noise at the comparator's gain node gives the noise of the taps and the comparator, referred to the ramp by the stage's low-frequency gain. Everything is integrated from 10 kHz, since the DLL tracks slower wander. Each delay carries its ramp noise and the noise of both trips, counted as independent, so the estimate errs high.

@@ -31,12 +31,17 @@ def sweep_curves(run):
 
 
 def mismatch_values(run):
+    """Rise-to-fall error of every sample that gave one, and the number of samples."""
+    folders = sorted((run / "mismatch").glob("typical_sample_*"))
     values = []
-    for folder in sorted((run / "mismatch").glob("typical_sample_*")):
-        values.append(spice.read_measures((folder / "command.log").read_text(), ["rise_fall_pct"])["rise_fall_pct"])
+    for folder in folders:
+        try:
+            values.append(spice.read_measures((folder / "command.log").read_text(), ["rise_fall_pct"])["rise_fall_pct"])
+        except ValueError as error:
+            print(f"{folder.name}: no rise-to-fall error ({error})", file=sys.stderr)
     if not values:
         raise SystemExit(f"no mismatch samples under {run / 'mismatch'}")
-    return values
+    return values, len(folders)
 
 
 def main():
@@ -51,19 +56,20 @@ def main():
     axes.set_ylim(3, 500)
     axes.set_xlabel("I_ch (uA)")
     axes.set_ylabel("delay (ns)")
-    axes.set_title("Delay against I_ch, trimmed code (extracted core)")
+    axes.set_title("Delay against I_ch, trimmed code (schematic)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "delay_vs_ich.png")
 
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
-    axes.hist(mismatch_values(run), bins=12, color="tab:blue")
+    values, samples = mismatch_values(run)
+    axes.hist(values, bins=12, color="tab:blue")
     for limit in (-3.0, 3.0):
         axes.axvline(limit, color="grey", linestyle=":", linewidth=1)
     axes.set_xlabel("rising minus falling delay over the mean (%)")
     axes.set_ylabel("samples")
-    axes.set_title("Rise-to-fall error, 1 uA, 30 samples (extracted core)")
+    axes.set_title(f"Rise-to-fall error, 1 uA, {len(values)} of {samples} samples (schematic)")
     figure.tight_layout()
     figure.savefig(OUT / "rise_fall_mismatch.png")
 
