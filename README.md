@@ -48,7 +48,7 @@ On a fresh machine of this kind, from the repository's root:
 | Main job, the drawn core and the sign-off runs | `python3 -m pip install -r requirements.txt && make signoff` |
 | Tests: generated netlists, pytest, the drawn core, then the sign-off runs | `python3 -m pip install -r requirements.txt && make test` |
 
-CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It passes when both sign-off runs end on `SIGNOFF OPEN` or `SIGNOFF PASS`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On 8 cores the whole of `.ci/run` took about 62 minutes (3,698 s) in run b2a4a83, most of it in the whole-cell benches on the schematic.
+CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It passes when both sign-off runs end on `SIGNOFF OPEN` or `SIGNOFF PASS`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On 8 cores the whole of `.ci/run` took about 59 minutes (3,512 s) in run 693c542, most of it in the whole-cell benches on the schematic.
 
 ## Layout of the repository
 
