@@ -24,6 +24,7 @@ generated: | build
 # the drawing predates the present schematic, so its extraction is refused; the core's own
 # sign-off then fails pex and its bench, which the pending list carries
 signoff: layout | build
+	rm -f build/extracted/core.spice
 	$(EXTRACT) || echo "extraction of the core refused; the core's sign-off judges it"
 	signoff run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) | tee build/signoff.log; \

@@ -227,7 +227,7 @@ Divided mode at 100 nA
     One attempt was made on the divide bench at slow_cold. A MIM from each dump-side gate to the ramp (3.2 fF from gate_pd and 2.1 fF from gate_nd) cut the kicks to 2.7 mV or less, but the first rising trip still came 5.1 ns after IN fell, because the comparator takes about 10 ns at 100 nA. With the top plate on the ramp the operating point at slow_cold failed, and with the plates swapped the transient stopped at 3.48 us with a time step too small at the supply of the testbench's load, so the bench gave no figure. The change was not kept. The figures come from the schematic with estimated wire loads, in single runs outside CI that were not kept.
 
 Operating point under mismatch
-    After the mirror in columns, 2 of the 30 samples of the mismatch bench at typical (samples 19 and 27, on the schematic) found no operating point: gmin stepping, source stepping and the transient operating point failed, the last with a time step too small at ICH, and a divider resistor was driven beyond its range during source stepping. The same happened in 1 of 10 samples of the comparator alone in the record by block. The 30 samples of the circuit before the change converged. The cause is not analysed yet. The 28 samples that converged give a rise-to-fall sigma of 2.06 % (mean -0.22 %, samples from -3.25 % to +4.43 %), against 2.43 % on the 30 samples of the circuit before the change (mean -0.19 %, samples from -4.54 % to +5.10 %), both on the schematic at typical and 1 uA, each sample trimmed.
+    After the mirror in columns, 2 of the 30 samples of the mismatch bench at typical (samples 19 and 27, on the schematic) found no operating point: gmin stepping, source stepping and the transient operating point failed, the last with a time step too small at ICH, and a divider resistor was driven beyond its range during source stepping. The same happened in 1 of 10 samples of the comparator alone in the record by block. The 30 samples of the circuit before the change converged. The cause is not analysed yet. CI run 693c542 gave the same two failures. The 28 samples that converged give a rise-to-fall sigma of 2.06 % (mean -0.22 %, samples from -3.25 % to +4.43 %), against 2.43 % on the 30 samples of the circuit before the change (mean -0.19 %, samples from -4.54 % to +5.10 %), both on the schematic at typical and 1 uA, each sample trimmed.
 
 Records outside CI
 ------------------
