@@ -32,9 +32,4 @@ XI2P cmp cmpb VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
 XSH vh qb ref VSS sg13_lv_nmos w=4u l=0.13u ng=1
 XSL vl q ref VSS sg13_lv_nmos w=4u l=0.13u ng=1
 
-* estimated wiring of the stop-path floorplan
-CW_CS cs VSS 3f
-CW_D1 d1 VSS 3f
-CW_D2 d2 VSS 3f
-
 .ends comparator

@@ -10,19 +10,4 @@ XCMP ramp ref vh vl q qb cmp cmpb IHY VDD VSS comparator
 XDIV IHY vt vh vl vd VDD VSS divider
 XCAP ramp VSS ramp_cap
 
-* estimated wire loads of the stop-path floorplan, removed once the core is drawn again and extracted
-* the ramp keeps the 13 fF of the last extraction, pc and dn take their 10 fF budget
-CW_RAMP ramp VSS 13f
-CW_DN dn VSS 10f
-CW_PC pc VSS 10f
-CW_DB db VSS 20f
-CW_NN nn VSS 20f
-CW_REF ref VSS 3f
-CW_CMP cmp VSS 3f
-CW_CMPB cmpb VSS 3f
-CW_Q q VSS 3f
-CW_QB qb VSS 3f
-CW_VONN von_n VSS 4f
-CW_VONP von_p VSS 4f
-
 .ends core

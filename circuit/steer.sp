@@ -57,16 +57,6 @@ XNDD gate_nd dis VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNDN gate_nd nandd von_n VSS sg13_lv_nmos w=1u l=0.13u ng=1
 XNDP gate_nd dis von_n VDD sg13_lv_pmos w=1u l=0.13u ng=1
 
-* estimated wiring of the stop-path floorplan
-CW_NANDC nandc VSS 3f
-CW_NANDD nandd VSS 3f
-CW_CHG chg VSS 3f
-CW_DIS dis VSS 3f
-CW_GATE_PR gate_pr VSS 3f
-CW_GATE_PD gate_pd VSS 3f
-CW_GATE_NR gate_nr VSS 3f
-CW_GATE_ND gate_nd VSS 3f
-
 * steering pairs, wide for an inversion coefficient near 1 at 28 uA
 XPR ramp gate_pr pc VDD sg13_lv_pmos w=9u l=0.3u ng=1
 XPD dumpp gate_pd pc VDD sg13_lv_pmos w=9u l=0.3u ng=1

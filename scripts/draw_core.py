@@ -1,5 +1,3 @@
-import itertools
-
 import klayout.db as db
 
 LAYERS = {"Activ": 1, "GatPoly": 5, "Cont": 6, "pSD": 14, "NWell": 31, "Metal1": 8, "Via1": 19, "Metal2": 10,
@@ -178,38 +176,44 @@ def unit_array(cell, x, y, rows, spines, drains):
     return right, buses, collectors
 
 
+SWITCH_PITCH = 3.96
+
+
 def switch(cell, x, y):
     # one bit of one DAC: the gate switch XGN with XGP, the pull-up XGU and the inverter XIN, XIP; y is the
     # bottom of the NMOS row. The gate g and pb leave on Metal2 at x + 0.66 and x + 0.15, TRIM on Metal3.
+    # XGP, XGU and XIP share their inner strips, with XGP and XGU 0.15 um up so that the contacts coincide.
     top = y + 1.25
     place(cell, "nmos", x, y, w="0.3u", l="0.13u", ng=1)
-    place(cell, "nmos", x + 1.53, y, w="0.3u", l="0.13u", ng=1)
-    place(cell, "pmos", x, top, w="0.6u", l="0.13u", ng=2)
-    place(cell, "pmos", x + 1.53, top, w="0.6u", l="0.13u", ng=1)
+    place(cell, "nmos", x + 2.82, y, w="0.3u", l="0.13u", ng=1)
+    place(cell, "pmos", x, top + 0.15, w="0.3u", l="1u", ng=1)
+    place(cell, "pmos", x + 1.38, top + 0.15, w="0.15u", l="1u", ng=1)
+    place(cell, "pmos", x + 2.82, top, w="0.6u", l="0.13u", ng=1)
 
-    # TRIM on a poly bar under the split transmission gate
-    rect(cell, "GatPoly", x + 0.34, y + 0.4, x + 2.8, y + 0.58)
-    rect(cell, "GatPoly", x + 0.85, y + 0.5, x + 0.98, top)
-    rect(cell, "GatPoly", x + 1.87, y + 0.45, x + 2.0, top)
-    rect(cell, "GatPoly", x + 2.5, y + 0.34, x + 2.8, y + 0.64)
-    rect(cell, "Cont", x + 2.57, y + 0.41, x + 2.73, y + 0.57)
-    via(cell, x + 2.5, y + 0.34, x + 2.8, y + 0.64, "Metal1", "Metal3")
-    rect(cell, "Metal2", x + 2.5, y + 0.34, x + 3.0, y + 0.64)
+    # TRIM on a poly bar over the NMOS row, up to XGU and XIP
+    rect(cell, "GatPoly", x + 0.34, y + 0.4, x + 3.29, y + 0.58)
+    rect(cell, "GatPoly", x + 2.0, y + 0.5, x + 2.13, top + 0.2)
+    rect(cell, "GatPoly", x + 3.16, y + 0.45, x + 3.29, top)
+    rect(cell, "GatPoly", x + 1.2, y + 0.34, x + 1.5, y + 0.64)
+    rect(cell, "Cont", x + 1.27, y + 0.41, x + 1.43, y + 0.57)
+    via(cell, x + 1.2, y + 0.34, x + 1.5, y + 0.64, "Metal1", "Metal3")
+    rect(cell, "Metal2", x + 1.2, y + 0.34, x + 1.7, y + 0.64)
 
-    # inverted TRIM to the PMOS half
-    rect(cell, "GatPoly", x + 0.34, y + 1.0, x + 0.47, top)
+    # inverted TRIM to XGP
+    rect(cell, "GatPoly", x + 0.34, y + 1.0, x + 0.555, top + 0.2)
     rect(cell, "GatPoly", x + 0.255, y + 0.78, x + 0.555, y + 1.08)
     rect(cell, "Cont", x + 0.325, y + 0.85, x + 0.485, y + 1.01)
-    rect(cell, "Metal1", x + 0.275, y + 0.85, x + 2.27, y + 1.01)
-    rect(cell, "Metal1", x + 2.11, y, x + 2.27, top + 0.6)
+    rect(cell, "Metal1", x + 0.275, y + 0.85, x + 3.56, y + 1.01)
+    rect(cell, "Metal1", x + 3.4, y, x + 3.56, top + 0.6)
 
     # rails, then g and pb across both rows
-    rect(cell, "Metal1", x + 1.6, y - 0.4, x + 1.76, y)
-    rect(cell, "Metal1", x + 1.09, top + 0.3, x + 1.25, top + 1.3)
-    rect(cell, "Metal1", x + 1.6, top + 0.6, x + 1.76, top + 1.3)
-    for strip in (x + 0.15, x + 0.66):
-        via(cell, strip - 0.105, y - 0.15, strip + 0.105, y + 0.3)
-        via(cell, strip - 0.105, top, strip + 0.105, top + 0.45)
+    rect(cell, "Metal1", x + 2.89, y - 0.4, x + 3.05, y)
+    rect(cell, "Metal1", x + 2.89, top + 0.45, x + 3.05, top + 1.3)
+    via(cell, x + 0.045, y - 0.15, x + 0.255, y + 0.3)
+    via(cell, x + 0.555, y - 0.15, x + 0.765, y + 0.3)
+    via(cell, x + 0.045, top + 0.15, x + 0.255, top + 0.6)
+    via(cell, x + 1.425, top + 0.15, x + 1.635, top + 0.6)
+    rect(cell, "Metal2", x + 0.56, top + 0.15, x + 1.635, top + 0.45)
     rect(cell, "Metal2", x, y - 0.15, x + 0.3, top + 0.45)
     via(cell, x, y + 0.9, x + 0.3, y + 1.2, "Metal2", "Metal3")
 
@@ -228,7 +232,7 @@ def divider(copy_w=16.0, copy_l=2.0):
 
     # resistor string in one row, vt at the free end of unit 1 and a tap after every listed unit
     units, rx, ry, pitch = 29, 3.0, 3.4, 2.0
-    taps = {11: "vh", 18: "vl", 24: "vd"}
+    taps = {11: "vh", 18: "vl", 21: "vd"}
     low, high = (ry - 0.43, ry - 0.13), (ry + 12.13, ry + 12.43)
     for column in range(units + 2):
         place(cell, "rppd", rx + pitch * column, ry, w="1u", l="12u", b=0)
@@ -309,23 +313,25 @@ def dac_pair():
     x, y = 2.0, 4.0
     bank = x + UNIT_PITCH * (len(rows[0]) + 1) + UNIT_L + 0.68 + 2.0
     slices = [f"g{dac}{bit}" for bit in range(4) for dac in "ab"]
-    spines = {"pb": bank + 0.15} | {net: bank + 3.6 * i + 0.66 for i, net in enumerate(slices)}
-    spines |= {"pc": bank + 29.0, "db": bank + 29.6}  # where the drain collectors end
+    length = SWITCH_PITCH * len(slices)
+    spines = {"pb": bank + 0.15} | {net: bank + SWITCH_PITCH * i + 0.66 for i, net in enumerate(slices)}
+    spines |= {"pc": bank + length + 0.2, "db": bank + length + 0.8}  # where the drain collectors end
     right, buses, collectors = unit_array(cell, x, y, rows, spines, ("pc", "db"))
     for i in range(len(slices)):
-        switch(cell, bank + 3.6 * i, y - 2.55)
+        switch(cell, bank + SWITCH_PITCH * i, y - 2.55)
 
     # TRIM buses, each to its bit in both DACs, and the pb bus
     for bit in range(4):
-        rect(cell, "Metal3", bank + 7.2 * bit + 2.5, y - 2.21, bank + 7.2 * bit + 6.4, y - 1.91)
-        port(cell, "Metal3", f"TRIM{bit}", bank + 7.2 * bit + 4.5, y - 2.06)
-    rect(cell, "Metal3", bank, y - 1.65, bank + 3.6 * 7 + 0.3, y - 1.35)
+        first = bank + 2 * SWITCH_PITCH * bit
+        rect(cell, "Metal3", first + 1.2, y - 2.21, first + SWITCH_PITCH + 1.5, y - 1.91)
+        port(cell, "Metal3", f"TRIM{bit}", first + 2.0, y - 2.06)
+    rect(cell, "Metal3", bank, y - 1.65, bank + SWITCH_PITCH * 7 + 0.3, y - 1.35)
 
     # bank well and ties
-    well(cell, bank - 0.31, y - 1.61, bank + 28.8, y + 1.24, [(bank, y, bank + 28.8, y + 1.0)])
+    well(cell, bank - 0.31, y - 1.61, bank + length, y + 1.24, [(bank, y, bank + length, y + 1.0)])
     rect(cell, "Metal1", right - 0.1, y, bank + 0.1, y + 1.0)
-    place(cell, "ptap1", bank, y - 3.95, w="28.8u", l="1u")
-    rect(cell, "Metal1", bank, y - 3.95, bank + 28.8, y - 2.95)
+    place(cell, "ptap1", bank, y - 3.95, w=f"{length:.2f}u", l="1u")
+    rect(cell, "Metal1", bank, y - 3.95, bank + length, y - 2.95)
 
     # gate and pb spines down into the bank
     for net in buses:
@@ -338,136 +344,130 @@ def dac_pair():
     return cell
 
 
-MIRROR_LOWER = ([("A", 1, 1)] * 4 + [("A", 0, 1)] + [("A", 0, 0)] * 68
-                + [("B", 0, 0)] * 68 + [("B", 0, 1)] + [("B", 1, 1)] * 4)
-MIRROR_UPPER = ([("B", 1, 1)] * 4 + [("B", 1, 0)] + [("B", 0, 0)] * 67
-                + [("A", 0, 0)] * 67 + [("A", 1, 0)] + [("A", 1, 1)] * 4)
+MIRROR_ORDER = "ABBAAB"
+SEGMENTS, ROWS, TOP_ROWS = 66, 115, 16
 
 
 def ramp_mirror():
-    # N0 (A) and Nc (B) in rows of 0.5 um fingers, each row the two mirrored halves of one stack with VSS in
-    # the middle: strip 0 is the drain, strip i the node t(i - 1) and strip 80 VSS. A sits above and below B.
-    # A row flagged at an end carries the top segment there; 4 full rows and a half one give its 18 fingers.
-    # Every row breaks at strips 50 and 110 for a substrate tie column, which keeps the N+ within the 20 um
-    # of LU.b. A tie beside the VSS strip alone would leave parts of each half 23 um from a tie. A broken
-    # strip is drawn twice, 1.02 um apart, and its two copies meet on Metal2 over every row.
+    # N0 (A) and Nc (B), three columns each, side by side in the order above. A column is one run of gates
+    # in series along every row: its drain strip, the top segment, the 66 segments and its VSS strip, with
+    # the drain on the left in even columns. Each of the 115 rows gives one finger of every segment, and
+    # the top segment runs in the upper 16 rows only, so the drain strips stay 11 um long.
+    # Neighbouring columns face each other with their drain or VSS strips, with a substrate tie column
+    # between them, which keeps every N+ within 10 um of a tie (LU.b).
     cell = layout.create_cell("ramp_mirror")
-    x, y = 6.0, 2.0
-    columns, gap = (50, 110), 1.02
-    strip = [x + 0.15 + 0.51 * i + gap * sum(i > column for column in columns) for i in range(161)]
+    x0, y0, pitch, gap = 10.0, 2.0, 0.51, 1.02
+    span = (SEGMENTS + 1) * pitch
 
-    def copies(i):
-        return [strip[i], strip[i] + gap] if i in columns else [strip[i]]
+    def strip(column, index):
+        base = x0 + column * (span + gap)
+        return base + pitch * (index if column % 2 == 0 else SEGMENTS + 1 - index)
 
-    # rows, with the middle bar that feeds the top segments of B. A top-segment gate that ends beside a
-    # row needs 0.3 um rather than 0.21 um there, or its end cap comes within 0.07 um of that row's active.
-    rows, cursor, previous = [], y, None
-    for row in MIRROR_LOWER + [None] + MIRROR_UPPER:
-        if row is None:
-            middle, cursor = cursor - 0.11, cursor + 0.19
+    # rows; the first row with a top segment sits 0.09 um higher, or the end caps of those gates come
+    # within 0.07 um of the active below
+    rows, cursor = [], y0
+    for row in range(ROWS):
+        if row == ROWS - TOP_ROWS:
+            cursor += 0.09
+        rows.append(cursor)
+        cursor += 0.71
+    top = rows[-1] + 0.5
+    first_top = rows[ROWS - TOP_ROWS]
+    for index, y in enumerate(rows):
+        first = 0 if index >= ROWS - TOP_ROWS else 1
+        ng = SEGMENTS + 1 - first
+        for column in range(len(MIRROR_ORDER)):
+            left = min(strip(column, first), strip(column, SEGMENTS + 1))
+            place(cell, "nmos", left - 0.15, y, w=f"{0.5 * ng}u", l="0.13u", ng=ng)
+    for column in range(len(MIRROR_ORDER)):
+        for index in range(SEGMENTS + 2):
+            x = strip(column, index)
+            rect(cell, "Metal1", x - 0.08, first_top if index == 0 else y0, x + 0.08, top)
+
+    # tie columns, VSS strips joined to theirs
+    width, height = strip(len(MIRROR_ORDER) - 1, 0) + 0.15 + 1.6, top + 1.7
+    openings = []
+    for column in range(len(MIRROR_ORDER) - 1):
+        left = x0 + column * (span + gap) + span
+        tie = left + 0.36
+        place(cell, "ptap1", tie, y0, w="0.3u", l=f"{top - y0:.3f}u")
+        rect(cell, "Metal1", tie, 0.5, tie + 0.3, height - 0.5)
+        if column % 2 == 0:
+            rect(cell, "Metal1", left - 0.08, y0, left + gap + 0.08, top)
+            openings.append((left - 0.3, left + gap + 0.3))
         else:
-            if previous and (row[1] != row[2] or previous[1] != previous[2]):
-                cursor += 0.09
-            ends = [1 - row[1], *columns, 159 + row[2]]
-            for first, last in zip(ends, ends[1:]):
-                ng = last - first
-                place(cell, "nmos", copies(first)[-1] - 0.15, cursor, w=f"{0.5 * ng}u", l="0.13u", ng=ng)
-            rows.append((cursor, *row))
-            cursor += 0.71
-        previous = row
-    top = cursor - 0.21
-    rect(cell, "GatPoly", strip[0] + 0.19, middle, strip[-1] - 0.19, middle + 0.2)
+            openings.append((left + 0.04, left + 0.98))
 
-    # gate bars, open where VSS and the tie columns pass, with the poly running on under the openings
-    openings = sorted([(strip[80] - 0.4, strip[80] + 0.4)] + [(strip[i] + 0.04, strip[i] + 0.98) for i in columns])
-    starts = [x - 1.3] + [high for _, high in openings]
-    stops = [low for low, _ in openings] + [strip[-1] - 0.19]
-    for edge, below in ((y, True), (top, False)):
+    # a tie column left of the first column too, strapped to the ring on Metal3 under the gate bars' reach
+    place(cell, "ptap1", x0 - 0.66, y0, w="0.3u", l=f"{top - y0:.3f}u")
+    rect(cell, "Metal1", x0 - 0.66, y0, x0 - 0.36, top)
+    for y in (20.0, 50.0):
+        via(cell, x0 - 0.66, y, x0 - 0.36, y + 0.6, "Metal1", "Metal3")
+        via(cell, 0.3, y, 0.9, y + 0.6, "Metal1", "Metal3")
+        rect(cell, "Metal3", 0.3, y + 0.15, x0 - 0.36, y + 0.45)
+
+    # gate bars, open where the ties pass, with the poly running on under the openings
+    end = strip(len(MIRROR_ORDER) - 1, 0) - 0.19
+    starts = [x0 - 1.3] + [high for _, high in openings]
+    stops = [low for low, _ in openings] + [end]
+    for edge, below in ((y0, True), (top, False)):
         for start, stop in zip(starts, stops):
             gate_bar(cell, start, stop, edge, below)
         low, high = band(edge, 0.07, 0.43, below)
-        rect(cell, "GatPoly", x - 1.3, low, strip[-1] - 0.19, high)
+        rect(cell, "GatPoly", x0 - 1.3, low, end, high)
         low, high = band(edge, 0.14, 0.42, below)
-        via(cell, x - 1.3, low, x - 0.8, high)
-    rect(cell, "Metal2", x - 1.2, y - 0.44, x - 0.9, top + 0.44)
+        via(cell, x0 - 1.3, low, x0 - 0.8, high)
+    rect(cell, "Metal2", x0 - 1.2, y0 - 0.44, x0 - 0.9, top + 0.44)
 
-    # strips of each block, and the links between its halves
-    blocks = [list(block) for _, block in itertools.groupby(rows, key=lambda row: row[1])]
-    links = {}
-    for block in blocks:
-        stack = block[0][1]
-        for i in range(161):
-            if i == 80:
-                continue
-            spanned = [row[0] for row in block if (i > 0 or row[2]) and (i < 160 or row[3])]
-            for position in copies(i):
-                rect(cell, "Metal1", position - 0.08, min(spanned), position + 0.08, max(spanned) + 0.5)
-        full = [row[0] for row in block if row[2] and row[3]]
-        plain = [row[0] for row in block if not (row[2] or row[3])]
-        if stack == "B":
-            # B links over its upper half, which leaves Metal3 beside its lower half free for n0d
-            plain = [row for row in plain if row > middle]
-            full = [row for row in full if row > middle]
-        tracks = [(min(full) + max(full) + 0.5) / 2 - 0.125] + [min(plain) + 0.3 + 0.55 * k for k in range(79)]
-        for k, track in enumerate(tracks):
-            for position in copies(k) + copies(160 - k):
-                via(cell, position - 0.13, track - 0.155, position + 0.13, track + 0.405)
-                via(cell, position - 0.13, track, position + 0.13, track + 0.25, "Metal2", "Metal3")
-            rect(cell, "Metal3", strip[k] - 0.15, track, copies(160 - k)[-1] + 0.15, track + 0.25)
-            if stack == "A":
-                via(cell, strip[k] - 0.13, track, strip[k] + 0.13, track + 0.25, "Metal3", "Metal4")
-                links.setdefault(k, []).append(track)
-        if stack == "B":
-            port(cell, "Metal3", "dn", strip[120], tracks[0] + 0.125)
+    # drains: n0d on Metal3 and dn on Metal4, across the rows with the top segment
+    drains = {"A": (first_top + 3.0, "Metal3"), "B": (first_top + 5.6, "Metal4")}
+    for stack, (track, metal) in drains.items():
+        xs = [strip(column, 0) for column, name in enumerate(MIRROR_ORDER) if name == stack]
+        for x in xs:
+            via(cell, x - 0.13, track - 0.13, x + 0.13, track + 0.43, "Metal1", metal)
+        rect(cell, metal, min(xs) - 0.13, track, max(xs) + 0.13, track + 0.3)
 
-        # bridges between the copies of a broken strip, clear of its link pads
-        pad = tracks[columns[0]]
-        for row in block:
-            if row[0] + 0.4 > pad - 0.4 and row[0] + 0.1 < pad + 0.65:
-                continue
-            for i in columns:
-                for position in copies(i):
-                    via(cell, position - 0.105, row[0] + 0.1, position + 0.105, row[0] + 0.4)
-                rect(cell, "Metal2", strip[i] - 0.105, row[0] + 0.1, strip[i] + gap + 0.105, row[0] + 0.4)
-
-    # N0's halves above and below B, joined on Metal4
-    for k, (low, high) in links.items():
-        rect(cell, "Metal4", strip[k] - 0.1, low - 0.05, strip[k] + 0.1, high + 0.3)
-
-    # ring and the middle strip
-    width, height = strip[-1] + 0.15 + 1.6, top + 1.7
+    # ring
     tie_ring(cell, 0, 0, width, height)
-    rect(cell, "Metal1", strip[80] - 0.08, 0.5, strip[80] + 0.08, height - 0.5)
 
-    # tie columns, broken at the middle bar so that their pSD keeps its 0.31 um space
-    for i in columns:
-        left = strip[i] + 0.36
-        for low, high in ((y, middle - 0.09), (middle + 0.29, top)):
-            place(cell, "ptap1", left, low, w="0.3u", l=f"{high - low:.3f}u")
-        rect(cell, "Metal1", left, 0.5, left + 0.3, height - 0.5)
+    # XMN, its gate bar above and its sources joined below; its drains run to nn on Metal2
+    xn, yn = 1.6, first_top + 3.6
+    place(cell, "nmos", xn, yn, w="6u", l="0.13u", ng=12)
+    gate_bar(cell, xn + 0.34, xn + 6.08, yn + 0.5)
+    for k in range(13):
+        x = xn + 0.15 + pitch * k
+        if k % 2 == 0:
+            rect(cell, "Metal1", x - 0.08, yn - 0.6, x + 0.08, yn)
+        else:
+            via(cell, x - 0.105, yn + 0.05, x + 0.105, yn + 0.45)
+    rect(cell, "Metal1", xn + 0.07, yn - 0.6, xn + 6.33, yn - 0.3)
+    rect(cell, "Metal2", xn + 0.56, yn + 0.1, x0 - 0.9, yn + 0.4)
+    via(cell, xn + 5.8, yn - 0.6, xn + 6.33, yn - 0.3, "Metal1", "Metal3")
+    rect(cell, "Metal3", xn + 5.8, yn - 0.6, x0 + 0.13, yn - 0.3)
+    via(cell, xn + 2.4, yn + 0.7, xn + 2.8, yn + 1.1)
+    rect(cell, "Metal2", xn + 2.45, yn + 0.7, xn + 2.75, height)
 
-    # XMN under XMR, left of B's lower half
-    xm, yn, yp = 2.0, blocks[1][20][0], blocks[1][20][0] + 16.0
-    place(cell, "nmos", xm, yn, w="12u", l="0.3u", ng=1)
-    gate_bar(cell, xm + 0.1, xm + 0.88, yn + 12.0)
+    # XMR below XMN in its own well: db on its source, nn on its drain
+    xm, yp = 2.0, yn - 16.0
     place(cell, "pmos", xm, yp, w="9u", l="0.3u", ng=1)
     gate_bar(cell, xm + 0.1, xm + 0.88, yp + 9.0)
     well(cell, xm - 0.31, yp - 1.64, xm + 1.29, yp + 9.31, [(xm, yp - 1.4, xm + 1.0, yp - 0.4)])
-    for drain_y in (yn + 5.0, yp + 4.0):
-        via(cell, xm + 0.725, drain_y, xm + 0.935, drain_y + 1.0)
-        rect(cell, "Metal2", xm + 0.725, drain_y + 0.35, x - 0.9, drain_y + 0.65)
+    via(cell, xm + 0.725, yp + 4.0, xm + 0.935, yp + 5.0)
+    rect(cell, "Metal2", xm + 0.725, yp + 4.35, x0 - 0.9, yp + 4.65)
+    via(cell, xm + 0.1, yp + 9.2, xm + 0.5, yp + 9.6, "Metal1", "Metal3")
+    rect(cell, "Metal3", xm + 0.15, yp + 9.2, xm + 0.45, height)
+    via(cell, xm + 0.045, yp + 1.0, xm + 0.255, yp + 2.0, "Metal1", "Metal4")
+    rect(cell, "Metal4", xm + 0.045, yp + 1.35, xm + 3.8, yp + 1.65)
+    rect(cell, "Metal4", xm + 3.5, yp + 1.35, xm + 3.8, height)
+    via(cell, xm, yp - 1.4, xm + 1.0, yp - 0.4, "Metal1", "Metal5")
+    rect(cell, "Metal5", xm, yp - 1.4, xm + 1.0, height)
 
-    # n0d from the Metal4 drain strip to XMN's source
-    jump = yn + 8.0
-    via(cell, strip[0] - 0.13, jump, strip[0] + 0.13, jump + 0.3, "Metal3", "Metal4")
-    rect(cell, "Metal3", xm, jump, strip[0] + 0.13, jump + 0.3)
-    via(cell, xm - 0.05, jump - 0.1, xm + 0.35, jump + 0.4, "Metal1", "Metal3")
-
-    port(cell, "Metal2", "nn", x - 1.05, (y + top) / 2)
-    port(cell, "Metal1", "von_n", xm + 0.5, yn + 12.28)
-    port(cell, "Metal1", "von_p", xm + 0.5, yp + 9.28)
-    port(cell, "Metal1", "db", xm + 0.15, yp + 4.5)
-    port(cell, "Metal1", "VDD", xm + 0.5, yp - 0.9)
+    port(cell, "Metal2", "nn", x0 - 1.05, (y0 + top) / 2)
+    port(cell, "Metal2", "von_n", xn + 2.6, height - 0.5)
+    port(cell, "Metal3", "von_p", xm + 0.3, height - 0.5)
+    port(cell, "Metal4", "db", xm + 3.65, height - 0.5)
+    port(cell, "Metal5", "VDD", xm + 0.5, height - 0.5)
+    port(cell, "Metal4", "dn", strip(5, 0) - 5.0, drains["B"][0] + 0.15)
     port(cell, "Metal1", "VSS", 0.5, height / 2)
     return cell
 
@@ -687,9 +687,9 @@ def steer():
     well(cell, 1.76, 1.56, 89.84, 5.51, [(2.0, 1.8, 89.6, 2.8)])
 
     # replicas: XBN from von_n to vd, XBP from vt to von_p in its own tied well
-    place(cell, "nmos", 47.0, 8.0, w="0.96u", l="0.3u", ng=1)
-    gate_bar(cell, 47.07, 47.64, 8.96)
-    rect(cell, "Metal1", 47.07, 8.96, 47.23, 9.32)
+    place(cell, "nmos", 47.0, 8.0, w="0.5u", l="0.13u", ng=1)
+    gate_bar(cell, 47.07, 47.64, 8.5)
+    rect(cell, "Metal1", 47.07, 8.5, 47.23, 8.86)
     place(cell, "pmos", 52.0, 8.0, w="1.08u", l="0.3u", ng=1)
     gate_bar(cell, 52.34, 52.91, 9.08)
     rect(cell, "Metal1", 52.75, 9.08, 52.91, 9.44)
@@ -700,8 +700,8 @@ def steer():
     for x, y, net in ((47.15, 8.48, "von_n"), (52.15, 8.54, "vt"), (52.83, 8.54, "von_p")):
         via(cell, x - 0.105, y - 0.3, x + 0.105, y + 0.3)
         drop(cell, taps, net, x, y)
-    via(cell, 47.725, 8.18, 47.935, 8.78)
-    rect(cell, "Metal2", 47.73, 0.2, 47.93, 8.78)
+    via(cell, 47.555, 8.05, 47.765, 8.45)
+    rect(cell, "Metal2", 47.56, 0.2, 47.93, 8.45)
 
     # replica sinks, each stack folded into two rows whose strips meet across the gap
     # strips run sg or von_p, then the three inner nodes and VSS
@@ -722,20 +722,62 @@ def steer():
     via(cell, 64.045, 9.35, 64.255, 9.75)
     drop(cell, taps, "von_p", 64.15, 9.55)
 
+    # return of one unit from vd: XVD and XVK folded as the sinks, XVS beside them in the PR units' well
+    # XVK has its VSS strip on the left, which keeps its VSS drop clear of the plate ties
+    for x, ground in ((67.0, 2.19), (71.5, 0.15)):
+        for y in (8.0, 9.3):
+            place(cell, "nmos", x, y, w="2u", l="0.13u", ng=4)
+        for i in range(5):
+            rect(cell, "Metal1", x + 0.07 + 0.51 * i, 8.5, x + 0.23 + 0.51 * i, 9.3)
+        via(cell, x + ground - 0.105, 8.05, x + ground + 0.105, 8.45)
+        rect(cell, "Metal2", x + ground - 0.1, 0.3, x + ground + 0.1, 8.45)
+        via(cell, x + ground - 0.15, 0.3, x + ground + 0.15, 0.7)
+    gate_bar(cell, 66.5, 73.5, 8.0, below=True)
+    gate_bar(cell, 67.07, 73.5, 9.8)
+    rect(cell, "Metal1", 67.07, 7.8, 67.23, 8.0)
+    rect(cell, "Metal1", 67.07, 9.8, 67.23, 10.16)
+    xs = 76.5
+    place(cell, "pmos", xs, 7.6, w=f"{UNIT_W}u", l=f"{UNIT_L}u", ng=1)
+    gate_bar(cell, xs + 0.34, xs + UNIT_L + 0.34, 7.6 + UNIT_W)
+    well(cell, xs - 0.31, 5.0, xs + UNIT_L + 0.99, 7.6 + UNIT_W + 0.31, [])
+    via(cell, 80.0, 9.8, 80.4, 10.2)
+    rect(cell, "Metal2", 80.05, 5.3, 80.35, 10.2)
+    via(cell, 80.0, 5.3, 80.4, 5.66)
+    via(cell, xs + 0.045, 7.8, xs + 0.255, 8.4)
+    rect(cell, "Metal2", xs + 0.05, 1.9, xs + 0.25, 8.4)
+    via(cell, xs - 0.05, 1.9, xs + 0.35, 2.7)
+
+    # von_v and vd on Metal4
+    via(cell, 67.0, 10.0, 67.4, 10.4, "Metal1", "Metal4")
+    via(cell, xs + UNIT_L + 0.425, 8.55, xs + UNIT_L + 0.635, 9.25, "Metal1", "Metal4")
+    rect(cell, "Metal4", 67.0, 10.1, xs + UNIT_L + 0.635, 10.4)
+    rect(cell, "Metal4", xs + UNIT_L + 0.43, 8.55, xs + UNIT_L + 0.63, 10.4)
+    via(cell, 73.585, 8.55, 73.795, 9.25, "Metal1", "Metal4")
+    rect(cell, "Metal4", 73.585, 7.0, 73.795, 9.25)
+    rect(cell, "Metal4", 47.56, 7.0, 73.795, 7.3)
+    via(cell, 47.56, 6.9, 47.93, 7.3, "Metal2", "Metal4")
+
     # steering pairs on the left, ramp strips joined between them, with the dump followers beside
     xl, yn, yp = 2.0, 9.0, 21.62
-    place(cell, "nmos", xl, yn, w="24u", l="0.3u", ng=2)
+    # XNR and XND in 12 rows of two 0.5 um fingers, ramp, dn and dumpn strips, their gates continuous
+    # through the rows
+    rows = [yn + 0.71 * k for k in range(12)]
+    for y in rows:
+        place(cell, "nmos", xl, y, w="1u", l="0.13u", ng=2)
+    for k in range(3):
+        rect(cell, "Metal1", xl + 0.07 + 0.51 * k, yn, xl + 0.23 + 0.51 * k, rows[-1] + 0.5)
     place(cell, "pmos", xl, yp, w="18u", l="0.3u", ng=2)
-    rect(cell, "Metal1", xl + 0.07, yn + 12.0, xl + 0.23, yp)
+    rect(cell, "Metal1", xl + 0.07, rows[-1] + 0.5, xl + 0.23, yp)
     via(cell, xl + 0.045, yp + 7.5, xl + 0.255, yp + 8.5, "Metal1", "Metal4")
     rect(cell, "Metal4", xl, yp + 7.5, xl + 0.3, height - 0.2)
     via(cell, xl + 0.725, yp + 4.9, xl + 0.935, yp + 5.5)
     rect(cell, "Metal2", 1.2, yp + 5.05, xl + 0.935, yp + 5.35)
-    via(cell, xl + 0.725, yn + 1.5, xl + 0.935, yn + 2.5, "Metal1", "Metal4")
-    rect(cell, "Metal4", xl + 0.68, 0.2, xl + 0.98, yn + 2.5)
+    via(cell, xl + 0.555, yn + 1.5, xl + 0.765, yn + 2.5, "Metal1", "Metal4")
+    rect(cell, "Metal4", xl + 0.51, 0.2, xl + 1.01, yn + 2.5)
     for edge, below, left, right in ((yn, True, "gate_nr", "gate_nd"), (yp + 9.0, False, "gate_pr", "gate_pd")):
-        gate_bar(cell, 1.5, xl + 0.64, edge, below)
-        gate_bar(cell, xl + 1.02, xl + 2.2, edge, below)
+        split = (xl + 0.55, xl + 0.8) if below else (xl + 0.64, xl + 1.02)
+        gate_bar(cell, 1.5, split[0], edge, below)
+        gate_bar(cell, split[1], xl + 2.2, edge, below)
         pad = edge - 0.5 if below else edge + 0.08
         via(cell, 1.3, pad, 1.7, pad + 0.4)
         via(cell, xl + 1.8, pad, xl + 2.2, pad + 0.4)
@@ -760,9 +802,9 @@ def steer():
     gate_bar(cell, xd + 0.34, xd + 0.84, yn + 20.0)
     via(cell, xd + 0.34, yn + 20.2, xd + 0.84, yn + 20.6)
     rect(cell, "Metal2", xd + 0.49, yn + 20.2, xd + 0.69, height - 0.2)
-    for strip in (xl + 1.51, xd + 0.15):
+    for strip in (xl + 1.17, xd + 0.15):
         via(cell, strip - 0.105, 14.7, strip + 0.105, 15.3)
-    rect(cell, "Metal2", xl + 1.41, 14.85, xd + 0.25, 15.15)
+    rect(cell, "Metal2", xl + 1.07, 14.85, xd + 0.25, 15.15)
     via(cell, 6.3, 22.7, 6.9, 23.3)
     via(cell, xd + 0.925, 22.7, xd + 1.135, 23.3)
     rect(cell, "Metal2", 6.3, 22.85, xd + 1.135, 23.15)
@@ -827,7 +869,7 @@ def steer():
 # lower left corner and quarter turns of each block's bounding box in the core. The mirror lies on
 # its side with the XMR and XMN column on top, so db, von_n and von_p come up into the 8 um channel under
 # the DAC row. The mirror is placed by its top edge, at y = 99.5 under the channel.
-CORE_PLAN = {"ramp_mirror": (10, 7.96, 3), "dac_pair": (10, 108, 0), "steer": (190, 108, 0),
+CORE_PLAN = {"ramp_mirror": (10, 14.33, 0), "dac_pair": (7.12, 108, 0), "steer": (190, 108, 0),
              "comparator": (168.6, 165, 0), "ramp_cap": (177, 148.5, 0), "divider": (88, 151, 0)}
 
 
@@ -844,40 +886,36 @@ def core():
     for name in CORE_PLAN:
         cell.insert(db.DCellInstArray(layout.cell(name).cell_index(), placement(name)))
 
-    # mirror column up into the channel: db on Metal3, von_n on Metal4, von_p on Metal3, each on its own track
-    via(cell, 90.44, 96.9, 90.65, 97.19)
-    rect(cell, "Metal2", 90.445, 96.9, 90.645, 101.65)
-    via(cell, 90.3, 101.35, 90.9, 101.65, "Metal2", "Metal4")
-    rect(cell, "Metal4", 90.3, 101.35, 261.33, 101.65)
+    # mirror risers into the channel, von_p on Metal3, von_n on Metal4 and db on Metal3, each on its own track
+    rect(cell, "Metal3", 12.15, 99.5, 12.45, 102.65)
+    rect(cell, "Metal3", 12.15, 102.35, 231.33, 102.65)
+    rect(cell, "Metal3", 230.88, 102.35, 231.18, 108.3)
+    rect(cell, "Metal2", 14.05, 99.5, 14.35, 101.65)
+    via(cell, 13.9, 101.35, 14.5, 101.65, "Metal2", "Metal4")
+    rect(cell, "Metal4", 13.9, 101.35, 261.33, 101.65)
     via(cell, 260.73, 101.35, 261.33, 101.65, "Metal2", "Metal4")
     rect(cell, "Metal2", 260.88, 101.35, 261.18, 108.3)
-    via(cell, 103.44, 96.9, 103.65, 97.19)
-    rect(cell, "Metal2", 103.445, 96.9, 103.645, 102.65)
-    via(cell, 103.3, 102.35, 103.9, 102.65, "Metal2", "Metal3")
-    rect(cell, "Metal3", 103.3, 102.35, 231.33, 102.65)
-    rect(cell, "Metal3", 230.88, 102.35, 231.18, 108.3)
-    via(cell, 99.6, 97.275, 99.9, 97.485)
-    rect(cell, "Metal2", 99.65, 97.275, 99.85, 100.65)
-    via(cell, 99.6, 100.35, 99.9, 100.65, "Metal2", "Metal3")
-    rect(cell, "Metal3", 99.6, 100.35, 188.15, 100.65)
+    rect(cell, "Metal4", 15.5, 99.5, 15.8, 100.65)
+    via(cell, 15.35, 100.35, 15.95, 100.65, "Metal3", "Metal4")
+    rect(cell, "Metal3", 15.35, 100.35, 188.15, 100.65)
     via(cell, 187.85, 100.35, 188.15, 100.65, "Metal2", "Metal3")
     rect(cell, "Metal2", 187.9, 100.35, 188.1, 114.63)
     via(cell, 187.7, 114.33, 188.3, 114.63, "Metal2", "Metal4")
     rect(cell, "Metal4", 185.0, 114.33, 188.3, 114.63)
 
-    # dn leaves the mirror's Metal3 track where the N0 links leave Metal4 free, and crosses over on Metal5
-    via(cell, 117.43, 49.7, 117.68, 50.3, "Metal3", "Metal5")
-    wire(cell, "Metal5", [(117.555, 50.0), (192.86, 50.0), (192.86, 107.3)], 0.3)
+    # dn from the mirror's drain line up to the steer on Metal5
+    via(cell, 192.56, 92.31, 193.16, 92.61, "Metal4", "Metal5")
+    wire(cell, "Metal5", [(192.86, 92.46), (192.86, 107.3)], 0.3)
     via(cell, 192.56, 107.0, 193.16, 107.3, "Metal4", "Metal5")
     rect(cell, "Metal4", 192.71, 107.0, 193.01, 110.5)
 
     # divider taps vd and vt down over the DAC on Metal5, then along the channel on Metal4
-    via(cell, 140.03, 154.0, 141.03, 154.3, "Metal2", "Metal4")
-    rect(cell, "Metal4", 140.38, 149.4, 140.68, 154.3)
-    via(cell, 140.23, 149.4, 140.83, 149.8, "Metal4", "Metal5")
-    rect(cell, "Metal5", 140.38, 103.35, 140.68, 149.8)
-    via(cell, 140.23, 103.35, 140.83, 103.65, "Metal4", "Metal5")
-    rect(cell, "Metal4", 140.23, 103.35, 238.16, 103.65)
+    via(cell, 134.03, 166.53, 135.03, 166.83, "Metal2", "Metal4")
+    rect(cell, "Metal4", 134.38, 149.4, 134.68, 166.83)
+    via(cell, 134.23, 149.4, 134.83, 149.8, "Metal4", "Metal5")
+    rect(cell, "Metal5", 134.38, 103.35, 134.68, 149.8)
+    via(cell, 134.23, 103.35, 134.83, 103.65, "Metal4", "Metal5")
+    rect(cell, "Metal4", 134.23, 103.35, 238.16, 103.65)
     via(cell, 237.56, 103.35, 238.16, 103.65, "Metal2", "Metal4")
     rect(cell, "Metal2", 237.76, 103.35, 237.96, 110.5)
     via(cell, 92.33, 160.5, 92.73, 161.5, "Metal2", "Metal4")
@@ -892,8 +930,8 @@ def core():
     rect(cell, "Metal3", 189.2, 116.3, 191.6, 116.6)
 
     # ICH from the DAC's pb spine, and pc from its collector, down the gap beside the steer
-    via(cell, 155.7, 138.62, 156.58, 138.92, "Metal3", "Metal5")
-    wire(cell, "Metal5", [(156.1, 138.77), (188.6, 138.77), (188.6, 115.48)], 0.3)
+    via(cell, 152.82, 138.62, 153.7, 138.92, "Metal3", "Metal5")
+    wire(cell, "Metal5", [(153.22, 138.77), (188.6, 138.77), (188.6, 115.48)], 0.3)
     via(cell, 188.4, 115.28, 188.8, 115.68, "Metal2", "Metal5")
     rect(cell, "Metal2", 188.4, 115.33, 191.73, 115.63)
     wire(cell, "Metal4", [(185.3, 145.56), (188.0, 145.56), (188.0, 136.87), (192.0, 136.87)], 0.3)
@@ -941,14 +979,12 @@ def core():
     rect(cell, "Metal2", 216.51, 157.0, 216.71, 197.0)
 
     # VDD on TopMetal1: a trunk along the channel and a riser from each block
-    rect(cell, "TopMetal1", 10.2, 103.9, 286.64, 105.9)
-    via(cell, 10.4, 129.2, 11.4, 130.8, "Metal1", "Metal5")
-    via(cell, 10.2, 129.2, 11.84, 130.84, "Metal5", "TopMetal1")
-    rect(cell, "TopMetal1", 10.2, 103.9, 11.84, 130.84)
-    via(cell, 93.0, 96.7, 93.7, 97.4, "Metal1", "Metal5")
-    rect(cell, "Metal5", 92.6, 96.7, 94.24, 98.64)
-    via(cell, 92.6, 97.0, 94.24, 98.64, "Metal5", "TopMetal1")
-    rect(cell, "TopMetal1", 92.6, 97.0, 94.24, 105.9)
+    rect(cell, "TopMetal1", 7.32, 103.9, 286.64, 105.9)
+    via(cell, 7.52, 129.2, 8.52, 130.8, "Metal1", "Metal5")
+    via(cell, 7.32, 129.2, 8.96, 130.84, "Metal5", "TopMetal1")
+    rect(cell, "TopMetal1", 7.32, 103.9, 8.96, 130.84)
+    rect(cell, "Metal5", 12.0, 99.5, 13.0, 104.0)
+    via(cell, 11.9, 104.0, 13.54, 105.64, "Metal5", "TopMetal1")
     via(cell, 94.5, 169.4, 95.7, 170.6, "Metal1", "Metal4")
     rect(cell, "Metal4", 84.8, 169.85, 95.7, 170.15)
     via(cell, 84.8, 169.2, 86.44, 170.84, "Metal4", "TopMetal1")
@@ -969,16 +1005,17 @@ def core():
         for x, y in ((x1, y1), (x2, y2)):
             via(cell, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
 
-    for bit, x in enumerate((160.78, 167.98, 175.18, 182.38)):
-        rect(cell, "Metal3", x - 2.0, 109.77, x + 1.9, 110.07)
+    for bit in range(4):
+        x = 155.56 + 2 * SWITCH_PITCH * bit
+        rect(cell, "Metal3", x - 0.8, 109.77, x + 1.9, 110.07)
         port(cell, "Metal3", f"TRIM{bit}", x, 109.92)
     port(cell, "Metal2", "IN", 216.61, 196.5)
     port(cell, "Metal3", "q", 205.0, 162.6)
     port(cell, "Metal5", "ICH", 170.0, 138.77)
     port(cell, "Metal4", "IHY", 130.0, 193.6)
     port(cell, "TopMetal1", "VDD", 50.0, 104.9)
-    rect(cell, "Metal1", 14.5, 8.06, 15.5, 8.86)
-    port(cell, "Metal1", "VSS", 15.0, 8.46)
+    rect(cell, "Metal1", 14.5, 14.43, 15.5, 15.23)
+    port(cell, "Metal1", "VSS", 15.0, 14.83)
     return cell
 
 
