@@ -295,6 +295,31 @@ def ramp_cap(side=10.0):
     return cell
 
 
+def on_levels(side=45.0):
+    # XCBP (von_p over VSS) below XCBN (von_n over VDD). XCBP's top plate leaves on TopMetal1 to the
+    # west and XCBN's over the north edge, where XCBN's bottom plate also takes VDD on Metal5.
+    cell = layout.create_cell("on_levels")
+    width, height = side + 2.4, 2 * side + 4.8
+    tie_ring(cell, 0, 0, width, height)
+    low = cap(cell, 1.2, 1.2, side)
+    cap(cell, 1.2, side + 3.0, side)
+    for box in ((8.0, 0.1, 10.0, 0.9), (30.0, 0.1, 32.0, 0.9), (0.1, 20.0, 0.9, 22.0)):
+        via(cell, *box, "Metal1", "Metal5")
+
+    # von_p west, von_n north onto the channel's Metal4 track, VDD north to the trunk
+    rect(cell, "TopMetal1", -3.0, 24.0, 2.15, 26.0)
+    via(cell, -3.0, 24.0, -1.0, 26.0, "Metal3", "TopMetal1")
+    rect(cell, "TopMetal1", 23.5, low + side + 1.3, 25.5, height + 3.4)
+    via(cell, 23.5, height + 1.7, 25.5, height + 3.4, "Metal4", "TopMetal1")
+    rect(cell, "Metal5", 30.0, height - 2.0, 33.0, height + 3.2)
+    via(cell, 30.0, height + 1.56, 31.64, height + 3.2, "Metal5", "TopMetal1")
+    rect(cell, "TopMetal1", 30.0, height + 1.56, 31.64, height + 7.2)
+    port(cell, "Metal3", "von_p", -2.0, 25.0)
+    port(cell, "Metal4", "von_n", 24.5, height + 2.5)
+    port(cell, "Metal1", "VSS", 0.5, height / 2)
+    return cell
+
+
 DAC_ROWS = ["Af Bf Af B3 A3 Bf A3 B3 Af Bf Af", "Bf Af Bf A2 B2 A1 B2 A2 Bf Af Bf", "A3 B3 Af Bf A0 B1 Af Bf Af B3 A3"]
 
 
@@ -652,25 +677,22 @@ def stage(cell, taps, y, devices, tracks, vias):
 
 def steer():
     cell = layout.create_cell("steer")
-    width, height = 94.8, 47.4
+    width, height = 94.8, 36.0
     tie_ring(cell, 0, 0, width, height)
     taps = {}
 
-    # caps over everything, VSS under von_p and VDD under von_n; the top plates come down south of the ring
-    for x, tab in ((1.2, 40.0), (48.0, 70.0)):
-        cap(cell, x, 1.2, 45)
-        rect(cell, "TopMetal1", tab, -2.0, tab + 2.0, 2.2)
-        via(cell, tab, -2.0, tab + 2.0, -0.3, "Metal2", "TopMetal1")
+    # on-levels and VDD come in from the south, VDD on Metal5 from the PR units' tie
     drop(cell, taps, "von_p", 41.0, -1.0)
     drop(cell, taps, "von_n", 71.0, -1.0)
+    via(cell, 86.0, 1.9, 88.0, 2.7, "Metal1", "Metal5")
 
-    # plate ties: VSS from the ring, the logic row's tie and the followers' tie, VDD from the PR units' tie
-    for box in ((8.0, 0.1, 10.0, 0.9), (28.0, 0.1, 30.0, 0.9), (0.1, 36.0, 0.9, 38.0)):
-        via(cell, *box, "Metal1", "Metal5")
-    for x in (73.0, 84.0):
-        via(cell, x, 1.9, x + 2.0, 2.7, "Metal1", "Metal5")
-    via(cell, 44.0, 15.5, 46.0, 16.3, "Metal1", "Metal5")
-    via(cell, 7.9, 26.0, 8.9, 28.0, "Metal1", "Metal5")
+    # VSS of the logic row's and the followers' ties to the ring
+    via(cell, 44.3, 15.6, 44.7, 16.2)
+    rect(cell, "Metal2", 44.4, 0.2, 44.6, 16.2)
+    via(cell, 44.3, 0.2, 44.7, 0.8)
+    rect(cell, "Metal1", 7.9, 30.0, 8.9, height - 0.5)
+    rect(cell, "Metal5", 86.0, 1.9, 95.0, 2.7)
+    rect(cell, "Metal5", 93.4, 1.9, 95.0, 11.84)
 
     # replica sources: eight PR units on pb, drains to vt, von_n and sg
     units = ["vt"] * 3 + ["von_n"] * 2 + ["sg"] * 3
@@ -846,11 +868,22 @@ def steer():
     buses(cell, taps)
     rect(cell, "Metal3", 1.3, STEER_BUSES["vt"], 12.6, STEER_BUSES["vt"] + 0.3)
 
-    # comparator and input ports fan out on their way to the north edge
-    for net, x, jog, end in (("qb", 26.16, 38.0, 22.0), ("IN", 26.58, 38.0, 26.58), ("cmpb", 27.0, 39.0, 29.5),
-                             ("q", 31.66, 40.0, 33.5), ("cmp", 32.5, 38.0, 36.0)):
-        wire(cell, "Metal2", [(x, y + 0.43), (x, jog), (end, jog), (end, height - 0.2)], 0.2)
+    # comparator ports straight up into the comparator above, cmp and cmpb jogging on Metal3
+    for net, x, jog, end in (("qb", 26.16, 31.5, 32.5), ("q", 31.66, 30.5, 34.8)):
+        wire(cell, "Metal2", [(x, y + 0.43), (x, jog), (end, jog), (end, height + 2.2)], 0.2)
         port(cell, "Metal2", net, end, height - 1.5)
+    for net, x, jog, end in (("cmpb", 27.0, 29.0, 44.66), ("cmp", 32.5, 28.0, 46.16)):
+        rect(cell, "Metal2", x - 0.1, y + 0.33, x + 0.1, jog + 0.15)
+        via(cell, x - 0.15, jog - 0.15, x + 0.15, jog + 0.15, "Metal2", "Metal3")
+        rect(cell, "Metal3", x - 0.15, jog - 0.15, end + 0.15, jog + 0.15)
+        via(cell, end - 0.15, jog - 0.15, end + 0.15, jog + 0.15, "Metal2", "Metal3")
+        rect(cell, "Metal2", end - 0.1, jog - 0.15, end + 0.1, height + 2.2)
+        port(cell, "Metal2", net, end, height - 1.5)
+    rect(cell, "Metal2", 26.48, y + 0.33, 26.68, 27.0)
+    port(cell, "Metal2", "IN", 26.58, 26.5)
+
+    # ramp over to the cap's tab
+    rect(cell, "Metal4", xl, height - 1.0, xl + 2.9, height - 0.7)
 
     port(cell, "Metal2", "pc", 1.5, yp + 5.2)
     port(cell, "Metal4", "ramp", xl + 0.15, height - 1.5)
@@ -866,11 +899,13 @@ def steer():
     return cell
 
 
-# lower left corner and quarter turns of each block's bounding box in the core. The mirror lies on
-# its side with the XMR and XMN column on top, so db, von_n and von_p come up into the 8 um channel under
-# the DAC row. The mirror is placed by its top edge, at y = 99.5 under the channel.
-CORE_PLAN = {"ramp_mirror": (10, 14.33, 0), "dac_pair": (7.12, 108, 0), "steer": (190, 108, 0),
-             "comparator": (168.6, 165, 0), "ramp_cap": (177, 148.5, 0), "divider": (88, 151, 0)}
+# lower left corner and quarter turns of each block's bounding box in the core. XMR and XMN sit at the
+# mirror's north-west corner, so db, von_n and von_p come up into the 8 um channel under the DAC row.
+# The comparator sits on the steer's logic, with the ramp cap, turned so that its tab faces the steering
+# pairs, to its west; the on-level caps stand at the east edge beside the mirror.
+CORE_PLAN = {"ramp_mirror": (10, 14.33, 0), "dac_pair": (7.12, 108, 0), "steer": (190, 109, 0),
+             "comparator": (204, 146.5, 0), "ramp_cap": (190, 144.5, 2), "divider": (88, 151, 0),
+             "on_levels": (233, 4, 0)}
 
 
 def placement(name):
@@ -888,13 +923,15 @@ def core():
 
     # mirror risers into the channel, von_p on Metal3, von_n on Metal4 and db on Metal3, each on its own track
     rect(cell, "Metal3", 12.15, 99.5, 12.45, 102.65)
-    rect(cell, "Metal3", 12.15, 102.35, 231.33, 102.65)
-    rect(cell, "Metal3", 230.88, 102.35, 231.18, 108.3)
+    rect(cell, "Metal3", 12.15, 102.35, 234.15, 102.65)
+    rect(cell, "Metal3", 230.88, 102.35, 231.18, 109.4)
+    via(cell, 230.73, 109.0, 231.33, 109.4, "Metal2", "Metal3")
+    rect(cell, "Metal3", 233.85, 28.03, 234.15, 102.65)
     rect(cell, "Metal2", 14.05, 99.5, 14.35, 101.65)
     via(cell, 13.9, 101.35, 14.5, 101.65, "Metal2", "Metal4")
     rect(cell, "Metal4", 13.9, 101.35, 261.33, 101.65)
     via(cell, 260.73, 101.35, 261.33, 101.65, "Metal2", "Metal4")
-    rect(cell, "Metal2", 260.88, 101.35, 261.18, 108.3)
+    rect(cell, "Metal2", 260.88, 101.35, 261.18, 109.4)
     rect(cell, "Metal4", 15.5, 99.5, 15.8, 100.65)
     via(cell, 15.35, 100.35, 15.95, 100.65, "Metal3", "Metal4")
     rect(cell, "Metal3", 15.35, 100.35, 188.15, 100.65)
@@ -937,46 +974,31 @@ def core():
     wire(cell, "Metal4", [(185.3, 145.56), (188.0, 145.56), (188.0, 136.87), (192.0, 136.87)], 0.3)
     via(cell, 191.4, 136.72, 192.0, 137.02, "Metal2", "Metal4")
 
-    # ramp straight up from the steer to the comparator input, with a branch to the cap
-    rect(cell, "Metal4", 192.03, 157.0, 192.33, 157.95)
-    via(cell, 192.03, 157.4, 192.33, 157.95, "Metal2", "Metal4")
-    rect(cell, "Metal2", 192.08, 157.4, 192.28, 166.6)
-    via(cell, 192.08, 166.2, 192.28, 166.6, "Metal2", "Metal3")
-    via(cell, 192.03, 160.7, 192.33, 161.0, "Metal2", "Metal3")
-    rect(cell, "Metal3", 182.6, 160.7, 192.33, 161.0)
+    # ramp from the cap's tab to the comparator input
+    rect(cell, "Metal3", 195.0, 145.3, 227.68, 145.6)
+    rect(cell, "Metal3", 227.48, 145.3, 227.68, 148.0)
 
-    # vh, vl and pbh from the divider round the comparator's west side; vh goes on under it to the steer
+    # vh, vl and pbh from the divider's north edge down the gap between the ramp cap and the comparator;
+    # vh goes on to the steer
     rect(cell, "Metal3", 114.38, 190.0, 114.68, 191.75)
-    rect(cell, "Metal3", 114.38, 191.45, 166.55, 191.75)
-    via(cell, 166.25, 191.25, 166.55, 191.75, "Metal3", "Metal4")
-    rect(cell, "Metal4", 166.25, 158.35, 166.55, 191.75)
-    via(cell, 166.25, 169.88, 166.55, 170.38, "Metal3", "Metal4")
-    rect(cell, "Metal3", 166.25, 169.98, 170.2, 170.28)
-    via(cell, 166.25, 158.35, 166.55, 158.85, "Metal3", "Metal4")
-    rect(cell, "Metal3", 166.25, 158.35, 200.07, 158.65)
-    via(cell, 199.77, 158.35, 200.07, 158.65, "Metal2", "Metal3")
-    rect(cell, "Metal2", 199.82, 157.0, 200.02, 158.65)
+    rect(cell, "Metal3", 114.38, 191.45, 201.65, 191.75)
+    via(cell, 201.35, 191.45, 201.65, 191.75, "Metal3", "Metal4")
+    rect(cell, "Metal4", 201.35, 144.7, 201.65, 191.75)
+    via(cell, 201.35, 151.48, 201.65, 151.78, "Metal3", "Metal4")
+    rect(cell, "Metal3", 201.35, 151.48, 205.53, 151.78)
+    rect(cell, "Metal4", 199.77, 144.7, 201.65, 145.0)
+    via(cell, 199.77, 144.5, 200.07, 145.0, "Metal2", "Metal4")
     rect(cell, "Metal4", 128.38, 190.0, 128.68, 192.75)
-    rect(cell, "Metal4", 128.38, 192.45, 167.45, 192.75)
-    rect(cell, "Metal4", 167.15, 167.68, 167.45, 192.75)
-    via(cell, 167.15, 167.58, 167.45, 168.08, "Metal3", "Metal4")
-    rect(cell, "Metal3", 167.15, 167.68, 170.2, 167.98)
+    rect(cell, "Metal4", 128.38, 192.45, 202.35, 192.75)
+    rect(cell, "Metal4", 202.05, 149.18, 202.35, 192.75)
+    via(cell, 202.05, 149.18, 202.35, 149.48, "Metal3", "Metal4")
+    rect(cell, "Metal3", 202.05, 149.18, 205.53, 149.48)
     via(cell, 95.0, 186.6, 95.4, 187.0, "Metal1", "Metal4")
     rect(cell, "Metal4", 95.05, 186.6, 95.35, 193.75)
-    rect(cell, "Metal4", 95.05, 193.45, 168.35, 193.75)
-    rect(cell, "Metal4", 168.05, 176.6, 168.35, 193.75)
-    via(cell, 168.0, 176.55, 168.4, 176.95, "Metal2", "Metal4")
-    rect(cell, "Metal2", 168.0, 176.6, 170.3, 176.9)
-
-    # comparator to steer across the channel between them, Metal2 stubs onto alternate Metal3 and Metal4
-    for net, low_x, high_x, track, metal in (("qb", 187.1, 212.03, 161.45, "Metal4"), ("q", 189.4, 223.53, 162.45, "Metal3"),
-                                             ("cmpb", 199.26, 219.53, 163.45, "Metal4"),
-                                             ("cmp", 200.76, 226.03, 164.45, "Metal3")):
-        for x, low, high in ((low_x, track, 166.6), (high_x, 157.0, track + 0.3)):
-            rect(cell, "Metal2", x - 0.1, low, x + 0.1, high)
-            via(cell, x - 0.15, track - 0.2, x + 0.15, track + 0.3, "Metal2", metal)
-        rect(cell, metal, low_x - 0.15, track, high_x + 0.15, track + 0.3)
-    rect(cell, "Metal2", 216.51, 157.0, 216.71, 197.0)
+    rect(cell, "Metal4", 95.05, 193.45, 203.05, 193.75)
+    rect(cell, "Metal4", 202.75, 158.05, 203.05, 193.75)
+    via(cell, 202.7, 158.05, 203.1, 158.45, "Metal2", "Metal4")
+    rect(cell, "Metal2", 202.75, 158.05, 205.73, 158.45)
 
     # VDD on TopMetal1: a trunk along the channel and a riser from each block
     rect(cell, "TopMetal1", 7.32, 103.9, 286.64, 105.9)
@@ -989,18 +1011,18 @@ def core():
     rect(cell, "Metal4", 84.8, 169.85, 95.7, 170.15)
     via(cell, 84.8, 169.2, 86.44, 170.84, "Metal4", "TopMetal1")
     rect(cell, "TopMetal1", 84.8, 103.9, 86.44, 170.84)
-    via(cell, 171.6, 193.53, 172.6, 194.33, "Metal1", "Metal5")
-    via(cell, 171.0, 193.1, 172.64, 194.74, "Metal5", "TopMetal1")
-    rect(cell, "TopMetal1", 165.3, 193.1, 172.64, 194.74)
-    rect(cell, "TopMetal1", 165.3, 103.9, 166.94, 194.74)
+    via(cell, 207.03, 175.06, 208.03, 175.86, "Metal1", "Metal5")
+    via(cell, 206.43, 174.63, 208.07, 176.27, "Metal5", "TopMetal1")
+    rect(cell, "TopMetal1", 165.3, 174.63, 208.07, 176.27)
+    rect(cell, "TopMetal1", 165.3, 103.9, 166.94, 176.27)
     rect(cell, "Metal5", 283.4, 119.8, 287.0, 121.84)
     via(cell, 285.0, 120.0, 286.64, 121.64, "Metal5", "TopMetal1")
     rect(cell, "TopMetal1", 285.0, 103.9, 286.64, 121.64)
 
     # VSS straps between the blocks' ties, which would otherwise meet only through the substrate
     for (x1, y1), (x2, y2) in (((172.0, 99.0), (172.0, 108.5)), ((215.0, 99.0), (215.0, 110.5)),
-                               ((203.1, 156.9), (203.1, 165.4)), ((187.7, 150.2), (190.4, 150.2)),
-                               ((163.7, 185.2), (169.0, 185.2))):
+                               ((206.0, 145.5), (206.0, 147.0)), ((193.0, 145.5), (193.0, 147.0)),
+                               ((163.76, 152.0), (190.53, 152.0)), ((231.4, 10.0), (236.5, 10.0))):
         wire(cell, "Metal2", [(x1, y1), (x2, y2)], 0.2)
         for x, y in ((x1, y1), (x2, y2)):
             via(cell, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
@@ -1009,8 +1031,8 @@ def core():
         x = 155.56 + 2 * SWITCH_PITCH * bit
         rect(cell, "Metal3", x - 0.8, 109.77, x + 1.9, 110.07)
         port(cell, "Metal3", f"TRIM{bit}", x, 109.92)
-    port(cell, "Metal2", "IN", 216.61, 196.5)
-    port(cell, "Metal3", "q", 205.0, 162.6)
+    port(cell, "Metal2", "IN", 216.61, 136.5)
+    port(cell, "Metal2", "q", 224.83, 147.0)
     port(cell, "Metal5", "ICH", 170.0, 138.77)
     port(cell, "Metal4", "IHY", 130.0, 193.6)
     port(cell, "TopMetal1", "VDD", 50.0, 104.9)
@@ -1021,6 +1043,7 @@ def core():
 
 divider()
 ramp_cap()
+on_levels()
 dac_pair()
 ramp_mirror()
 comparator()
