@@ -605,9 +605,9 @@ def boxes(master, name):
 
 
 # bottom edge of each net's 0.3 um Metal3 bus in the steer; nets with disjoint spans share a height
-STEER_BUSES = {"nandc": 24.0, "inb": 24.0, "chg": 24.55, "cmp": 24.55, "IN": 25.1, "qb": 25.65, "q": 26.2,
-               "gate_pr": 33.3, "gate_pd": 33.85, "nandd": 14.8, "dis": 14.25, "von_n": 13.7, "von_p": 13.15,
-               "gate_nr": 12.6, "gate_nd": 12.05, "vt": 6.3, "sg": 6.3}
+STEER_BUSES = {"nandc": 24.0, "inb": 24.0, "chg": 24.75, "cmp": 24.75, "IN": 25.5, "qb": 26.25, "q": 27.0,
+               "gate_pr": 32.5, "gate_pd": 33.85, "nandd": 14.9, "dis": 14.1, "von_n": 13.3, "von_p": 12.5,
+               "gate_nr": 11.7, "gate_nd": 10.9, "vt": 6.3, "sg": 6.3}
 
 
 def drop(cell, taps, net, x, y):
@@ -794,8 +794,8 @@ def steer():
     rect(cell, "Metal4", xl, yp + 7.5, xl + 0.3, height - 0.2)
     via(cell, xl + 0.725, yp + 4.9, xl + 0.935, yp + 5.5)
     rect(cell, "Metal2", 1.2, yp + 5.05, xl + 0.935, yp + 5.35)
-    via(cell, xl + 0.555, yn + 1.5, xl + 0.765, yn + 2.5, "Metal1", "Metal4")
-    rect(cell, "Metal4", xl + 0.51, 0.2, xl + 1.01, yn + 2.5)
+    via(cell, xl + 0.555, yn + 0.4, xl + 0.765, yn + 1.4, "Metal1", "Metal4")
+    rect(cell, "Metal4", xl + 0.51, 0.2, xl + 1.01, yn + 1.4)
     for edge, below, left, right in ((yn, True, "gate_nr", "gate_nd"), (yp + 9.0, False, "gate_pr", "gate_pd")):
         split = (xl + 0.55, xl + 0.8) if below else (xl + 0.64, xl + 1.02)
         gate_bar(cell, 1.5, split[0], edge, below)
@@ -879,8 +879,7 @@ def steer():
         via(cell, end - 0.15, jog - 0.15, end + 0.15, jog + 0.15, "Metal2", "Metal3")
         rect(cell, "Metal2", end - 0.1, jog - 0.15, end + 0.1, height + 2.2)
         port(cell, "Metal2", net, end, height - 1.5)
-    rect(cell, "Metal2", 26.48, y + 0.33, 26.68, 27.0)
-    port(cell, "Metal2", "IN", 26.58, 26.5)
+    port(cell, "Metal3", "IN", 30.0, STEER_BUSES["IN"] + 0.15)
 
     # ramp over to the cap's tab
     rect(cell, "Metal4", xl, height - 1.0, xl + 2.9, height - 0.7)
@@ -1031,7 +1030,7 @@ def core():
         x = 155.56 + 2 * SWITCH_PITCH * bit
         rect(cell, "Metal3", x - 0.8, 109.77, x + 1.9, 110.07)
         port(cell, "Metal3", f"TRIM{bit}", x, 109.92)
-    port(cell, "Metal2", "IN", 216.61, 136.5)
+    port(cell, "Metal3", "IN", 220.03, 135.65)
     port(cell, "Metal2", "q", 224.83, 147.0)
     port(cell, "Metal5", "ICH", 170.0, 138.77)
     port(cell, "Metal4", "IHY", 130.0, 193.6)
