@@ -605,9 +605,11 @@ def boxes(master, name):
 
 
 # bottom edge of each net's 0.3 um Metal3 bus in the steer; nets with disjoint spans share a height
+# the steering gates' buses lie next to the logic row, since each gate has three drops on the drivers' side
+# and one on the pair's
 STEER_BUSES = {"nandc": 24.0, "inb": 24.0, "chg": 24.75, "cmp": 24.75, "IN": 25.5, "qb": 26.25, "q": 27.0,
-               "gate_pr": 32.5, "gate_pd": 33.85, "nandd": 14.9, "dis": 14.1, "von_n": 13.3, "von_p": 12.5,
-               "gate_nr": 11.7, "gate_nd": 10.9, "vt": 6.3, "sg": 6.3}
+               "gate_pr": 22.2, "gate_pd": 23.0, "gate_nr": 14.9, "gate_nd": 14.1, "nandd": 13.3, "dis": 12.5,
+               "von_n": 11.7, "von_p": 10.9, "vt": 6.3, "sg": 6.3}
 
 
 def drop(cell, taps, net, x, y):
@@ -792,8 +794,7 @@ def steer():
     rect(cell, "Metal1", xl + 0.07, rows[-1] + 0.5, xl + 0.23, yp)
     via(cell, xl + 0.045, yp + 7.5, xl + 0.255, yp + 8.5, "Metal1", "Metal4")
     rect(cell, "Metal4", xl, yp + 7.5, xl + 0.3, height - 0.2)
-    via(cell, xl + 0.725, yp + 4.9, xl + 0.935, yp + 5.5)
-    rect(cell, "Metal2", 1.2, yp + 5.05, xl + 0.935, yp + 5.35)
+    via(cell, xl + 0.725, yp + 4.85, xl + 0.935, yp + 5.55, "Metal1", "Metal4")
     via(cell, xl + 0.555, yn + 0.4, xl + 0.765, yn + 1.4, "Metal1", "Metal4")
     rect(cell, "Metal4", xl + 0.51, 0.2, xl + 1.01, yn + 1.4)
     for edge, below, left, right in ((yn, True, "gate_nr", "gate_nd"), (yp + 9.0, False, "gate_pr", "gate_pd")):
@@ -884,7 +885,7 @@ def steer():
     # ramp over to the cap's tab
     rect(cell, "Metal4", xl, height - 1.0, xl + 2.9, height - 0.7)
 
-    port(cell, "Metal2", "pc", 1.5, yp + 5.2)
+    port(cell, "Metal4", "pc", xl + 0.83, yp + 5.2)
     port(cell, "Metal4", "ramp", xl + 0.15, height - 1.5)
     port(cell, "Metal4", "dn", xl + 0.83, 0.5)
     port(cell, "Metal2", "von_p", 41.0, -1.0)
@@ -970,8 +971,7 @@ def core():
     wire(cell, "Metal5", [(153.22, 138.77), (188.6, 138.77), (188.6, 115.48)], 0.3)
     via(cell, 188.4, 115.28, 188.8, 115.68, "Metal2", "Metal5")
     rect(cell, "Metal2", 188.4, 115.33, 191.73, 115.63)
-    wire(cell, "Metal4", [(185.3, 145.56), (188.0, 145.56), (188.0, 136.87), (192.0, 136.87)], 0.3)
-    via(cell, 191.4, 136.72, 192.0, 137.02, "Metal2", "Metal4")
+    wire(cell, "Metal4", [(185.3, 145.56), (188.0, 145.56), (188.0, 136.87), (192.9, 136.87)], 0.3)
 
     # ramp from the cap's tab to the comparator input
     rect(cell, "Metal3", 195.0, 145.3, 227.68, 145.6)
