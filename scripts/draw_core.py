@@ -502,20 +502,21 @@ def comparator():
     width, height = 35.0, 31.2
     tie_ring(cell, 0, 0, width, height)
 
-    # tail, gate bar below and the VDD tie above; drains down to the cs bus under the bar
-    tx, ty, pitch = 2.0, 12.0, 3.5
-    end = tx + pitch * 7 + 2.68
-    for i in range(8):
-        x = tx + pitch * i
-        drain = x + 2.53
-        place(cell, "pmos", x, ty, w="16u", l="2u", ng=1)
-        gate_bar(cell, x + 0.34, x + 2.34, ty, below=True)
-        rect(cell, "Metal1", x + 0.07, ty + 16.0, x + 0.23, ty + 16.4)
-        via(cell, drain - 0.105, ty + 0.3, drain + 0.105, ty + 15.7)
-        rect(cell, "Metal2", drain - 0.1, ty - 1.2, drain + 0.1, ty + 15.7)
-    rect(cell, "Metal1", 1.3, ty - 0.36, end - 0.34, ty - 0.2)
+    # tail, eight fingers with the copies paired on shared drains, which halves the drain strips that cs
+    # carries; gate bar below, VDD tie above, drains down to the cs bus under the bar
+    tx, ty, pitch = 2.0, 12.0, 2.38
+    place(cell, "pmos", tx, ty, w="128u", l="2u", ng=8)
+    gate_bar(cell, tx + 0.34, tx + 0.34 + pitch * 7 + 2.0, ty, below=True)
+    for k in range(9):
+        strip = tx + 0.15 + pitch * k
+        if k % 2 == 0:
+            rect(cell, "Metal1", strip - 0.08, ty + 16.0, strip + 0.08, ty + 16.4)
+        else:
+            via(cell, strip - 0.105, ty + 0.3, strip + 0.105, ty + 1.2)
+            rect(cell, "Metal2", strip - 0.1, ty - 1.2, strip + 0.1, ty + 1.2)
+    rect(cell, "Metal1", 1.3, ty - 0.36, tx + 0.34 + pitch * 7 + 2.0, ty - 0.2)
     via(cell, 1.3, ty - 0.48, 1.7, ty - 0.08)
-    rect(cell, "Metal2", tx + 2.43, ty - 1.2, end - 0.05, ty - 0.9)
+    rect(cell, "Metal2", tx + 0.15 + pitch - 0.1, ty - 1.2, 26.95, ty - 0.9)
     well(cell, tx - 0.31, ty - 0.31, 33.3, ty + 17.64, [(tx, ty + 16.4, 33.0, ty + 17.4)])
 
     # input pair on one active, sharing cs; its well is tied to cs on the right
