@@ -607,10 +607,10 @@ def boxes(master, name):
 
 # bottom edge of each net's 0.3 um Metal3 bus in the steer; nets with disjoint spans share a height
 # the steering gates' buses lie next to the logic row, since each gate has three drops on the drivers' side
-# and one on the pair's
-STEER_BUSES = {"nandc": 24.0, "inb": 24.0, "chg": 24.75, "cmp": 24.75, "IN": 25.5, "qb": 26.25, "q": 27.0,
-               "gate_pr": 22.2, "gate_pd": 23.0, "gate_nr": 14.9, "gate_nd": 14.1, "nandd": 13.3, "dis": 12.5,
-               "von_n": 11.7, "von_p": 10.9, "vt": 6.3, "sg": 6.3}
+# and one on the pair's; IN and inb run under the row, away from the comparator's nets
+STEER_BUSES = {"nandc": 24.0, "chg": 24.75, "cmp": 24.75, "qb": 25.75, "q": 27.0,
+               "gate_pr": 22.2, "gate_pd": 23.0, "gate_nr": 14.9, "gate_nd": 14.1, "IN": 14.9, "inb": 14.1,
+               "nandd": 13.3, "dis": 12.5, "von_n": 11.7, "von_p": 10.9, "vt": 6.3, "sg": 6.3}
 
 
 def drop(cell, taps, net, x, y):
@@ -1031,7 +1031,7 @@ def core():
         x = 155.56 + 2 * SWITCH_PITCH * bit
         rect(cell, "Metal3", x - 0.8, 109.77, x + 1.9, 110.07)
         port(cell, "Metal3", f"TRIM{bit}", x, 109.92)
-    port(cell, "Metal3", "IN", 220.03, 135.65)
+    port(cell, "Metal3", "IN", 220.03, 110.0 + STEER_BUSES["IN"] + 0.15)
     port(cell, "Metal2", "q", 224.83, 147.0)
     port(cell, "Metal5", "ICH", 170.0, 138.77)
     port(cell, "Metal4", "IHY", 130.0, 193.6)
