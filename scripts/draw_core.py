@@ -444,8 +444,8 @@ def ramp_mirror():
         via(cell, x0 - 1.3, low, x0 - 0.8, high)
     rect(cell, "Metal2", x0 - 1.2, y0 - 0.44, x0 - 0.9, top + 0.44)
 
-    # drains: n0d on Metal3 and dn on Metal4, across the rows with the top segment
-    drains = {"A": (first_top + 3.0, "Metal3"), "B": (first_top + 5.6, "Metal4")}
+    # drains: n0d on Metal3 and dn on Metal5, across the rows with the top segment
+    drains = {"A": (first_top + 3.0, "Metal3"), "B": (first_top + 5.6, "Metal5")}
     for stack, (track, metal) in drains.items():
         xs = [strip(column, 0) for column, name in enumerate(MIRROR_ORDER) if name == stack]
         for x in xs:
@@ -492,7 +492,7 @@ def ramp_mirror():
     port(cell, "Metal3", "von_p", xm + 0.3, height - 0.5)
     port(cell, "Metal4", "db", xm + 3.65, height - 0.5)
     port(cell, "Metal5", "VDD", xm + 0.5, height - 0.5)
-    port(cell, "Metal4", "dn", strip(5, 0) - 5.0, drains["B"][0] + 0.15)
+    port(cell, "Metal5", "dn", strip(5, 0) - 5.0, drains["B"][0] + 0.15)
     port(cell, "Metal1", "VSS", 0.5, height / 2)
     return cell
 
@@ -942,8 +942,7 @@ def core():
     rect(cell, "Metal4", 185.0, 114.33, 188.3, 114.63)
 
     # dn from the mirror's drain line up to the steer on Metal5
-    via(cell, 192.56, 92.31, 193.16, 92.61, "Metal4", "Metal5")
-    wire(cell, "Metal5", [(192.86, 92.46), (192.86, 107.3)], 0.3)
+    wire(cell, "Metal5", [(192.86, 92.49), (192.86, 107.3)], 0.3)
     via(cell, 192.56, 107.0, 193.16, 107.3, "Metal4", "Metal5")
     rect(cell, "Metal4", 192.71, 107.0, 193.01, 110.5)
 
