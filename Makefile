@@ -21,8 +21,7 @@ generated: | build
 
 # the drawn core (DRC, LVS, extraction, area, layout faults) beside the cell's rows;
 # SIGNOFF OPEN (everything that failed is pending) or PASS passes, FAIL or ERROR fails
-# the drawing predates the present schematic, so its extraction is refused; the core's own
-# sign-off then fails pex and its bench, which the pending list carries
+# a refused extraction does not stop the cell's run; the core's own sign-off then fails pex
 signoff: layout | build
 	rm -f build/extracted/core.spice
 	$(EXTRACT) || echo "extraction of the core refused; the core's sign-off judges it"
