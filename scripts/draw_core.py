@@ -379,7 +379,7 @@ def ramp_mirror():
     # the drain on the left in even columns. Each of the 115 rows gives one finger of every segment, and
     # the top segment runs in the upper 16 rows only, so the drain strips stay 11 um long.
     # Neighbouring columns face each other with their drain or VSS strips, with a substrate tie column
-    # between them, which keeps every N+ within 10 um of a tie (LU.b).
+    # between them, which keeps every N+ within the 20 um of LU.b.
     cell = layout.create_cell("ramp_mirror")
     x0, y0, pitch, gap = 10.0, 2.0, 0.51, 1.02
     span = (SEGMENTS + 1) * pitch
