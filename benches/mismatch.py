@@ -6,9 +6,9 @@ from gantry import cell
 
 def main():
     header, netlist, workdir = cell.environment()
-    pick, _ = cell.production_trim(workdir, header, netlist)
+    pick, reference = cell.production_trim(workdir, header, netlist)
     report_pick(pick)
-    result = cell.delay_run(workdir, "trimmed", header, netlist, ich=1e-6, code=pick.code)
+    result = cell.trimmed_delay(workdir, header, netlist, pick, reference)
     print(f"delay_ns = {result['delay'] * 1e9:.4f}")
     print(f"rise_fall_pct = {result['rise_fall_pct']:.4f}")
 

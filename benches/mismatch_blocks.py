@@ -20,9 +20,9 @@ def main(argv=None):
     print(f"varied_devices = {confined.varied}")
     print(f"fixed_devices = {confined.fixed}")
 
-    pick, _ = cell.production_trim(workdir, header, copy)
+    pick, reference = cell.production_trim(workdir, header, copy)
     report_pick(pick)
-    result = cell.delay_run(workdir, "trimmed", header, copy, ich=1e-6, code=pick.code)
+    result = cell.trimmed_delay(workdir, header, copy, pick, reference)
     print(f"delay_ns = {result['delay'] * 1e9:.4f}")
     print(f"rise_fall_pct = {result['rise_fall_pct']:.4f}")
 

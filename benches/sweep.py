@@ -9,11 +9,14 @@ POINTS = [("20u", 20e-6), ("10u", 10e-6), ("5u", 5e-6), ("2u", 2e-6),
 
 def main():
     header, netlist, workdir = cell.environment()
-    pick, _ = cell.production_trim(workdir, header, netlist)
+    pick, reference = cell.production_trim(workdir, header, netlist)
     report_pick(pick)
     delays = []
     for label, current in POINTS:
-        result = cell.delay_run(workdir, f"point_{label}", header, netlist, ich=current, code=pick.code)
+        if current == 1e-6:
+            result = cell.trimmed_delay(workdir, header, netlist, pick, reference)
+        else:
+            result = cell.delay_run(workdir, f"point_{label}", header, netlist, ich=current, code=pick.code)
         delays.append(result["delay"])
         print(f"delay_{label}_ns = {result['delay'] * 1e9:.4f}")
     print(f"monotonic = {measure.is_monotonic([current for _, current in POINTS], delays)}")

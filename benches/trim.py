@@ -16,7 +16,7 @@ def report_pick(pick):
 def main():
     header, netlist, workdir = cell.environment()
     pick, reference = cell.production_trim(workdir, header, netlist)
-    result = cell.delay_run(workdir, "trimmed", header, netlist, ich=1e-6, code=pick.code)
+    result = cell.trimmed_delay(workdir, header, netlist, pick, reference)
     print(f"reference_delay_ns = {reference['delay'] * 1e9:.4f}")
     report_pick(pick)
     print(f"delay_ns = {result['delay'] * 1e9:.4f}")

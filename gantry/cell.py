@@ -9,6 +9,8 @@ from gantry import measure, spice, trim
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS = [ROOT / "circuit" / "gantry_delay.sp"]
 NOMINAL_NS_AT_1U = 40.0
+TRIM_TEMP = 27.0
+TRIM_VDD = 1.2
 
 
 def environment():
@@ -19,6 +21,15 @@ def environment():
         raise SystemExit(f"not run by signoff: {' '.join(missing)} unset")
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     return header, pathlib.Path(os.environ["SIGNOFF_NETLIST"]), pathlib.Path(os.environ["SIGNOFF_DIR"])
+
+
+def condition(header):
+    """Temperature and supply that the header sets."""
+    temps = re.findall(r"^\.temp\s+(\S+)\s*$", header, flags=re.MULTILINE | re.IGNORECASE)
+    vdds = re.findall(r"^\.param\s+vdd\s*=\s*(\S+)\s*$", header, flags=re.MULTILINE | re.IGNORECASE)
+    if len(temps) != 1 or len(vdds) != 1:
+        raise ValueError(f"header has {len(temps)} .temp and {len(vdds)} .param vdd lines, expected one each")
+    return float(temps[0]), float(vdds[0])
 
 
 def header_at(header, temp, vdd):
@@ -104,9 +115,20 @@ def delay_run(workdir, name, header, netlist, *, ich, code, cycles=2, periods=8)
 
 def production_trim(workdir, header, netlist):
     """Trim at the corner's process, 1.2 V and 27 C: one delay at 1 uA and the reference code."""
-    trim_header = header_at(header, 27, 1.2)
+    trim_header = header_at(header, TRIM_TEMP, TRIM_VDD)
     result = delay_run(workdir, "trim_reference", trim_header, netlist, ich=1e-6, code=trim.REFERENCE_CODE)
     log = (pathlib.Path(workdir) / "trim_reference.log").read_text()
     if "Doing analysis at TEMP = 27" not in log:
         raise spice.SimulationError("trim run did not simulate at 27 C")
     return trim.pick_code(result["delay"] * 1e9), result
+
+
+def trimmed_delay(workdir, header, netlist, pick, reference):
+    """Delay at 1 uA with the picked code at the corner.
+
+    Where the corner is the trim's own condition and the pick is the reference code, the deck
+    would be the trim run's again, so the trim run's result is returned.
+    """
+    if pick.code == trim.REFERENCE_CODE and condition(header) == (TRIM_TEMP, TRIM_VDD):
+        return reference
+    return delay_run(workdir, "trimmed", header, netlist, ich=1e-6, code=pick.code)

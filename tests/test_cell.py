@@ -1,6 +1,6 @@
 import pytest
 
-from gantry import cell
+from gantry import cell, trim
 
 HEADER = """* slow_cold temp=-30 vdd=1.14
 .lib cornerMOSlv.lib mos_ss
@@ -50,3 +50,46 @@ def test_header_at_rejects(header):
 def test_header_at_rejects_upper_case_double(extra):
     with pytest.raises(ValueError):
         cell.header_at(HEADER + extra, 27, 1.2)
+
+
+TYPICAL = HEADER.replace(".temp -30", ".temp 27").replace(".param vdd=1.14", ".param vdd=1.2")
+REFERENCE = {"delay": 40e-9, "rise_fall_pct": 0.1, "rise": 40.02e-9, "fall": 39.98e-9}
+
+
+def fake_runs(monkeypatch):
+    calls = []
+
+    def run(workdir, name, header, netlist, *, ich, code):
+        calls.append((name, header, code))
+        return {"delay": 41e-9, "rise_fall_pct": -0.2, "rise": 40.9e-9, "fall": 41.1e-9}
+
+    monkeypatch.setattr(cell, "delay_run", run)
+    return calls
+
+
+def test_trimmed_delay_reuses_trim_run_at_its_own_condition(monkeypatch):
+    calls = fake_runs(monkeypatch)
+    pick = trim.Pick(trim.REFERENCE_CODE, 7.1, False)
+    assert cell.trimmed_delay("work", TYPICAL, "cells.spice", pick, REFERENCE) is REFERENCE
+    assert calls == []
+
+
+@pytest.mark.parametrize("header, code", [(TYPICAL, 8), (TYPICAL, 6), (HEADER, trim.REFERENCE_CODE)],
+                         ids=["code_above", "code_below", "other_corner"])
+def test_trimmed_delay_runs_otherwise(monkeypatch, header, code):
+    calls = fake_runs(monkeypatch)
+    result = cell.trimmed_delay("work", header, "cells.spice", trim.Pick(code, code, False), REFERENCE)
+    assert result["delay"] == 41e-9
+    assert calls == [("trimmed", header, code)]
+
+
+def test_trimmed_delay_rejects_a_header_without_temperature(monkeypatch):
+    fake_runs(monkeypatch)
+    pick = trim.Pick(trim.REFERENCE_CODE, 7.0, False)
+    with pytest.raises(ValueError):
+        cell.trimmed_delay("work", TYPICAL.replace(".temp 27\n", ""), "cells.spice", pick, REFERENCE)
+
+
+def test_condition_reads_both_lines():
+    assert cell.condition(HEADER) == (-30.0, 1.14)
+    assert cell.condition(TYPICAL) == (27.0, 1.2)
