@@ -21,10 +21,7 @@ generated: | build
 
 # the drawn core (DRC, LVS, extraction, area, layout faults) beside the cell's rows;
 # SIGNOFF OPEN (everything that failed is pending) or PASS passes, FAIL or ERROR fails
-# a refused extraction does not stop the cell's run; the core's own sign-off then fails pex
-signoff: layout | build
-	rm -f build/extracted/core.spice
-	$(EXTRACT) || echo "extraction of the core refused; the core's sign-off judges it"
+signoff: extracted | build
 	signoff run $(CORE_CONFIG) > build/signoff_core.log 2>&1 & core=$$!; \
 	signoff run $(CONFIG) | tee build/signoff.log; \
 	status=$${PIPESTATUS[0]}; \
@@ -66,6 +63,7 @@ EXTRACT = grep -v '^extracted = ' $(CORE_CONFIG) > build/extract.toml && \
 	$(PYTHON) scripts/reduce_extracted.py build/extracted/magic/core.spice build/extracted/core.spice
 
 extracted: layout
+	rm -f build/extracted/core.spice
 	$(EXTRACT)
 
 # records too long for CI, written into the design notes; the core is simulated on its schematic until it

@@ -171,6 +171,35 @@ Failures met on the drawn core
 
 Unless a CI run is named, the figures in this section come from single benches run by hand through ``signoff sim`` at one corner, or from short ngspice runs of one whole-cell deck, on the extracted core; those runs are not kept.
 
+Core drawn again for the present circuit
+    The drawing of run 0e1d0b5 predated the mirror in columns, the 0.13 um discharge steering devices, the return of one unit from vd and the long DAC gate switches, so LVS failed and the extraction was refused. The core is now drawn for the present circuit, and the estimated wire loads were removed from the core's schematic in the same change, since the cell now simulates the extraction. N0 and Nc are six columns side by side in the order N0, Nc, Nc, N0, N0, Nc, each one series run of gates along 115 rows of 0.5 um fingers, with the 8 um top in the upper 16 rows and a substrate tie column between neighbouring columns. XNR and XND are 12 rows of two fingers on shared ramp, dn and dumpn strips. The comparator sits directly above the switch stage's logic and reaches q, qb, cmp and cmpb through short Metal2 risers, the ramp capacitor lies between the steering pairs and the comparator's input, and the on-level capacitors stand at the core's east edge. DRC and LVS are clean, the area is 53,107 um2, and the core bench passes at typical, slow_cold and fast_hot (q delays of 37.56 ns, 46.37 ns and 31.24 ns at 1 uA), all in the core's own sign-off run on commit db03d82, on the extracted core.
+
+    The wiring bench gave these figures in fF from the reduced extraction after each floorplan step (commits of the drawing work, extracted core).
+
+    =======  =======  ===================  ===========  ==========  =============  =====
+    net      redrawn  comparator on logic  buses apart  gate buses  tail refolded  final
+    =======  =======  ===================  ===========  ==========  =============  =====
+    cs       23.28    23.25                23.25        23.25       11.91          11.91
+    cmp      15.01    11.63                10.88        10.87       10.87          8.19
+    cmpb     11.99    7.60                 7.41         7.41        7.41           6.46
+    q        15.99    10.54                9.98         9.97        9.97           8.54
+    qb       20.93    14.24                11.62        11.64       11.64          9.35
+    nandc    10.15    9.37                 8.04         8.12        8.12           8.13
+    nandd    9.71     9.01                 7.63         8.42        8.42           9.20
+    chg      9.71     9.11                 7.44         7.23        7.23           7.09
+    dis      8.97     8.55                 5.84         6.36        6.36           6.44
+    gate_pr  12.64    11.88                9.74         6.18        6.18           6.18
+    gate_pd  12.44    11.87                9.93         6.14        6.14           6.14
+    gate_nr  11.57    10.85                8.35         7.17        7.17           7.17
+    gate_nd  9.88     9.03                 7.34         7.04        7.04           7.06
+    d1       1.66     1.65                 1.65         1.65        1.65           1.65
+    d2       2.34     2.34                 2.34         2.34        2.22           2.22
+    pc       54.26    53.89                53.89        53.92       53.92          53.92
+    dn       23.05    21.83                21.74        21.75       21.75          21.07
+    =======  =======  ===================  ===========  ==========  =============  =====
+
+    The last column also has IN and its inverse moved under the logic row and dn's line on Metal5. Every stop-path net but d1 and d2 stays over its 3 fF. cs is set by the tail's own 128 um of gate edge beside its drain strips (5.5 fF to IHY and 3.5 fF to VDD), and the switch stage's nets by the Metal3 buses that join its gates; reaching 3 fF needs the drivers placed at the steering pairs' gate bars and the logic joined without buses, which was not tried. pc is set by the DAC array's drain collectors (16.6 fF to VDD, 10.1 fF to VSS, 8.6 fF to ICH) and needs a change to the array. dn crosses three interleaved Nc columns whose drains lie at least 140 um apart.
+
 Substrate ties inside the ramp mirror
     The first routed core passed DRC and LVS but failed the latch-up rule LU.b in the project's rule script: the middle of the ramp mirror lay 43.75 um from the nearest substrate tie, because its poly fingers run through every row and only the ring around the 89.5 um by 210 um array tied the substrate. A single tie column at the VSS strip would still leave 23 um, so each row is now broken at strips 50 and 110 (node t49 of each half) with a 0.3 um ptap column in each gap, and the broken strips are joined on Metal2. The worst distance is 15.66 um, and the core grew from 51,799 um2 to 52,364 um2.
 
