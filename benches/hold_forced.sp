@@ -57,6 +57,9 @@ iramp 0 xdut.xcore.ramp {iforce}
 xload out 0 aux lq lqb aux 0 0 lvonn lvonp aux aux aux 0 aux 0 steer
 cload out 0 5f
 
+* the parked ramp has no DC level of its own, so the operating point holds it at VSS, as after power-up
+.ic v(xdut.xcore.ramp)=0
+
 .control
 set wr_singlescale
 set wr_vecnames
