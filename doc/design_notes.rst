@@ -261,6 +261,36 @@ Divided mode at 100 nA
 Operating point under mismatch
     After the mirror in columns, 2 of the 30 samples of the mismatch bench at typical (samples 19 and 27, on the schematic) found no operating point: gmin stepping, source stepping and the transient operating point failed, the last with a time step too small at ICH, and a divider resistor was driven beyond its range during source stepping. The same happened in 1 of 10 samples of the comparator alone in the record by block. The 30 samples of the circuit before the change converged. The cause is not analysed yet. CI run 693c542 gave the same two failures. The 28 samples that converged give a rise-to-fall sigma of 2.06 % (mean -0.22 %, samples from -3.25 % to +4.43 %), against 2.43 % on the 30 samples of the circuit before the change (mean -0.19 %, samples from -4.54 % to +5.10 %), both on the schematic at typical and 1 uA, each sample trimmed.
 
+Start of a traverse at 20 uA
+    At slow_cold, in a copy of the stop_path bench's deck that saves the inner nodes, the charge start takes 0.69 ns. nandc falls 124 ps after IN, chg rises at 260 ps, and gate_pr comes within 10 % of von_p only at 506 ps, because the 1 um XGRN drives the gate of the 9 um XPR. While gate_pr falls, XPR's gate pulls the ramp down by about 17 mV, and the recovery and the row's 5 mV take about 150 ps more. The discharge start (0.54 ns) has the same parts, with gate_nr lifting the ramp by about 8 mV. Three attempts were made on the stop_path bench, and none was kept.
+
+    1. XGRN 3 um, XGRP 2 um, the chg inverter doubled, XNRP 3 um, XNRN 2 um, XAC2 and XAD2 2 um: the start went from 0.71 ns to 0.55 ns at slow_cold, but the falling stop grew from 0.30 ns to 0.36 ns.
+    2. The same with XGRP and XNRP at 2 um: 0.55 ns, with the rising stop grown from 0.56 ns to 0.58 ns.
+    3. XGRN 3 um, XCHN 1 um, XCHP 1.5 um, XAC2 and XAD2 2 um, XNRN 2 um: 0.56 ns and a stop of 0.54 ns at slow_cold. At slow_hot the transient stopped at 30 ns with a time step too small at the supply of the testbench's load, so the bench gave no figure, and a variant without XNRN stopped the same way at slow_cold.
+
+    The logic alone takes about 0.3 ns, and the kick is set by XPR's size, which the saturation margin holds, so sizing does not reach 0.3 ns. The figures come from the schematic with estimated wire loads, in single runs outside CI.
+
+cmp to q at 20 uA
+    At slow_cold, qb follows cmp after 194 ps (rising) and 212 ps (falling), and q follows qb after another 190 ps and 270 ps. The C-element's 0.5 um series pair drives about 12 fF on qb, and the q inverter drives the 4 um tap switch, the enables and the output buffer. Three attempts were made on the stop_path bench, and none was kept.
+
+    1. The C-element's IN side at 3 um and 1.5 um, its cmp side doubled (XCP2 2 um, XCN2 1 um), the q inverter at 1 um and 2 um: 0.27 ns at slow_cold against 0.48 ns, with the crossing 14 ps longer.
+    2. The IN side and the q inverter alone: 0.32 ns, still missed.
+    3. The IN side at 3 um and 1.5 um, the cmp side at 1.5 um and 0.75 um, the q inverter at 1.5 um and 2 um: 0.26 ns at slow_cold and at slow_hot, against 0.48 ns and 0.46 ns, with the crossing 8 ps and 13 ps longer, because cmp carries more gate.
+
+    The third meets the row, but the crossing, which is the larger miss, grew at both slow corners, and the edges bench at fast_hot and the supply bench were not run on it, so it was not kept. The figures come from the schematic with estimated wire loads, in single runs outside CI.
+
+pc against DAC B's drain
+    In the dc bench at slow_cold, pc sits 10.1 mV below db at 20 uA in the charge state with the ramp at vl, 5.9 mV below with the ramp at vh, and 1.4 mV below in the discharge state, and the difference falls below 1 mV at 100 nA. XPR then has 0.52 V (vl) or 0.33 V (vh) across it and XPD 0.21 V, while XMR has 0.19 V against a saturation voltage of 0.16 V, because N0's gate sits at 0.68 V. At equal current XPR's V_GS is 10 mV below XMR's. At fast_hot the charge state spans +0.2 mV to -3.9 mV and the discharge state is at +2.7 mV. Three changes were run in the dc bench's own levels deck, and none was kept.
+
+    1. XMR and XPD at 10.2 um: 2.85 mV at slow_cold, with one operating point not converging, but 9.45 mV at fast_hot.
+    2. XMR at 12 um by 0.4 um: 8.77 mV at slow_cold and 8.61 mV at fast_hot.
+    3. N0 and Nc segments at 69 um: 9.42 mV at slow_cold.
+
+    No width of XMR serves both corners, and the 8.7 mV between XPR at vl and XPD at slow_cold leaves at least 4.4 mV for any common offset. A fix needs XMR's drain nearer the middle of XPR's range, or a steering device with less drain sensitivity. The figures come from the schematic with estimated wire loads, in single runs outside CI.
+
+Operating point on the extracted core
+    With the core drawn again, the sweep at slow_cold on the extracted core found no operating point for its first run (the production trim, ss at 27 C): gmin stepping, source stepping and the transient operating point failed, the last with a time step too small at ICH. An ``op`` of the same deck converged only through its transient operating point, with the parked ramp at 1.31 V, above VDD. With IN low and q low both steering pairs dump, so the parked ramp has no DC level of its own, only the balance of leakages onto it. Removing the drain and source areas of XNR alone, whose junction sits on the ramp, made gmin stepping converge, and the schematic, which carries no areas for XNR, had found the ramp at 0.09 V at typical where the extraction found 0.60 V. Benches that start from an operating point with IN low now hold the ramp at VSS in it (``.ic``, released when the transient starts), as after power-up, which made the same run converge by gmin stepping. The first_edge bench already did so. The line benches do not, because their rows test the operating point that a user gets. The cell still gives the parked ramp no level of its own, which is the review's operating-point fault.
+
 Records outside CI
 ------------------
 

@@ -256,8 +256,8 @@ The cell with its drawn and extracted core (commit cb096c2) was read as netlists
    * - G2
      - the drawing puts 10 to 23 fF of wiring on every stop-path net (cs 23.3 fF, q 16.0, cmp 15.0, gate_pr 12.6) and 54 fF on pc, which adds 0.7 to 1.4 ns to the delay at 20 uA
      - high
-     - open: a floorplan built around the stop path, every stop-path net at 3 fF or less and pc and dn at 10 fF or less; until it is drawn the schematic carries these budgets as estimated wire loads
-     - the wiring bench (``benches/wiring.py``) on the reduced extraction, once the core is drawn again (pending)
+     - built in part: the core drawn again with the comparator on the switch stage's logic, the ramp capacitor between the pairs and the comparator's input and the on-level capacitors at the edge; cs went from 23.3 fF to 11.9 fF and qb from 20.9 fF to 9.4 fF, but every stop-path net but d1 and d2 stays over 3 fF, pc at 53.9 fF and dn at 21.1 fF (design notes, core drawn again for the present circuit); open
+     - rows wiring_stop, wiring_pc and wiring_dn of the core (wiring bench on the reduced extraction, unmet)
    * - G3
      - slow_cold: the single-stage comparator's tail keeps -68 mV above V_DSsat at the vh trip, and the trip takes 1.46 to 1.53 ns at 120 mV/ns. The specification allows a gain stage after the PMOS pair
      - high
@@ -281,12 +281,12 @@ The cell with its drawn and extracted core (commit cb096c2) was read as netlists
    * - G7
      - slow_cold, 20 uA, extracted: IN to ramp start 0.71 ns, tap crossing to cmp 2.23 ns, crossing to ramp stop 3.07 ns (0.30 V of overshoot), cmp to q 0.75 ns, q to OUT 0.22 ns, against a ramp of 1.8 ns
      - high
-     - budgets of 0.3, 0.5, 0.3, 0.3 and 0.2 ns at the slow corners
-     - the stop_path bench and its rows at slow_cold and slow_hot
+     - budgets of 0.3, 0.5, 0.3, 0.3 and 0.2 ns at the slow corners; three sizing attempts each at the start and at cmp to q, none kept (design notes, start of a traverse at 20 uA; cmp to q at 20 uA)
+     - the stop_path bench and its rows at slow_cold and slow_hot, on the extracted core
    * - G8
      - slow_cold, 20 uA: a line of four cells finds no operating point with the sign-off options; the eight-cell record fails at 1 uA and 100 nA too
      - medium
-     - built in part: a junction clamp on each control pin (design notes, operating point and the shunt), after which one cell converges at slow_cold at every current; the line of four still finds no operating point; open
+     - built in part: a junction clamp on each control pin (design notes, operating point and the shunt), after which one cell converges at slow_cold at every current; the line of four still finds no operating point. On the extracted core the parked ramp's level is set by leakage alone, and benches hold it at VSS in the operating point (design notes, operating point on the extracted core); open
      - the line record at slow_cold and fast_hot (``make line``); row line_four (unmet)
 
 Review of the plan for matched stacks and a two-stage comparator
