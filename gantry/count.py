@@ -6,6 +6,8 @@ import os
 import pathlib
 import sys
 
+from gantry import measure, spice
+
 
 def value_at(time, value, moment):
     """VALUE linearly interpolated at MOMENT, which must lie within the samples."""
@@ -122,3 +124,17 @@ def report(name, evaluate):
         sys.exit(f"{name}: {error}")
     for key, value in figures.items():
         print(f"{key} = {value:.6g}" if isinstance(value, float) else f"{key} = {value}")
+
+
+def followed_edges(table, output, settled):
+    """Edges of IN and of OUTPUT in TABLE, the pairs after SETTLED, the edge count's figures and the end time."""
+    columns = spice.read_table(table, ["time", "v(in)", output])
+    time = columns["time"]
+    level = max(columns["v(in)"]) / 2
+    inputs = measure.crossings(time, columns["v(in)"], level)
+    outputs = measure.crossings(time, columns[output], level)
+    pairs = measure.pair_edges(inputs, outputs, settled, time[-1])
+    if len(pairs) < 4:
+        raise ValueError(f"{table}: only {len(pairs)} input edges after {settled:g} s")
+    figures = {"edges_ok": measure.edges_ok(pairs), "input_edges": len(pairs)}
+    return inputs, outputs, pairs, figures, time[-1]
