@@ -213,7 +213,7 @@ Sign-off run too long on the extracted core
     The same CI run (run 71e67ea) took 33 minutes, against 30, because every capacitor of the extraction stayed a separate element (20,461 after grounding the stack couplings), which made the whole-cell benches 1.6 to 2 times slower than on the schematic. Parallel capacitors between the same two nets are now summed (1,333 remain), and a 300 ns transient then ran in 14.0 s against 13.1 s on the schematic, with the same delay as before the merge.
 
 Sign-off run too long after the mirror in columns
-    CI run 693c542 took 3,512 s, and its spec check alone 2,817 s. The benches' run folders add up to 21,600 s of ngspice time, so the eight cores were busy for almost the whole run: the function bench took 5,229 s over its four corners, the 30 mismatch samples 4,180 s, the divide bench 2,835 s and the sweep 2,459 s. The time step, not the number of runs, set the cost. The function bench at typical took a step of 0.2 ns to 0.4 ns through its whole 25.3 us, and a maximum step of 5 ns in place of 1 ns cut its time points by only 15 %, because the steps were set by the truncation error of the logic nodes against the charge tolerance of 0.1 aC in the sign-off options. With ngspice's default of 10 aC, single runs by hand on the schematic gave the following. The production trim's deck at typical took 3,124 time points against 5,167 and its OUT edges moved by 14 ps or less. The function bench at typical took 49,643 points against 85,949 at the 5 ns step, 564 s against 1,056 s, and its delay moved from 38.373 ns to 38.362 ns. The sweep at slow_cold (``signoff sim``) gave 5.8762 ns at 20 uA against 5.8760 ns in run 693c542, 42.749 ns against 42.769 ns at 1 uA and 324.07 ns against 324.08 ns at 100 nA, each point in 35 s to 56 s against 69 s to 88 s. On the core drawn again, however, the sign-off run of commit 4bbe2a8 with 10 aC stopped many transients with a time step too small at ICH (the function bench at slow_cold at 15.6 us, the hold bench at typical at 0.91 us, the sweep's 100 nA point at slow_cold, the stop_path bench at slow_cold), and the hold bench's deck at typical ran past that point with 0.1 aC. With 1 aC, the decks of those runs that were run again by hand (the hold bench at typical and fast_hot, the forced-current hold at fast_hot, the first_edge, divide and stop_path benches and the sweep's 100 nA point at slow_cold) ran to their end, with about a third fewer time points than with 0.1 aC. The charge tolerance is now 1 aC. On the ramp (about 156 fF, whose relative tolerance comes to about 8 aC at 0.5 V) the allowed error grows by about a tenth. The benches that trim and then run the same deck at 1 uA and the reference code (the trim bench, the mismatch samples and the sweep's 1 uA point at typical) now take the trim run's result instead of running that deck a second time.
+    CI run 693c542 took 3,512 s, and its spec check alone 2,817 s. The benches' run folders add up to 21,600 s of ngspice time, so the eight cores were busy for almost the whole run: the function bench took 5,229 s over its four corners, the 30 mismatch samples 4,180 s, the divide bench 2,835 s and the sweep 2,459 s. The time step, not the number of runs, set the cost. The function bench at typical took a step of 0.2 ns to 0.4 ns through its whole 25.3 us, and a maximum step of 5 ns in place of 1 ns cut its time points by only 15 %, because the steps were set by the truncation error of the logic nodes against the charge tolerance of 0.1 aC in the sign-off options. With ngspice's default of 10 aC, single runs by hand on the schematic gave the following. The production trim's deck at typical took 3,124 time points against 5,167 and its OUT edges moved by 14 ps or less. The function bench at typical took 49,643 points against 85,949 at the 5 ns step, 564 s against 1,056 s, and its delay moved from 38.373 ns to 38.362 ns. The sweep at slow_cold (``signoff sim``) gave 5.8762 ns at 20 uA against 5.8760 ns in run 693c542, 42.749 ns against 42.769 ns at 1 uA and 324.07 ns against 324.08 ns at 100 nA, each point in 35 s to 56 s against 69 s to 88 s. On the core drawn again, however, the sign-off run of commit 4bbe2a8 with 10 aC stopped many transients with a time step too small at ICH (the function bench at slow_cold at 15.6 us, the hold bench at typical at 0.91 us, the sweep's 100 nA point at slow_cold, the stop_path bench at slow_cold), and the hold bench's deck at typical ran past that point with 0.1 aC. With 1 aC the decks of most of those runs, run again by hand, went to their end with about a third fewer time points than with 0.1 aC (the forced-current hold at fast_hot, the first_edge, divide and stop_path benches and the sweep's 100 nA point at slow_cold, the hold bench at fast_hot), but the hold bench at typical stopped at 201 us with a time step too small at the supply of the testbench's load, and ran to its end with 0.1 aC (184 s). The charge tolerance therefore stays at 0.1 aC, and the sign-off run takes longer than the 30 minutes that CI aims at (see the README for the time of the last CI run). The benches that trim and then run the same deck at 1 uA and the reference code (the trim bench, the mismatch samples and the sweep's 1 uA point at typical) now take the trim run's result instead of running that deck a second time.
 
 Extraction before the reduced netlist exists
     The core's configuration names the reduced netlist, and the sign-off command's extraction refuses a configuration whose named netlist does not exist yet. The Makefile extracts through a copy of that configuration without the line (``build/extract.toml``), and the core's own run then checks the reduced netlist against the schematic and Magic's capacitance. The item is listed in the pending list as a tool limitation.
