@@ -5,7 +5,7 @@ gantry-delay is a current-controlled delay cell for the delay line of a DLL on I
 
     delay = C_r * m_h * I_hy * R_2 / (k * I_ch) + t_int
 
-A 4-bit trim sets k = (18 + code) / 22 for both ramp currents together. The charge current comes from a PMOS DAC of 2 um by 10 um units, and the discharge current from a second, interleaved DAC through a 1:1 mirror of large 0.13 um NMOS stacks. The whole-cell figures below come from ngspice on the schematic with estimated wire loads on the stop-path nets, pc and dn, and the comparator and DC rows simulate single blocks on their schematics. The core was drawn and extracted for an earlier version of the circuit. The drawing predates the pin clamps, the discharge mirror in columns and the 0.13 um discharge steering devices, so it no longer matches the schematic and is not simulated in the cell's rows until it is drawn again (see Layout and extraction). The run that made each figure is named beside it.
+A 4-bit trim sets k = (18 + code) / 22 for both ramp currents together. The charge current comes from a PMOS DAC of 2 um by 10 um units, and the discharge current from a second, interleaved DAC through a 1:1 mirror of large 0.13 um NMOS stacks. The whole-cell figures below come from ngspice on the drawn core's reduced extraction, with ``ramp_bias`` and ``out_buffer`` on their schematics, and the comparator and DC rows simulate single blocks on their schematics. The run that made each figure is named beside it.
 
 Pins
 ----
@@ -49,7 +49,7 @@ Operation
 
 Charge runs while IN is high, q is low and the ramp is below the selected tap; discharge runs while IN is low, q is high and the ramp is above it. When the ramp crosses the tap, the comparator output stops the ramp, q follows IN, and the tap select moves to the other tap. The ramp is never reset to a tap, so the comparator's offset moves both trip points alike and drops out of the delay. While neither pair steers, each pair's current flows into a dump held near the level where its traverse ends (vl for the discharge pair, vh for the charge pair), so the node above each pair stays where the next traverse needs it.
 
-A held input leaves the ramp on leakage alone. q cannot move against IN, so a hold produces no output edge, but leakage or an outside current can carry the parked ramp to a rail or past the tap it waits for. The first delay after a hold then lies between the logic delay alone (0.6 ns to 1.2 ns in run 0e1d0b5, extracted core of the earlier circuit) and (VDD - vl) / (vh - vl) normal delays after a high hold (at most 6.0) or vh / (vh - vl) after a low hold (at most 2.8). When the ramp left a low hold above vh, OUT follows at once and the second delay, which starts from near VDD, takes up to 6.0 delays. At power-up the ramp can start anywhere between the rails, and with I_hy at 2 uA the first delay is at most 3 delays for a rising edge from VSS and 6.5 delays for a falling edge from VDD. The first two levels of IN after power-up or a hold must therefore each last at least 6.5 delays, or an OUT edge can be lost. At fast_hot and 1 uA the net current off the held ramp is 0.073 % of the ramp current (run 693c542, schematic), so a cell parked for three delays comes back about 0.2 % off, by calculation. After a park of 32 delays at 1 uA, however, the falling delay comes back 6.6 % longer than the rising one at fast_hot, because the ramp parked high creeps upwards (row park_1u, unmet).
+A held input leaves the ramp on leakage alone. q cannot move against IN, so a hold produces no output edge, but leakage or an outside current can carry the parked ramp to a rail or past the tap it waits for. The first delay after a hold then lies between the logic delay alone (0.6 ns to 1.2 ns in run 0e1d0b5, extracted core of the earlier circuit) and (VDD - vl) / (vh - vl) normal delays after a high hold (at most 6.0) or vh / (vh - vl) after a low hold (at most 2.8). When the ramp left a low hold above vh, OUT follows at once and the second delay, which starts from near VDD, takes up to 6.0 delays. At power-up the ramp can start anywhere between the rails, and with I_hy at 2 uA the first delay is at most 3 delays for a rising edge from VSS and 6.5 delays for a falling edge from VDD. The first two levels of IN after power-up or a hold must therefore each last at least 6.5 delays, or an OUT edge can be lost. At fast_hot and 1 uA the net current off the held ramp is 0.072 % of the ramp current (run ceed530, extracted core), so a cell parked for three delays comes back about 0.2 % off, by calculation. After a park of 32 delays at 1 uA, however, the falling delay comes back 3.2 % longer than the rising one at fast_hot, because the ramp parked high creeps upwards (row park_1u, unmet).
 
 At power-up the gate line of N0 and Nc (about 40 pF) is charged from 0 V by DAC B alone, which takes about 15 us at 1 uA and about ten times as long at 100 nA, so the cell delays correctly only after that time (function bench from a supply ramp, edges judged after 24 us). After a step of I_ch the two gate lines settle as in the table below, and the NMOS line of N0 and Nc, the slower one, sets the bandwidth of the delay control. The figures come from the settling record (``make settle``, extracted core, IN held low, a step of +10 % of I_ch, settled to within 1 % of the step, on the sources of commit 0e1d0b5).
 
@@ -85,7 +85,7 @@ At power-up the gate line of N0 and Nc (about 40 pF) is charged from 0 V by DAC 
      - 0.51
      - 0.62
 
-A level of IN shorter than the delay leaves the ramp part-way, and it parks there until IN returns. The level is swallowed without an OUT edge and shortens the next delay of the same sense by its width, within 3 % of the delay (row short_pulse, 1.39 % to 2.52 % in run 693c542, schematic). A clock whose half period is shorter than the delay is therefore divided rather than delayed. The division is not regular yet (see Open items). A DLL built from the cell must therefore acquire from the 20 uA end and keep the delay below half its input period.
+A level of IN shorter than the delay leaves the ramp part-way, and it parks there until IN returns. The level is swallowed without an OUT edge and shortens the next delay of the same sense by its width, within 3 % of the delay (row short_pulse, 1.55 % at typical and 2.74 % at fast_hot in run ceed530, extracted core, with no value at slow_cold). A clock whose half period is shorter than the delay is therefore divided rather than delayed. The division is not regular yet (see Open items). A DLL built from the cell must therefore acquire from the 20 uA end and keep the delay below half its input period.
 
 Trim
 ----
@@ -95,7 +95,7 @@ The production trim runs once per part at 1.2 V and 27 C. It measures one mean d
 Results
 -------
 
-The figures of the table come from the CI run of ``make test`` on commit 693c542 in a clean clone with an empty HOME (run 693c542). The whole-cell rows simulate the schematic with ``ramp_bias``, ``out_buffer`` and the floorplan's wire budgets as estimated loads (3 fF on each stop-path net, 10 fF on pc and dn, 13 fF on the ramp, 20 fF on db and nn), and the comparator and DC rows simulate single blocks on their schematics. The drawn core of the earlier circuit gave 0.7 ns to 1.4 ns more at 20 uA than its schematic (runs 0e1d0b5 and b646bf5), and the present circuit has not been drawn. The corners are those of the locked limits: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -30 C, wcs R and C), slow_hot (ss, 1.14 V, 125 C, wcs R and C) and fast_hot (ff, 1.26 V, 125 C, bcs R and C). A blank cell is a corner at which the row is not judged. Where a bench runs several cases at one corner (forced-current hold, both park times), the cell gives the last case, and every miss is listed in ``signoff/pending`` with its worst figure. The rise-to-fall row has no value, because 2 of its 30 mismatch samples find no operating point; the 28 others give a mean of -0.22 % and a sigma of 2.06 %, so mean and 3 sigma reach -6.38 % and +5.95 % against 3 %. The trimmed delay is measured at 1.2 V and 27 C with each corner's process. The model row is not built.
+The figures of the table come from ``make test`` on commit ceed530 in a clean clone (run ceed530). The whole-cell rows simulate the drawn core's reduced extraction, with ``ramp_bias`` and ``out_buffer`` on their schematics, and the comparator and DC rows simulate what their benches state. The sign-off command labels every figure of this configuration as schematic, because the configuration is of the models kind, but its netlists hold the extraction of the core. The corners are those of the locked limits: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -30 C, wcs R and C), slow_hot (ss, 1.14 V, 125 C, wcs R and C) and fast_hot (ff, 1.26 V, 125 C, bcs R and C). A blank cell is a corner at which the row is not judged, or a row with a corner that gave no value, which the sign-off leaves out of its table. Those rows are jitter, slopes, stop_20u, charge_dn_pc, first_edge and its figures and short_pulse, each without a value at slow_cold, and their figures at the other corners are given under Open items. Where a bench runs several cases at one corner (forced-current hold, both park times), the cell gives the last case, and every miss is listed in ``signoff/pending`` with its worst figure. The rise-to-fall row gives mean and 3 sigma of 30 mismatch samples, -4.01 % and +7.99 % (mean +1.99 %, sigma 2.00 %). The trimmed delay is measured at 1.2 V and 27 C with each corner's process. The model row is not built.
 
 .. include:: results.rst
 
@@ -185,11 +185,11 @@ The steady delay at 1 uA was 33.2 ns (fast_hot) to 50.4 ns (slow_cold) in the sa
 
 .. figure:: delay_vs_ich.png
 
-   Delay against I_ch at the trimmed code, each corner, run 693c542 (schematic with estimated wire loads). slow_cold and slow_hot nearly coincide. The dotted lines are the 4 ns and 200 ns limits.
+   Delay against I_ch at the trimmed code, each corner, run ceed530 (extracted core). slow_cold and slow_hot nearly coincide. The dotted lines are the 4 ns and 200 ns limits.
 
 .. figure:: rise_fall_mismatch.png
 
-   Rise-to-fall error of the 28 of 30 mismatch samples at typical and 1 uA that found an operating point, each trimmed, run 693c542 (schematic with estimated wire loads).
+   Rise-to-fall error of the 30 mismatch samples at typical and 1 uA, each trimmed, run ceed530 (extracted core). The dotted lines are the 3 % limits.
 
 
 The jitter figures are estimates from .noise at fixed operating points, because ngspice has no periodic noise analysis and its devices are silent in transient. The cell is trimmed at the corner's process, 1.2 V and 27 C, and a transient at the corner's own supply and temperature gives each ramp's slope and duration. With the ramp node held at mid-swing by a source, .noise reads the ramp current, once with the charge path conducting and once with the discharge path, and the density is weighted by the ramp's own integration window. With the ramp held where the comparator balances, at each tap in turn, .noise at the comparator's gain node gives the noise of the taps and the comparator, referred to the ramp by the stage's low-frequency gain. Everything is integrated from 10 kHz, since the DLL tracks slower wander. Each delay carries its ramp noise and the noise of both trips, counted as independent, so the estimate errs high.
@@ -199,15 +199,15 @@ Layout and extraction
 
 .. figure:: core_layout.png
 
-   The drawn core of the earlier circuit, from ``build/layout/core.gds`` (``make gds``, then ``scripts/plot_layout.py``). The ramp mirror lies along the bottom, the DAC pair above it, the divider and comparator at the top and the switch stage under its two 3 pF MIMs on the right.
+   The drawn core, from ``build/layout/core.gds`` (``make gds``, then ``scripts/plot_layout.py``). N0 and Nc lie along the bottom with the on-level capacitors at the east edge, the DAC pair above them, the divider at the top, and the switch stage on the right with the comparator above its logic and the ramp capacitor between them.
 
-The core (the ramp capacitor, the switch stage, both DACs with N0 and Nc, the comparator and the divider) is drawn by ``scripts/draw_core.py`` with the kit's PCells. The drawing is that of the earlier circuit, with N0 and Nc as single stacks under a narrow top and 0.3 um discharge steering devices, and it does not yet carry the floorplan around the stop path. The two DACs are interleaved common-centroid with a ring of dummies, the divider's rppd units sit in one row with dummy ends, and every block has a substrate tie ring. The ramp mirror's rows are broken twice for substrate tie columns, so that no N+ area lies more than 20 um from a tie. ``ramp_bias`` and ``out_buffer`` stay outside the core and are simulated from their schematics.
+The core (the ramp capacitor, the switch stage, both DACs with N0 and Nc, the comparator and the divider) is drawn by ``scripts/draw_core.py`` with the kit's PCells. N0 and Nc are six columns side by side in the order N0, Nc, Nc, N0, N0, Nc, each one series run of 0.13 um gates in 0.5 um fingers under its 8 um top, with a substrate tie column between neighbouring columns. The two DACs are interleaved common-centroid with a ring of dummies, the divider's rppd units sit in one row with dummy ends, and every block has a substrate tie ring. The comparator sits directly above the switch stage's logic, the ramp capacitor between the steering pairs and the comparator's input, and the two 45 um on-level capacitors at the core's east edge. ``ramp_bias`` and ``out_buffer`` stay outside the core and are simulated from their schematics.
 
-CI draws the core, measures the kit's rules LU.b and wide-metal spacing on it with ``scripts/rule_check.py``, and runs the sign-off command on the core's own configuration (``signoff/core.toml``): DRC, LVS, extraction, area and a short bench of the drawn core alone at every corner (``benches/core.sp``, one q edge for every IN edge at 1 uA). In run 693c542 DRC and the rule measurement pass and the area is 52,364 um2, but the extraction is refused because the drawing no longer matches the schematic, so the extraction, the core's bench and its wiring rows have no value and are open. A planted fault runs there, a Via1 left out of the von_p route in the drawing, which LVS should catch. Since the drawing no longer matches the schematic, LVS fails without the fault as well, and both items are open. A second planted fault runs in the cell's configuration: the switch stage's discharge pair with swapped gate drives in its schematic, which the row function_typical catches, because OUT stops following IN.
+CI draws the core, measures the kit's rules LU.b and wide-metal spacing on it with ``scripts/rule_check.py``, extracts it with the sign-off command's Magic flow, and runs the sign-off command on the core's own configuration (``signoff/core.toml``): DRC, LVS, the extraction check, area, a short bench of the drawn core alone at every corner (``benches/core.sp``, one q edge for every IN edge at 1 uA), the wiring bench (``benches/wiring.py``, the wiring capacitance of the stop-path nets, pc and dn in the reduced extraction) and a planted fault, a via left out of the von_p route in the drawing, which LVS catches. Every whole-cell row of the cell's configuration simulates the reduced extraction of the core with ``ramp_bias`` and ``out_buffer`` on their schematics. A second planted fault runs there: the I_ch diode PR with 11 units instead of 22 in ``ramp_bias``, which doubles both ramp currents, so that row trimmed_delay_1u misses.
 
-The rest of this section describes the extraction of the earlier drawing (run 0e1d0b5). Magic's capacitance extraction of the core held 46,094 single fingers and 10,897 capacitors (run 0e1d0b5). ``scripts/reduce_extracted.py`` merges the parallel fingers into 282 multi-finger devices with summed areas and perimeters, grounds the couplings between two nodes inside the N0 and Nc stacks at both ends, and sums the capacitors that join the same two nets, which leaves 1,333. The stack couplings formed a dense block that made every time step about six times slower, and the separate capacitors made the whole-cell benches 1.6 to 2 times slower than the schematic (run 71e67ea). In a 300 ns transient at typical on the core as first routed, made by hand and not kept, grounding the stack couplings moved the delay from 40.277 ns to 40.253 ns, and summing the capacitors changed nothing. Couplings to every other net are kept. The sign-off command's extraction check accepted the reduced netlist as matching the schematic and holding at least half of Magic's capacitance, and every whole-cell bench simulated it.
+Magic extracts the core as single fingers with their capacitors. ``scripts/reduce_extracted.py`` merges the parallel fingers into 533 multi-finger devices with summed areas and perimeters and sums the capacitors that join the same two nets, which leaves 3,726. It also grounds couplings between two nodes inside the N0 and Nc stacks, by net name. The present drawing's inner column nodes carry Magic's generated names, so no coupling is grounded, and each inner node couples only to its two neighbours. The sign-off command's extraction check accepts the reduced netlist as matching the schematic and holding at least half of Magic's capacitance.
 
-The core measures 277.0 um by 189.0 um, 52,364 um2 (figure core.area_um2 of the core's sign-off run, runs 0e1d0b5 and 693c542). The blocks' bounding boxes are:
+The core measures 279.9 um by 189.8 um, 53,107 um2 (the core's own sign-off run on commit db03d82 of the drawing work). The blocks' bounding boxes, read from the drawing, are:
 
 .. list-table::
    :header-rows: 1
@@ -215,38 +215,72 @@ The core measures 277.0 um by 189.0 um, 52,364 um2 (figure core.area_um2 of the 
    * - Block
      - Size (um)
      - Area (um2)
+   * - N0 and Nc, six columns with tie columns
+     - 221.9 by 85.3
+     - 18928
    * - DAC pair, 66 units common-centroid with a ring of dummies
-     - 176.0 by 38.9
-     - 6846
-   * - N0 and Nc, with two substrate tie columns
-     - 91.6 by 210.4
-     - 19269
-   * - switch stage, under its two 3 pF MIMs
-     - 94.9 by 49.4
-     - 4689
-   * - comparator
-     - 35.1 by 31.3
-     - 1096
+     - 178.9 by 38.9
+     - 6958
+   * - on-level capacitors
+     - 50.4 by 102.0
+     - 5145
+   * - switch stage
+     - 95.0 by 39.3
+     - 3735
    * - divider
      - 76.3 by 39.7
      - 3030
+   * - comparator
+     - 35.1 by 31.3
+     - 1096
    * - ramp capacitor
      - 11.3 by 13.2
      - 149
 
+The wiring capacitance of each stop-path net, pc and dn, from the reduced extraction (wiring bench, run db03d82 of the drawing work), against 3 fF for a stop-path net and 10 fF for pc and dn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Wiring (fF)
+   * - cs
+     - 11.9
+   * - qb
+     - 9.4
+   * - nandd
+     - 9.2
+   * - q
+     - 8.5
+   * - cmp
+     - 8.2
+   * - nandc
+     - 8.1
+   * - gate_nr, chg, gate_nd
+     - 7.2, 7.1, 7.1
+   * - cmpb, dis, gate_pr, gate_pd
+     - 6.5, 6.4, 6.2, 6.1
+   * - d2, d1
+     - 2.2, 1.7
+   * - pc
+     - 53.9
+   * - dn
+     - 21.1
+
 Open items
 ----------
 
-These are unmet or not built, and each is listed in ``signoff/pending`` with its figure and the attempts made (design notes). The figures are from run 693c542 on the schematic unless another run is named.
+These are unmet or not built, and each is listed in ``signoff/pending`` with its figure and the attempts made (design notes). The figures are from run ceed530 on the extracted core unless another run is named.
 
-* Delay at 20 uA: 4.29 ns (fast_hot) to 5.92 ns (slow_hot) against 4 ns. The tap crossing to cmp alone takes 1.99 ns to 2.19 ns at the slow corners, and the comparator trips in 1.79 ns to 1.86 ns at 120 mV/ns with its tail 65 mV below saturation at slow_cold. Three two-stage comparators were tried and none was kept. The extracted core of the earlier circuit added 0.7 ns to 1.4 ns (run 0e1d0b5).
-* Rise-to-fall error: no value in the row, because 2 of 30 mismatch samples find no operating point. The 28 others give a sigma of 2.06 % (mean and 3 sigma from -6.38 % to +5.95 %) against 3 %, and N0 and Nc still set most of the spread (1.94 % alone).
-* Stop path: IN to ramp start 0.71 ns to 0.78 ns, crossing to cmp 1.99 ns to 2.19 ns, cmp to ramp stop 0.56 ns to 0.62 ns and cmp to q 0.46 ns to 0.48 ns at the slow corners, against 0.3 ns, 0.5 ns, 0.3 ns and 0.3 ns. q to OUT meets its 0.2 ns.
-* Slopes: the rising ramp is 1.06 % slower than the falling one at slow_cold and 0.45 % at typical, against 0.3 %.
+* Delay at 20 uA: 4.50 ns (fast_hot), 5.06 ns (typical), 5.97 ns (slow_cold) and 6.16 ns (slow_hot) against 4 ns. The tap crossing to cmp alone takes 1.91 ns to 1.97 ns at the slow corners, and the comparator trips in 1.45 ns to 1.53 ns at 120 mV/ns with its tail 65 mV below saturation at slow_cold. Three two-stage comparators were tried and none was kept. The earlier drawing gave 5.06 ns to 7.27 ns (run 0e1d0b5).
+* Rise-to-fall error: mean +1.99 % and sigma 2.00 % over 30 samples, so mean and 3 sigma reach +7.99 % against 3 %. N0 and Nc set most of the spread (1.94 % alone on the schematic).
+* Stop path: IN to ramp start 0.77 ns to 0.84 ns, crossing to cmp 1.91 ns to 1.97 ns, cmp to ramp stop 0.62 ns to 0.69 ns and cmp to q 0.59 ns to 0.62 ns at the slow corners, against 0.3 ns, 0.5 ns, 0.3 ns and 0.3 ns. q to OUT meets its 0.2 ns. Every stop-path net but two carries 6 fF to 12 fF of wiring against 3 fF, pc 53.9 fF and dn 21.1 fF against 10 fF.
+* Slopes: the rising ramp is 0.79 % slower than the falling one at slow_hot and 0.74 % at fast_hot against 0.3 %, and +0.07 % at typical. The stop time at 20 uA is 1.97 ns to 2.55 ns against 0.5 ns, and the charge moved at dn or pc over a traverse 0.55 fC to 0.81 fC against 0.1 fC. At slow_cold the edges bench, which gives these three rows, finds no operating point for its capacitance probe of dn and pc.
+* Jitter: 168.6 ps (typical), 166.1 ps (slow_hot) and 224.8 ps (fast_hot), within 250 ps, but no value at slow_cold, where the bench's DC sweep of the held ramp finds no operating point.
+* First edges: at typical and fast_hot the first delay from VSS is 2.10 and 2.29 delays (bound 3), from VDD 3.79 and 4.39 delays (bound 6.5), and the short-pulse error 1.55 % and 2.74 % (limit 3 %); at slow_cold the bench's transient stops with a time step too small at the supply of the testbench's load.
 * Divided mode at 100 nA and 10 MHz: the division is irregular at every corner.
-* Park: after a park of 32 delays at 1 uA the delays differ by 6.6 % at fast_hot against 1 %, and by 14.8 % after 16 delays at 100 nA against 3 %.
-* The design review's DC checks on copy ratio (5.9 % at fast_hot), trim steps (3.06 %), charge against discharge (0.40 %), the steering levels and saturation margins, the first comparator inverter's rest current (7.19 uA at fast_hot), the early falling trip (27 mV at fast_hot) and the charge at dn and pc (up to 0.88 fC).
-* A line of four cells at slow_cold and 20 uA does not pass every edge, and a line of eight found no operating point at slow_cold before the pin clamps.
-* The drawn core: it is to be drawn again with the present circuit around the stop path, and until then LVS, its extraction, its bench and its wiring rows are open, and the planted via fault can't be caught.
+* Park: after a park of 32 delays at 1 uA the delays differ by 3.2 % at fast_hot against 1 %, and by 14.7 % after 16 delays at 100 nA against 3 %.
+* The design review's DC checks on copy ratio (6.2 % at fast_hot), trim steps (3.06 %), charge against discharge (0.39 %), the steering levels and saturation margins, the first comparator inverter's rest current (7.19 uA at fast_hot) and the early falling trip (27.7 mV at fast_hot).
+* A line of four cells at slow_cold and 20 uA does not pass every edge, and a line of eight found no operating point at slow_cold before the pin clamps. The parked ramp has no DC level of its own, so the benches hold it at VSS in their operating point.
 * The Python model, its planted fault and the trim procedure on the model.
 * The finding T4 of the design review has no row.

@@ -213,7 +213,7 @@ Sign-off run too long on the extracted core
     The same CI run (run 71e67ea) took 33 minutes, against 30, because every capacitor of the extraction stayed a separate element (20,461 after grounding the stack couplings), which made the whole-cell benches 1.6 to 2 times slower than on the schematic. Parallel capacitors between the same two nets are now summed (1,333 remain), and a 300 ns transient then ran in 14.0 s against 13.1 s on the schematic, with the same delay as before the merge.
 
 Sign-off run too long after the mirror in columns
-    CI run 693c542 took 3,512 s, and its spec check alone 2,817 s. The benches' run folders add up to 21,600 s of ngspice time, so the eight cores were busy for almost the whole run: the function bench took 5,229 s over its four corners, the 30 mismatch samples 4,180 s, the divide bench 2,835 s and the sweep 2,459 s. The time step, not the number of runs, set the cost. The function bench at typical took a step of 0.2 ns to 0.4 ns through its whole 25.3 us, and a maximum step of 5 ns in place of 1 ns cut its time points by only 15 %, because the steps were set by the truncation error of the logic nodes against the charge tolerance of 0.1 aC in the sign-off options. With ngspice's default of 10 aC, single runs by hand on the schematic gave the following. The production trim's deck at typical took 3,124 time points against 5,167 and its OUT edges moved by 14 ps or less. The function bench at typical took 49,643 points against 85,949 at the 5 ns step, 564 s against 1,056 s, and its delay moved from 38.373 ns to 38.362 ns. The sweep at slow_cold (``signoff sim``) gave 5.8762 ns at 20 uA against 5.8760 ns in run 693c542, 42.749 ns against 42.769 ns at 1 uA and 324.07 ns against 324.08 ns at 100 nA, each point in 35 s to 56 s against 69 s to 88 s. On the core drawn again, however, the sign-off run of commit 4bbe2a8 with 10 aC stopped many transients with a time step too small at ICH (the function bench at slow_cold at 15.6 us, the hold bench at typical at 0.91 us, the sweep's 100 nA point at slow_cold, the stop_path bench at slow_cold), and the hold bench's deck at typical ran past that point with 0.1 aC. With 1 aC the decks of most of those runs, run again by hand, went to their end with about a third fewer time points than with 0.1 aC (the forced-current hold at fast_hot, the first_edge, divide and stop_path benches and the sweep's 100 nA point at slow_cold, the hold bench at fast_hot), but the hold bench at typical stopped at 201 us with a time step too small at the supply of the testbench's load, and ran to its end with 0.1 aC (184 s). The charge tolerance therefore stays at 0.1 aC, and the sign-off run takes longer than the 30 minutes that CI aims at (see the README for the time of the last CI run). The benches that trim and then run the same deck at 1 uA and the reference code (the trim bench, the mismatch samples and the sweep's 1 uA point at typical) now take the trim run's result instead of running that deck a second time.
+    CI run 693c542 took 3,512 s, and its spec check alone 2,817 s. The benches' run folders add up to 21,600 s of ngspice time, so the eight cores were busy for almost the whole run: the function bench took 5,229 s over its four corners, the 30 mismatch samples 4,180 s, the divide bench 2,835 s and the sweep 2,459 s. The time step, not the number of runs, set the cost. The function bench at typical took a step of 0.2 ns to 0.4 ns through its whole 25.3 us, and a maximum step of 5 ns in place of 1 ns cut its time points by only 15 %, because the steps were set by the truncation error of the logic nodes against the charge tolerance of 0.1 aC in the sign-off options. With ngspice's default of 10 aC, single runs by hand on the schematic gave the following. The production trim's deck at typical took 3,124 time points against 5,167 and its OUT edges moved by 14 ps or less. The function bench at typical took 49,643 points against 85,949 at the 5 ns step, 564 s against 1,056 s, and its delay moved from 38.373 ns to 38.362 ns. The sweep at slow_cold (``signoff sim``) gave 5.8762 ns at 20 uA against 5.8760 ns in run 693c542, 42.749 ns against 42.769 ns at 1 uA and 324.07 ns against 324.08 ns at 100 nA, each point in 35 s to 56 s against 69 s to 88 s. On the core drawn again, however, the sign-off run of commit 4bbe2a8 with 10 aC stopped many transients with a time step too small at ICH (the function bench at slow_cold at 15.6 us, the hold bench at typical at 0.91 us, the sweep's 100 nA point at slow_cold, the stop_path bench at slow_cold), and the hold bench's deck at typical ran past that point with 0.1 aC. With 1 aC the decks of most of those runs, run again by hand, went to their end with about a third fewer time points than with 0.1 aC (the forced-current hold at fast_hot, the first_edge, divide and stop_path benches and the sweep's 100 nA point at slow_cold, the hold bench at fast_hot), but the hold bench at typical stopped at 201 us with a time step too small at the supply of the testbench's load, and ran to its end with 0.1 aC (184 s). The charge tolerance therefore stays at 0.1 aC, and the sign-off run takes longer than the 30 minutes that CI aims at (see the README for the time of the last CI run). The benches that trim and then run the same deck at 1 uA and the reference code (the trim bench, the mismatch samples and the sweep's 1 uA point at typical) now take the trim run's result instead of running that deck a second time. On the extracted core the trim picks code 5 or 6 at typical, so that reuse seldom applies. The sign-off run of commit ceed530 on the extracted core took 3,459 s for ``make test`` in a clean clone, with 24,070 s of ngspice time: the function bench 6,541 s (its longest run 1,675 s), the mismatch samples 4,387 s, the sweep 2,938 s and the divide bench 2,763 s. The 30 minutes that CI aims at needs about half of that, and no change that keeps the benches' accuracy and convergence has been found yet.
 
 Extraction before the reduced netlist exists
     The core's configuration names the reduced netlist, and the sign-off command's extraction refuses a configuration whose named netlist does not exist yet. The Makefile extracts through a copy of that configuration without the line (``build/extract.toml``), and the core's own run then checks the reduced netlist against the schematic and Magic's capacitance. The item is listed in the pending list as a tool limitation.
@@ -226,6 +226,9 @@ Extraction refused after the circuit changed
 
 Planted fault lost in the function bench's post
     With the discharge pair's gate drives swapped, the function bench at typical printed ``edges_ok = 0`` and then exited with an error, because the start-up figures need steady delays of both senses. The sign-off counts a crash as no catch. The post now gives the start-up figures only while OUT follows IN, and ``tests/test_function_post.py`` holds a stalled and a one-edge-lost table that give ``edges_ok = 0`` without an error.
+
+Planted circuit fault against the extracted core
+    Once the cell simulated the extracted core, the planted fault with the discharge pair's gate drives swapped in the switch stage's schematic could no longer run: in the sign-off run of commit 4bbe2a8 the sign-off command refused the extraction as not matching the patched schematic (gate_nr and gate_nd wired differently), so the fault check failed with no item caught. A slip in a block inside the drawn core would have to be drawn as well. The circuit fault now sits in ramp_bias, which stays outside the core and is simulated on its schematic: the I_ch diode PR drawn with 11 units instead of 22, so every DAC unit copies twice its share of I_ch. On a patched copy the trim bench at typical measured 21.1 ns at code 7, clamped the pick to code 0 and gave 27.56 ns, against the 37.6 ns to 42.4 ns of row trimmed_delay_1u (``signoff sim`` on the extracted core, a single run outside CI).
 
 Failures met by the review tests
 --------------------------------
@@ -289,7 +292,7 @@ pc against DAC B's drain
     No width of XMR serves both corners, and the 8.7 mV between XPR at vl and XPD at slow_cold leaves at least 4.4 mV for any common offset. A fix needs XMR's drain nearer the middle of XPR's range, or a steering device with less drain sensitivity. The figures come from the schematic with estimated wire loads, in single runs outside CI.
 
 Operating point on the extracted core
-    With the core drawn again, the sweep at slow_cold on the extracted core found no operating point for its first run (the production trim, ss at 27 C): gmin stepping, source stepping and the transient operating point failed, the last with a time step too small at ICH. An ``op`` of the same deck converged only through its transient operating point, with the parked ramp at 1.31 V, above VDD. With IN low and q low both steering pairs dump, so the parked ramp has no DC level of its own, only the balance of leakages onto it. Removing the drain and source areas of XNR alone, whose junction sits on the ramp, made gmin stepping converge, and the schematic, which carries no areas for XNR, had found the ramp at 0.09 V at typical where the extraction found 0.60 V. Benches that start from an operating point with IN low now hold the ramp at VSS in it (``.ic``, released when the transient starts), as after power-up, which made the same run converge by gmin stepping. The first_edge bench already did so. The line benches do not, because their rows test the operating point that a user gets. The cell still gives the parked ramp no level of its own, which is the review's operating-point fault.
+    With the core drawn again, the sweep at slow_cold on the extracted core found no operating point for its first run (the production trim, ss at 27 C): gmin stepping, source stepping and the transient operating point failed, the last with a time step too small at ICH. An ``op`` of the same deck converged only through its transient operating point, with the parked ramp at 1.31 V, above VDD. With IN low and q low both steering pairs dump, so the parked ramp has no DC level of its own, only the balance of leakages onto it. Removing the drain and source areas of XNR alone, whose junction sits on the ramp, made gmin stepping converge, and the schematic, which carries no areas for XNR, had found the ramp at 0.09 V at typical where the extraction found 0.60 V. Benches that start from an operating point with IN low now hold the ramp at VSS in it (``.ic``, released when the transient starts), as after power-up, which made the same run converge by gmin stepping. The first_edge bench already did so. The line benches do not, because their rows test the operating point that a user gets. In the sign-off run of commit ceed530 every one of the 30 mismatch samples found its operating point, but at slow_cold the edges bench's capacitance probe of dn and pc (an AC analysis, whose operating point the ``.ic`` does not reach) and the jitter bench's DC sweep of the held ramp towards the vh trip still found none, so those rows have no value there. The cell still gives the parked ramp no level of its own, which is the review's operating-point fault.
 
 Records outside CI
 ------------------

@@ -56,7 +56,7 @@ def main():
     axes.set_ylim(3, 500)
     axes.set_xlabel("I_ch (uA)")
     axes.set_ylabel("delay (ns)")
-    axes.set_title("Delay against I_ch, trimmed code (schematic)")
+    axes.set_title("Delay against I_ch, trimmed code (extracted core)")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()
@@ -69,7 +69,7 @@ def main():
         axes.axvline(limit, color="grey", linestyle=":", linewidth=1)
     axes.set_xlabel("rising minus falling delay over the mean (%)")
     axes.set_ylabel("samples")
-    axes.set_title(f"Rise-to-fall error, 1 uA, {len(values)} of {samples} samples (schematic)")
+    axes.set_title(f"Rise-to-fall error at 1 uA, {len(values)} of {samples} samples, extracted")
     figure.tight_layout()
     figure.savefig(OUT / "rise_fall_mismatch.png")
 

@@ -20,22 +20,22 @@ The delay is C_r times the tap difference over k I_ch, plus the comparator, gati
 
 ## Results
 
-Figures from the CI run of `make test` on commit 693c542 in a clean clone with an empty HOME (run 693c542). The whole-cell rows simulate the schematic with the floorplan's wire budgets as estimated loads, because the drawn core is that of an earlier version of the circuit and is not yet drawn again; the comparator and DC rows simulate single blocks on their schematics. The datasheet gives every row at every corner.
+Figures from `make test` on commit ceed530 in a clean clone (run ceed530). The whole-cell rows simulate the drawn core's reduced extraction with `ramp_bias` and `out_buffer` on their schematics; the comparator and DC rows simulate what their benches state. The datasheet gives every row at every corner.
 
 | Figure | Limit | typical | worst corner | Source | Status |
 |---|---|---|---|---|---|
-| Trimmed delay at 1 uA, 1.2 V, 27 C | 37.6 ns to 42.4 ns | 39.69 ns | 38.60 ns to 41.25 ns over the corners | schematic | met |
-| Delay at 20 uA | at most 4 ns | 4.87 ns | 5.92 ns (slow_hot) | schematic | unmet |
-| Delay at 100 nA | at least 200 ns | 326.2 ns | 283.1 ns (fast_hot) | schematic | met |
-| Delay monotonic in I_ch | yes | yes | yes at every corner | schematic | met |
-| Rise-to-fall error at 1 uA, 30 samples | within 3 % | 2 samples find no operating point; the other 28 give mean -0.22 %, sigma 2.06 % | -6.38 % to +5.95 % as mean and 3 sigma | schematic | unmet |
-| Estimated rms jitter at 1 uA | at most 250 ps | 160.3 ps | 211.5 ps (fast_hot) | schematic | met |
-| Supply current, 20 uA, 10 MHz | at most 150 uA | 116.5 uA | typical only | schematic | met |
-| Function from a supply ramp | every edge | yes | yes at every corner | schematic | met |
+| Trimmed delay at 1 uA, 1.2 V, 27 C | 37.6 ns to 42.4 ns | 40.15 ns | 38.08 ns to 40.29 ns over the corners | extracted core | met |
+| Delay at 20 uA | at most 4 ns | 5.06 ns | 6.16 ns (slow_hot) | extracted core | unmet |
+| Delay at 100 nA | at least 200 ns | 334.4 ns | 289.5 ns (fast_hot) | extracted core | met |
+| Delay monotonic in I_ch | yes | yes | yes at every corner | extracted core | met |
+| Rise-to-fall error at 1 uA, 30 samples | within 3 % | mean +1.99 %, sigma 2.00 % | -4.01 % to +7.99 % as mean and 3 sigma | extracted core | unmet |
+| Estimated rms jitter at 1 uA | at most 250 ps | 168.6 ps | 224.8 ps (fast_hot); no value at slow_cold | extracted core | open |
+| Supply current, 20 uA, 10 MHz | at most 150 uA | 114.8 uA | typical only | extracted core | met |
+| Function from a supply ramp | every edge | yes | yes at every corner | extracted core | met |
 | Model agreement | within 5 % | not built | | | open |
-| Core area | at most 60,000 um2 | 52,364 um2 (277.0 um by 189.0 um) | | layout of the earlier circuit | met |
+| Core area | at most 60,000 um2 | 53,107 um2 (279.9 um by 189.8 um) | | layout | met |
 
-The jitter figure is an estimate from .noise of the ramp sources, the divider and the comparator at both trips. The drawn core's own configuration passes DRC and its area in the same run, and its LVS, extraction and bench are open until the core is drawn again.
+The jitter figure is an estimate from .noise of the ramp sources, the divider and the comparator at both trips. The drawn core's own configuration passes DRC, LVS, the extraction check, its bench at every corner and its planted via fault in the same run, and misses its wiring rows (11.9 fF on a stop-path net against 3 fF, 53.9 fF on pc and 21.1 fF on dn against 10 fF).
 
 ## Sign-off
 
@@ -48,13 +48,13 @@ On a fresh machine of this kind, from the repository's root:
 | Main job, the drawn core and the sign-off runs | `python3 -m pip install -r requirements.txt && make signoff` |
 | Tests: generated netlists, pytest, the drawn core, then the sign-off runs | `python3 -m pip install -r requirements.txt && make test` |
 
-CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It passes when both sign-off runs end on `SIGNOFF OPEN` or `SIGNOFF PASS`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On 8 cores the whole of `.ci/run` took about 59 minutes (3,512 s) in run 693c542, most of it in the whole-cell benches on the schematic.
+CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It passes when both sign-off runs end on `SIGNOFF OPEN` or `SIGNOFF PASS`, and fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`. On 8 cores `make test` took about 58 minutes (3,459 s) in run ceed530, against the 30 minutes that CI aims at, most of it in the whole-cell benches on the extracted core (24,070 s of ngspice time in all, of which the function bench takes 6,541 s and up to 28 minutes at one corner; design notes, sign-off run too long after the mirror in columns).
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| `circuit/` | one block a file: `ramp_bias`, `trim_dac` (typed out by `scripts/gen_trim_dac.py`), `ramp_mirror`, `steer`, `comparator`, `divider`, `ramp_cap`, `out_buffer`, and the levels `core` and `gantry_delay`, which only instantiate (`gantry_delay` carries the estimated wire loads outside the drawn core) |
+| `circuit/` | one block a file: `ramp_bias`, `trim_dac` (typed out by `scripts/gen_trim_dac.py`), `ramp_mirror`, `steer`, `comparator`, `divider`, `ramp_cap`, `out_buffer`, and the levels `core` and `gantry_delay`, which only instantiate (`gantry_delay` carries the estimated wire loads outside the drawn core, whose own wiring comes from its extraction) |
 | `benches/` | deck benches (`function`, `hold`, `hold_forced`, `first_edge`, `divide`, and `core` for the drawn core alone) with their post scripts, command benches (`trim`, `sweep`, `mismatch`, `jitter`, `supply`, `edges`, `comparator`, `dc`), and the benches of the records outside CI (`line`, `settle`) |
 | `records/` | the configuration of the records outside CI: the crossing corners and the line and settling benches (`make records`, or `make mismatch-300`, `make line`, `make crossings` and `make settle` one at a time; results in the design notes) |
 | `gantry/` | running ngspice, edge, delay and ramp measurement, DC figures, the production trim procedure, the jitter integration, edge counting |
@@ -63,4 +63,4 @@ CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It pas
 | `tests/` | pytest tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | datasheet, design review, design notes and plots (`make plots` redraws the plots from a sign-off run) |
 
-`make test` draws the core (`make gds`), measures LU.b and the wide-metal spacing on it (`make layout`), tries to extract it and reduce the extraction, and then runs the sign-off command on the drawn core's configuration and on the cell's at the same time. The core's configuration holds DRC, LVS, extraction, area, a bench of the core alone and a planted fault, a via left out of the von_p route in the drawing. The cell's configuration holds the planted fault of swapped gate drives of the discharge steering pair in the switch stage's schematic, which the row function_typical catches.
+`make test` draws the core (`make gds`), measures LU.b and the wide-metal spacing on it (`make layout`), extracts it and reduces the extraction (`make extracted`), and then runs the sign-off command on the drawn core's configuration and on the cell's at the same time. The core's configuration holds DRC, LVS, extraction, area, a bench of the core alone, the wiring bench and a planted fault, a via left out of the von_p route in the drawing. The cell's configuration simulates the reduced extraction of the core and holds the planted fault of an I_ch diode with half its units in `ramp_bias`, which the row trimmed_delay_1u catches.
