@@ -174,7 +174,7 @@ Unless a CI run is named, the figures in this section come from single benches r
 Core drawn again for the present circuit
     The drawing of run 0e1d0b5 predated the mirror in columns, the 0.13 um discharge steering devices, the return of one unit from vd and the long DAC gate switches, so LVS failed and the extraction was refused. The core is now drawn for the present circuit, and the estimated wire loads were removed from the core's schematic in the same change, since the cell now simulates the extraction. N0 and Nc are six columns side by side in the order N0, Nc, Nc, N0, N0, Nc, each one series run of gates along 115 rows of 0.5 um fingers, with the 8 um top in the upper 16 rows and a substrate tie column between neighbouring columns. XNR and XND are 12 rows of two fingers on shared ramp, dn and dumpn strips. The comparator sits directly above the switch stage's logic and reaches q, qb, cmp and cmpb through short Metal2 risers, the ramp capacitor lies between the steering pairs and the comparator's input, and the on-level capacitors stand at the core's east edge. DRC and LVS are clean, the area is 53,107 um2, and the core bench passes at typical, slow_cold and fast_hot (q delays of 37.56 ns, 46.37 ns and 31.24 ns at 1 uA), all in the core's own sign-off run on commit db03d82, on the extracted core.
 
-    The wiring bench gave these figures in fF from the reduced extraction after each floorplan step (commits of the drawing work, extracted core).
+    The wiring bench gave these figures in fF from the reduced extraction after each floorplan step, on the extracted core, in the core's own sign-off runs on the commits of the drawing work (5664161, 98ee285, ee54066, 01f0d29, 9b8393d and 57f6f13, column by column). Run ceed530 gave the final column again.
 
     =======  =======  ===================  ===========  ==========  =============  =====
     net      redrawn  comparator on logic  buses apart  gate buses  tail refolded  final
@@ -226,6 +226,9 @@ Extraction refused after the circuit changed
 
 Planted fault lost in the function bench's post
     With the discharge pair's gate drives swapped, the function bench at typical printed ``edges_ok = 0`` and then exited with an error, because the start-up figures need steady delays of both senses. The sign-off counts a crash as no catch. The post now gives the start-up figures only while OUT follows IN, and ``tests/test_function_post.py`` holds a stalled and a one-edge-lost table that give ``edges_ok = 0`` without an error.
+
+Core bench post without its helper
+    In the first core sign-off run on the drawing of the present circuit, the core bench gave no value at any corner, because its post script still imported a helper of the function bench's post that had been removed. Both posts now take their edge count from one function in ``gantry/count.py``, and ``tests/test_core_post.py`` gives the core post a known answer, lost edges and a missing or garbled table.
 
 Planted circuit fault against the extracted core
     Once the cell simulated the extracted core, the planted fault with the discharge pair's gate drives swapped in the switch stage's schematic could no longer run: in the sign-off run of commit 4bbe2a8 the sign-off command refused the extraction as not matching the patched schematic (gate_nr and gate_nd wired differently), so the fault check failed with no item caught. A slip in a block inside the drawn core would have to be drawn as well. The circuit fault now sits in ramp_bias, which stays outside the core and is simulated on its schematic: the I_ch diode PR drawn with 11 units instead of 22, so every DAC unit copies twice its share of I_ch. On a patched copy the trim bench at typical measured 21.1 ns at code 7, clamped the pick to code 0 and gave 27.56 ns, against the 37.6 ns to 42.4 ns of row trimmed_delay_1u (``signoff sim`` on the extracted core, a single run outside CI).
