@@ -20,7 +20,7 @@ Pins
    * - IN
      - input
      - CMOS levels
-     - each level held longer than the delay; the first two levels after power-up or after a hold must each last at least 6.5 delays
+     - each level held longer than the delay; the first three levels after power-up and the first two after a hold must each last at least 6.5 delays
    * - OUT
      - output
      - CMOS levels
@@ -49,7 +49,7 @@ Operation
 
 Charge runs while IN is high, q is low and the ramp is below the selected tap; discharge runs while IN is low, q is high and the ramp is above it. When the ramp crosses the tap, the comparator output stops the ramp, q follows IN, and the tap select moves to the other tap. The ramp is never reset to a tap, so the comparator's offset moves both trip points alike and drops out of the delay. While neither pair steers, each pair's current flows into a dump held near the level where its traverse ends (vl for the discharge pair, vh for the charge pair), so the node above each pair stays where the next traverse needs it.
 
-A held input leaves the ramp on leakage alone. q cannot move against IN, so a hold produces no output edge, but leakage or an outside current can carry the parked ramp to a rail or past the tap it waits for. The first delay after a hold then lies between the logic delay alone (0.6 ns to 1.2 ns in run 0e1d0b5, extracted core of the earlier circuit) and (VDD - vl) / (vh - vl) normal delays after a high hold (at most 6.0) or vh / (vh - vl) after a low hold (at most 2.8). When the ramp left a low hold above vh, OUT follows at once and the second delay, which starts from near VDD, takes up to 6.0 delays. At power-up the ramp can start anywhere between the rails, and with I_hy at 2 uA the first delay is at most 3 delays for a rising edge from VSS and 6.5 delays for a falling edge from VDD. The first two levels of IN after power-up or a hold must therefore each last at least 6.5 delays, or an OUT edge can be lost. At fast_hot and 1 uA the net current off the held ramp is 0.072 % of the ramp current (run ceed530, extracted core), so a cell parked for three delays comes back about 0.2 % off, by calculation. After a park of 32 delays at 1 uA, however, the falling delay comes back 3.2 % longer than the rising one at fast_hot, because the ramp parked high creeps upwards (row park_1u, unmet).
+A held input leaves the ramp on leakage alone. q cannot move against IN, so a hold produces no output edge, but leakage or an outside current can carry the parked ramp to a rail or past the tap it waits for. The first delay after a hold then lies between the logic delay alone (0.6 ns to 1.2 ns in run 0e1d0b5, extracted core of the earlier circuit) and (VDD - vl) / (vh - vl) normal delays after a high hold (at most 6.0) or vh / (vh - vl) after a low hold (at most 2.8). When the ramp left a low hold above vh, OUT follows at once and the second delay, which starts from near VDD, takes up to 6.0 delays. At power-up the ramp can start anywhere between the rails, and with I_hy at 2 uA the first delay is at most 3 delays for a rising edge from VSS and 6.5 delays for a falling edge from VDD. The first three levels of IN after power-up and the first two after a hold must therefore each last at least 6.5 delays, or an OUT edge can be lost. Power-up needs the third level because q can start low with IN low and the ramp above vh, in which case the first level moves nothing, the first rising edge passes at once and the long fall from near VDD comes in the third level, whereas after a hold q agrees with IN. At fast_hot and 1 uA the net current off the held ramp is 0.072 % of the ramp current (run ceed530, extracted core), so a cell parked for three delays comes back about 0.2 % off, by calculation. After a park of 32 delays at 1 uA, however, the falling delay comes back 3.2 % longer than the rising one at fast_hot, because the ramp parked high creeps upwards (row park_1u, unmet).
 
 At power-up the gate line of N0 and Nc (about 40 pF) is charged from 0 V by DAC B alone, which takes about 15 us at 1 uA and about ten times as long at 100 nA, so the cell delays correctly only after that time (function bench from a supply ramp, edges judged after 24 us). After a step of I_ch the two gate lines settle as in the table below, and the NMOS line of N0 and Nc, the slower one, sets the bandwidth of the delay control. The figures come from the settling record (``make settle``, extracted core, IN held low, a step of +10 % of I_ch, settled to within 1 % of the step, on the sources of commit 0e1d0b5).
 

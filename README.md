@@ -1,6 +1,6 @@
 # gantry-delay
 
-gantry-delay is a trimmed, current-controlled Schmitt-trigger delay cell for the delay line of a clock-generation DLL on IHP SG13G2. Copies of the control current I_ch charge and discharge a MIM ramp capacitor, and a PMOS-input comparator compares the ramp with one of two taps of an rppd divider fed by a copy of I_hy. A Muller C-element of IN and the comparator output holds the cell's state q, which selects the tap, and the comparator output stops the ramp directly, so the ramp runs from one tap to the other on each input edge. Trimmed, the cell gives 40 ns at 1 uA, from 1.14 V to 1.26 V and -30 C to 125 C. It uses sg13_lv MOS devices, cap_cmim and rppd only, and is designed at transistor level in hand-written SPICE. The cell has no synthesised logic: the trim code comes from pins, and the C-element and the enables are transistor-level.
+gantry-delay is a trimmed, current-controlled Schmitt-trigger delay cell for the delay line of a clock-generation DLL on IHP SG13G2. Copies of the control current I_ch charge and discharge a MIM ramp capacitor, and a PMOS-input comparator compares the ramp with one of two taps of an rppd divider fed by a copy of I_hy. A Muller C-element of IN and the comparator output holds the cell's state q, which selects the tap, and the comparator output stops the ramp directly, so the ramp runs from one tap to the other on each input edge. Trimmed at 1.2 V and 27 C, the cell gives 40 ns at 1 uA. It works from 1.14 V to 1.26 V and -30 C to 125 C. It uses sg13_lv MOS devices, cap_cmim and rppd only, and is designed at transistor level in hand-written SPICE. The cell has no synthesised logic: the trim code comes from pins, and the C-element and the enables are transistor-level.
 
 ```
   ICH (drawn out) ->[PR]--ICH--+--[trim_dac A]--> pc --[XPR/XPD]--------------+
