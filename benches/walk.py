@@ -1,7 +1,4 @@
-"""The cell under 30 us of continuous input at 1 uA, the trim's condition and the picked code.
-
-Argument: the level length in nominal delays.  Three opening levels of seven delays come first.
-"""
+"""Delays under 30 us of continuous input at 1 uA, at the trim's condition and the picked code."""
 
 import pathlib
 import sys
@@ -15,6 +12,7 @@ OPENING_LEVELS = 3
 LENGTH = 30e-6
 TAIL = 40
 EDGE = 1e-9
+STEP = 1e-9
 RAILS = ["v(xdut.xcore.von_n)", "v(xdut.xcore.von_p)"]
 
 
@@ -63,7 +61,7 @@ def main():
     name = f"walk_{label}"
     save = ["v(in)", "v(out)", *RAILS]
     text = cell.deck(trim_header, netlist, ich=ICH, code=pick.code, source=source(times), stop=stop,
-                     step=0.25e-9, save=save, table=f"{name}.txt")
+                     step=STEP, save=save, table=f"{name}.txt")
     spice.run(text, workdir, name)
     columns = spice.read_table(pathlib.Path(workdir) / f"{name}.txt", ["time", *save])
     time = columns["time"]
