@@ -100,9 +100,10 @@ XNRF2 nrf1 sg nrf2 VSS sg13_lv_nmos w=0.47u l=0.13u ng=1
 XNRF3 nrf2 sg nrf3 VSS sg13_lv_nmos w=0.47u l=0.13u ng=1
 XNRF4 nrf3 sg VSS VSS sg13_lv_nmos w=0.47u l=0.13u ng=1
 
-* boost mirror 1:30, 4 um long, so XNBO leaks about 1 nA into von_n at fast_hot
-XNBD nboost nboost VDD VDD sg13_lv_pmos w=0.15u l=4u ng=1
-XNBO von_n nboost VDD VDD sg13_lv_pmos w=4.5u l=4u ng=1
+* boost mirror 1:10, 8 um long, so XNBO leaks about 0.2 nA into von_n at fast_hot; at 1:30
+* and 4 um its leakage held von_n up with no I_ch and raised the ramp current there by 2.6 nA
+XNBD nboost nboost VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
+XNBO von_n nboost VDD VDD sg13_lv_pmos w=1.5u l=8u ng=1
 
 * the copy's current taken back out of vd, so the taps stay where the replica alone puts them
 XNRE nreturn nsense VDD VDD sg13_lv_pmos w=2u l=1u ng=1
@@ -151,15 +152,24 @@ XPSM3 psm2 psense psm3 VSS sg13_lv_nmos w=4.6u l=0.13u ng=8
 XPSM4 psm3 psense VSS VSS sg13_lv_nmos w=4.6u l=0.13u ng=8
 XPRF pboost pb VDD VDD sg13_lv_pmos w=6u l=10u ng=1
 
-* boost mirror 1:30 in 0.13 um segments, so XPBO leaks a few nA at fast_hot
+* boost mirror 1:10 in eight 0.13 um segments: XPBO's leakage at zero V_GS holds von_p down with no
+* I_ch and lets the DAC's leakage onto the ramp, 4.5 nA more at fast_hot at 1:30 in four segments
 XPBD1 pboost pboost pbd1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XPBD2 pbd1 pboost pbd2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XPBD3 pbd2 pboost pbd3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XPBD4 pbd3 pboost VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XPBO1 von_p pboost pbo1 VSS sg13_lv_nmos w=9u l=0.13u ng=18
-XPBO2 pbo1 pboost pbo2 VSS sg13_lv_nmos w=9u l=0.13u ng=18
-XPBO3 pbo2 pboost pbo3 VSS sg13_lv_nmos w=9u l=0.13u ng=18
-XPBO4 pbo3 pboost VSS VSS sg13_lv_nmos w=9u l=0.13u ng=18
+XPBD4 pbd3 pboost pbd4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPBD5 pbd4 pboost pbd5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPBD6 pbd5 pboost pbd6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPBD7 pbd6 pboost pbd7 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPBD8 pbd7 pboost VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+XPBO1 von_p pboost pbo1 VSS sg13_lv_nmos w=3u l=0.13u ng=6
+XPBO2 pbo1 pboost pbo2 VSS sg13_lv_nmos w=3u l=0.13u ng=6
+XPBO3 pbo2 pboost pbo3 VSS sg13_lv_nmos w=3u l=0.13u ng=6
+XPBO4 pbo3 pboost pbo4 VSS sg13_lv_nmos w=3u l=0.13u ng=6
+XPBO5 pbo4 pboost pbo5 VSS sg13_lv_nmos w=3u l=0.13u ng=6
+XPBO6 pbo5 pboost pbo6 VSS sg13_lv_nmos w=3u l=0.13u ng=6
+XPBO7 pbo6 pboost pbo7 VSS sg13_lv_nmos w=3u l=0.13u ng=6
+XPBO8 pbo7 pboost VSS VSS sg13_lv_nmos w=3u l=0.13u ng=6
 
 * the copy's current put back into vt
 XPCK1 pcomp psense pck1 VSS sg13_lv_nmos w=4u l=0.13u ng=8
