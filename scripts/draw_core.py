@@ -822,22 +822,17 @@ def steer():
     rect(cell, "Metal1", 51.32, 12.1, 56.17, 12.4)
     rect(cell, "Metal1", 55.93, 12.1, 56.17, yb - 0.2)
 
-    # XPBO in nine rows of two fingers a segment, von_p in the middle, with XPBD beside it on the pboost bar
-    # the inner nodes of the two halves are strapped on Metal2
-    pbo, pbo_top = stack_rows(cell, 64.2, yb, 9, 0.5, 8)
-    place(cell, "nmos", 69.1, yb, w="1.2u", l="0.13u", ng=4)
-    pbd = [69.25 + 0.51 * k for k in range(5)]
-    gate_bar(cell, 63.3, 71.2, yb, below=True)
-    for strip in pbd[1:4]:
-        rect(cell, "Metal1", strip - 0.08, yb + 0.3, strip + 0.08, yb + 0.6)
-    rect(cell, "Metal1", pbd[0] - 0.08, yb - 0.2, pbd[0] + 0.08, yb)
+    # XPBO in six rows of eight fingers, one finger a segment, from von_p on the left strip to VSS on the right
+    # XPBD is a seventh row of 0.3 um fingers on the same gates, sharing only the VSS strip with XPBO
+    pbo, pbo_top = stack_rows(cell, 64.2, yb, 6, 0.5, 8)
+    ybd = pbo_top + 0.21
+    place(cell, "nmos", 64.2, ybd, w="2.4u", l="0.13u", ng=8)
+    gate_bar(cell, 63.3, 68.5, yb, below=True)
+    for strip in pbo[1:8]:
+        rect(cell, "Metal1", strip - 0.08, ybd, strip + 0.08, ybd + 0.6)
     via(cell, 63.3, yb - 0.5, 63.7, yb - 0.1)
-    via(cell, pbo[4] - 0.105, yb + 0.05, pbo[4] + 0.105, yb + 0.45)
-    drop(cell, taps, "von_p", pbo[4], yb + 0.25)
-    for k, level in ((3, pbo_top - 0.45), (2, pbo_top - 1.16), (1, pbo_top - 1.87)):
-        for strip in (pbo[k], pbo[8 - k]):
-            via(cell, strip - 0.105, level, strip + 0.105, level + 0.4)
-        rect(cell, "Metal2", pbo[k] - 0.105, level + 0.05, pbo[8 - k] + 0.105, level + 0.35)
+    via(cell, pbo[0] - 0.105, yb + 0.05, pbo[0] + 0.105, yb + 0.45)
+    rect(cell, "Metal2", 64.05, STEER_BUSES["von_p"], pbo[0] + 0.105, yb + 0.45)
 
     # pboost from XPSM's drain strip and the bar up to XPRF
     via(cell, psm[4] - 0.105, psm_top - 0.47, psm[4] + 0.105, psm_top - 0.07)
@@ -846,6 +841,8 @@ def steer():
     rect(cell, "Metal2", 63.4, 20.0, 66.955, 20.3)
     rect(cell, "Metal2", 66.745, 20.0, 66.955, yw + 0.9)
     via(cell, 66.745, yw + 0.1, 66.955, yw + 0.9)
+    rect(cell, "Metal1", pbo[0] - 0.08, ybd, pbo[0] + 0.08, 20.3)
+    via(cell, pbo[0] - 0.105, 19.9, pbo[0] + 0.105, 20.3)
 
     # XNRD and XNRK on one active, vd at its left end rising on Metal5 to the vd line
     place(cell, "nmos", 73.54, yb, w="5.36u", l="0.13u", ng=8)
@@ -869,8 +866,8 @@ def steer():
     place(cell, "ptap1", 55.6, ys, w="37.9u", l="0.5u")
     rect(cell, "Metal1", 55.6, ys, 93.8, ys + 0.5)
     rect(cell, "pSD", 93.4, ys - 0.03, 93.85, ys + 0.53)
-    for strip, bottom in ((psd[4], psd_top), (psm[0], psm_top), (pbo[0], pbo_top), (pbo[8], pbo_top),
-                          (pbd[4], yb + 0.3), (nrd[4], yb + 0.67), (nrf[4], yb + 0.47)):
+    for strip, bottom in ((psd[4], psd_top), (psm[0], psm_top), (pbo[8], pbo_top), (nrd[4], yb + 0.67),
+                          (nrf[4], yb + 0.47)):
         rect(cell, "Metal1", strip - 0.08, bottom, strip + 0.08, ys)
 
     # PMOS row: XNSD, XNSM and XNRE on one active with nsense at both ends, XPCD and XPCM likewise on pcomp
@@ -901,13 +898,18 @@ def steer():
     rect(cell, "Metal2", 70.0, 5.28, 70.2, yw - 0.1)
     via(cell, 69.95, yw - 0.5, 70.25, yw - 0.1)
 
-    # boost mirror XNBD and XNBO on the nboost bar
-    place(cell, "pmos", 77.9, yw, w="4.5u", l="4u", ng=1)
-    place(cell, "pmos", 83.1, yw, w="0.15u", l="4u", ng=1)
-    gate_bar(cell, 78.24, 87.47, yw, below=True)
-    rect(cell, "Metal1", 83.17, yw - 0.2, 83.33, yw + 0.1)
-    via(cell, 82.325, yw + 0.1, 82.535, yw + 0.9)
-    drop(cell, taps, "von_n", 82.43, yw + 0.5)
+    # boost mirror XNBD over XNBO on one gate, VDD on the left strips
+    # XNBD's drain meets the gate through a second bar above it, clear of XNBO's drain strip
+    xn, ynd = 77.9, yw + 1.71
+    place(cell, "pmos", xn, yw, w="1.5u", l="8u", ng=1)
+    place(cell, "pmos", xn - 0.03, ynd, w="0.15u", l="8u", ng=1)
+    gate_bar(cell, xn + 0.34, xn + 8.34, yw, below=True)
+    gate_bar(cell, xn + 4.0, xn + 8.34, ynd + 0.3)
+    rect(cell, "Metal1", xn + 8.2, ynd + 0.5, xn + 8.64, ynd + 0.66)
+    rect(cell, "Metal1", xn + 8.48, ynd + 0.2, xn + 8.64, ynd + 0.66)
+    rect(cell, "Metal1", xn + 0.04, yw + 1.5, xn + 0.23, ynd + 0.02)
+    via(cell, xn + 8.425, yw + 0.1, xn + 8.635, yw + 0.9)
+    drop(cell, taps, "von_n", xn + 8.53, yw + 0.5)
 
     # nboost from XNSM and XNRF on Metal5, nreturn from XNRE down to XNRD on Metal3
     via(cell, nrf[0] - 0.105, yb + 0.03, nrf[0] + 0.105, yb + 0.43)
@@ -934,14 +936,13 @@ def steer():
     ties = [(51.6, 24.4, 65.9, 25.4), (66.7, 29.4, 87.8, 30.4)]
     well(cell, 50.4, 22.4, 88.2, 30.64, ties)
     # pSD across the gaps between the PMOS, which are narrower than the 0.31 um pSD space
-    for x1, x2, y1, y2 in ((59.78, 60.3, -0.3, 1.3), (66.12, 66.7, -0.3, 1.3), (77.38, 77.9, -0.3, 4.8),
-                           (82.58, 83.1, -0.225, 0.525)):
+    for x1, x2, y1, y2 in ((59.78, 60.3, -0.3, 1.3), (66.12, 66.7, -0.3, 1.3), (77.38, 77.9, -0.3, 2.235)):
         rect(cell, "pSD", x1, yw + y1, x2, yw + y2)
     rect(cell, "Metal1", 49.3, 22.6, 50.3, 25.4)
     rect(cell, "Metal1", 49.3, 24.4, 51.6, 25.4)
     rect(cell, "Metal1", 65.4, 24.4, 65.9, 30.4)
     rect(cell, "Metal1", 65.4, 29.4, 66.7, 30.4)
-    for x1, y1, y2 in ((77.15, yw + 6.0, 29.4), (77.97, yw + 4.5, 29.4), (87.61, yw + 0.28, 29.4)):
+    for x1, y1, y2 in ((77.15, yw + 6.0, 29.4), (77.94, ynd + 0.28, 29.4)):
         rect(cell, "Metal1", x1, y1, x1 + 0.16, y2)
 
     # steering pairs on the left, ramp strips joined between them, with the dump followers beside
