@@ -5,7 +5,7 @@ RECORDS_CONFIG := records/records.toml
 JOBS ?= 8
 PYTHON ?= python3
 
-.PHONY: test generated pytest signoff trim-dac plots gds layout extracted records mismatch-300 mismatch-blocks line crossings settle first-delays
+.PHONY: test generated pytest signoff trim-dac plots gds layout extracted records mismatch-300 mismatch-blocks line crossings settle first-delays walk
 
 # the whole check: generated netlists, unit tests, the drawn core, then the sign-off runs
 test: generated pytest signoff
@@ -68,7 +68,7 @@ extracted: layout
 
 # records too long for CI, written into the design notes; the core is simulated on its schematic until it
 # is drawn again; a missed row is a result there, so every corner runs and the target fails at the end
-records: mismatch-300 mismatch-blocks line crossings settle first-delays
+records: mismatch-300 mismatch-blocks line crossings settle first-delays walk
 
 mismatch-300:
 	mkdir -p build/records
@@ -116,3 +116,10 @@ first-delays:
 	signoff sim $(RECORDS_CONFIG) settling --corner typical,slow_cold,slow_hot,fast_hot -j 4 \
 		--out build/records/first_delays > build/records/first_delays.log; \
 	status=$$?; cat build/records/first_delays.log; exit $$status
+
+# 30 us of continuous input at the fast process, 1.2 V and 27 C on the extracted core, both level lengths
+walk: extracted
+	mkdir -p build/records
+	signoff sim $(RECORDS_CONFIG) walk_short walk_long --corner fast_hot -j 2 --out build/records/walk \
+		> build/records/walk.log; \
+	status=$$?; cat build/records/walk.log; exit $$status
