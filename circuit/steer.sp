@@ -83,39 +83,6 @@ XBNS2 von_n pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 XBN von_n von_n vd VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCBN von_n VDD cap_cmim w=45u l=45u
 
-* von_n boost: every rise of gate_nr or gate_nd takes its gate charge out of von_n, about
-* 0.13 I_ch at levels of 1.5 delays, against the replica's 2/22 I_ch; a copy of XBN reads the
-* replica's current and XNBO sources the shortfall into von_n
-* the long cascode holds the copy's drain near von_n, since at V_DS 0.8 V the copy carried 1.75
-* times XBN's current at fast and 27 C, and 0.78 times at slow_cold and 20 uA without it
-XNSR nsource von_n vd VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
-XNSC nsense von_n nsource VSS sg13_lv_nmos w=8u l=4u ng=1
-XNSD nsense nsense VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XNSM nboost nsense VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-
-* reference of 1.4 units against the copy's 2: the dead zone keeps the boost off at rest where
-* the copy reads low (slow_cold, 20 uA)
-XNRF1 nboost sg nrf1 VSS sg13_lv_nmos w=0.47u l=0.13u ng=1
-XNRF2 nrf1 sg nrf2 VSS sg13_lv_nmos w=0.47u l=0.13u ng=1
-XNRF3 nrf2 sg nrf3 VSS sg13_lv_nmos w=0.47u l=0.13u ng=1
-XNRF4 nrf3 sg VSS VSS sg13_lv_nmos w=0.47u l=0.13u ng=1
-
-* boost mirror 1:10, 8 um long, so XNBO leaks about 0.2 nA into von_n at fast_hot; at 1:30
-* and 4 um its leakage held von_n up with no I_ch and raised the ramp current there by 2.6 nA
-XNBD nboost nboost VDD VDD sg13_lv_pmos w=0.15u l=8u ng=1
-XNBO von_n nboost VDD VDD sg13_lv_pmos w=1.5u l=8u ng=1
-
-* the copy's current taken back out of vd, so the taps stay where the replica alone puts them
-XNRE nreturn nsense VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XNRD1 nreturn nreturn nrd1 VSS sg13_lv_nmos w=0.67u l=0.13u ng=1
-XNRD2 nrd1 nreturn nrd2 VSS sg13_lv_nmos w=0.67u l=0.13u ng=1
-XNRD3 nrd2 nreturn nrd3 VSS sg13_lv_nmos w=0.67u l=0.13u ng=1
-XNRD4 nrd3 nreturn VSS VSS sg13_lv_nmos w=0.67u l=0.13u ng=1
-XNRK1 vd nreturn nrk1 VSS sg13_lv_nmos w=0.67u l=0.13u ng=1
-XNRK2 nrk1 nreturn nrk2 VSS sg13_lv_nmos w=0.67u l=0.13u ng=1
-XNRK3 nrk2 nreturn nrk3 VSS sg13_lv_nmos w=0.67u l=0.13u ng=1
-XNRK4 nrk3 nreturn VSS VSS sg13_lv_nmos w=0.67u l=0.13u ng=1
-
 * return of one unit from vd
 * with vd eight R_1 units above VSS, the one unit left lifts vl and vh by 23 mV at 20 uA,
 * 6 mV less than two units did at five
@@ -134,50 +101,6 @@ XBPS2 vt pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 XBPS3 vt pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 XBP von_p von_p vt VDD sg13_lv_pmos w=1.08u l=0.3u ng=1
 XCBP von_p VSS cap_cmim w=45u l=45u
-
-* von_p boost: every fall of gate_pr or gate_pd leaves its gate charge on von_p, about 0.31 I_ch
-* at levels of 1.5 delays, against the replica's 3/22 I_ch; a copy of XBP reads the replica's
-* current and XPBO sinks the excess from von_p
-XPSR psense von_p vt VDD sg13_lv_pmos w=1.08u l=0.3u ng=1
-XPSD1 psense psense psd1 VSS sg13_lv_nmos w=4u l=0.13u ng=8
-XPSD2 psd1 psense psd2 VSS sg13_lv_nmos w=4u l=0.13u ng=8
-XPSD3 psd2 psense psd3 VSS sg13_lv_nmos w=4u l=0.13u ng=8
-XPSD4 psd3 psense VSS VSS sg13_lv_nmos w=4u l=0.13u ng=8
-
-* the copy's current read 1.15 times against three units: the dead zone keeps the boost off at
-* rest where the copy's lower V_SD makes it read 0.88 of XBP (slow_cold, 20 uA)
-XPSM1 pboost psense psm1 VSS sg13_lv_nmos w=4.6u l=0.13u ng=8
-XPSM2 psm1 psense psm2 VSS sg13_lv_nmos w=4.6u l=0.13u ng=8
-XPSM3 psm2 psense psm3 VSS sg13_lv_nmos w=4.6u l=0.13u ng=8
-XPSM4 psm3 psense VSS VSS sg13_lv_nmos w=4.6u l=0.13u ng=8
-XPRF pboost pb VDD VDD sg13_lv_pmos w=6u l=10u ng=1
-
-* boost mirror 1:10 in eight 0.13 um segments: XPBO's leakage at zero V_GS holds von_p down with no
-* I_ch and lets the DAC's leakage onto the ramp, 4.5 nA more at fast_hot at 1:30 in four segments
-XPBD1 pboost pboost pbd1 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XPBD2 pbd1 pboost pbd2 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XPBD3 pbd2 pboost pbd3 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XPBD4 pbd3 pboost pbd4 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XPBD5 pbd4 pboost pbd5 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XPBD6 pbd5 pboost pbd6 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XPBD7 pbd6 pboost pbd7 VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XPBD8 pbd7 pboost VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-XPBO1 von_p pboost pbo1 VSS sg13_lv_nmos w=3u l=0.13u ng=6
-XPBO2 pbo1 pboost pbo2 VSS sg13_lv_nmos w=3u l=0.13u ng=6
-XPBO3 pbo2 pboost pbo3 VSS sg13_lv_nmos w=3u l=0.13u ng=6
-XPBO4 pbo3 pboost pbo4 VSS sg13_lv_nmos w=3u l=0.13u ng=6
-XPBO5 pbo4 pboost pbo5 VSS sg13_lv_nmos w=3u l=0.13u ng=6
-XPBO6 pbo5 pboost pbo6 VSS sg13_lv_nmos w=3u l=0.13u ng=6
-XPBO7 pbo6 pboost pbo7 VSS sg13_lv_nmos w=3u l=0.13u ng=6
-XPBO8 pbo7 pboost VSS VSS sg13_lv_nmos w=3u l=0.13u ng=6
-
-* the copy's current put back into vt
-XPCK1 pcomp psense pck1 VSS sg13_lv_nmos w=4u l=0.13u ng=8
-XPCK2 pck1 psense pck2 VSS sg13_lv_nmos w=4u l=0.13u ng=8
-XPCK3 pck2 psense pck3 VSS sg13_lv_nmos w=4u l=0.13u ng=8
-XPCK4 pck3 psense VSS VSS sg13_lv_nmos w=4u l=0.13u ng=8
-XPCD pcomp pcomp VDD VDD sg13_lv_pmos w=2u l=1u ng=1
-XPCM vt pcomp VDD VDD sg13_lv_pmos w=2u l=1u ng=1
 
 * sink for the charge replica, fed by three more PR units
 * 0.13 um segments, so it stays off at zero V_GS at fast_hot

@@ -278,6 +278,7 @@ These are unmet or not built, and each is listed in ``signoff/pending`` with its
 * Slopes: the rising ramp is 0.79 % slower than the falling one at slow_hot and 0.74 % at fast_hot against 0.3 %, and +0.07 % at typical. The stop time at 20 uA is 1.97 ns to 2.55 ns against 0.5 ns, and the charge moved at dn or pc over a traverse 0.55 fC to 0.81 fC against 0.1 fC. At slow_cold the edges bench, which gives these three rows, finds no operating point for its capacitance probe of dn and pc.
 * Jitter: 168.6 ps (typical), 166.1 ps (slow_hot) and 224.8 ps (fast_hot), within 250 ps, but no value at slow_cold, where the bench's DC sweep of the held ramp finds no operating point.
 * First edges: at typical and fast_hot the first delay from VSS is 2.10 and 2.29 delays (bound 3), from VDD 3.79 and 4.39 delays (bound 6.5), and the short-pulse error 1.55 % and 2.74 % (limit 3 %); at slow_cold the bench's transient stops with a time step too small at the supply of the testbench's load.
+* Continuous input: each switch of the steering pairs leaves gate charge on the on-levels von_p and von_n, more than their replicas restore at input levels of a few delays, so the on-levels walk over tens of microseconds. At the fast process, 1.2 V, 27 C and 1 uA with the trimmed code 2, 30 us of levels of three delays brought the rising and falling delays to 37.10 ns and 36.02 ns over the last 40 levels against 37.6 ns, with von_n from 0.504 V to 0.341 V and von_p from 0.314 V to 0.572 V (walk bench, ``make walk``, a single run on the extracted core of commit 4fdebf6). An on-level boost met rows walk_rise and walk_fall but was not kept (design notes, on-levels walking under a continuous input).
 * Divided mode at 100 nA and 10 MHz: the division is irregular at every corner.
 * Park: after a park of 32 delays at 1 uA the delays differ by 3.2 % at fast_hot against 1 %, and by 14.7 % after 16 delays at 100 nA against 3 %.
 * The design review's DC checks on copy ratio (6.2 % at fast_hot), trim steps (3.06 %), charge against discharge (0.39 %), the steering levels and saturation margins, the first comparator inverter's rest current (7.19 uA at fast_hot) and the early falling trip (27.7 mV at fast_hot).

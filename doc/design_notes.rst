@@ -303,16 +303,16 @@ Failures met under a continuous input
 On-levels walking under a continuous input
     Every whole-cell bench ran a few input periods of eight delays or more from an operating point, where von_n and von_p sit at their DC levels, so none saw the on-levels move. The walk benches (``benches/walk.py``) drive the whole cell at 1 uA, at the trim's 1.2 V and 27 C and with the code that the production trim picks, with three opening levels of seven delays and then 30 us of levels of 1.5 or three delays. On the extraction of the core as drawn at commit 4fdebf6, at the fast process (code 2, a single ``signoff sim`` run of the walk bench with levels of three delays and a largest step of 0.25 ns), von_n fell from 0.504 V to 0.341 V and von_p rose from 0.314 V to 0.572 V over the 30 us, and the rising and falling delays averaged 37.10 ns and 36.02 ns over the last 40 levels, against 37.6 ns to 42.4 ns.
 
-    Each fall of gate_pr or gate_pd to von_p leaves its gate charge there, and each rise of gate_nr or gate_nd to von_n takes charge out. A testbench of the switch stage alone (steer with ``ramp_bias`` and the divider, IN and cmp from sources, pc and dn fed by current sources, fast process at 27 C and 1 uA, von_n and von_p held by sources at their DC levels) measured 0.31 uA into von_p and 0.13 uA out of von_n at levels of 1.5 delays, 0.15 uA and 0.064 uA at three delays, and 0.46 uA into von_p at levels of one delay. The replicas hold von_p with 3/22 I_ch and von_n with 2/22 I_ch, about 136 nA and 91 nA, and the pumped current scales with I_ch like them, because the shortest level does. Three circuits were tried on that testbench before the one kept.
+    Each fall of gate_pr or gate_pd to von_p leaves its gate charge there, and each rise of gate_nr or gate_nd to von_n takes charge out. A testbench of the switch stage alone (steer with ``ramp_bias`` and the divider, IN and cmp from sources, pc and dn fed by current sources, fast process at 27 C and 1 uA, von_n and von_p held by sources at their DC levels) measured 0.31 uA into von_p and 0.13 uA out of von_n at levels of 1.5 delays, 0.15 uA and 0.064 uA at three delays, and 0.46 uA into von_p at levels of one delay. The replicas hold von_p with 3/22 I_ch and von_n with 2/22 I_ch, about 136 nA and 91 nA, and the pumped current scales with I_ch like them, because the shortest level does. Four circuits were tried, and none is kept: the cell is the one of commit 4fdebf6, and the walk rows stay unmet.
 
     1. XBP's drain on a high-impedance node of its own, read by an inverting stage and a mirror onto von_p, so that the loop gain holds von_p: the loop ran in a relaxation oscillation, with the node swinging from 0 V to 0.65 V and von_p about 80 mV below its DC level on average, because the node's pole lay below the crossover and the sink can only pull down.
     2. A copy of each replica read in a current-mode node against a reference, with the shortfall mirrored 1:30 onto the rail: stable, but the copy of XBN, with its drain on a PMOS diode, read 1.75 times XBN's current at the fast process and 27 C and 0.73 times at slow_cold and 20 uA, so with 2.6 units of reference the von_n boost stood on at rest at slow_cold and lifted vd by 31 mV and von_n by 56 mV.
     3. The same with the copy of XBP at a third of its size and its vt draw replaced by fixed PR units: von_p sat 51 mV low at rest at slow_cold and 20 uA, and vt 29 mV high where the copy's current fell short of the units.
 
-    The circuit kept has a long NMOS cascode on the von_n copy, which holds its drain near von_n, a dead zone on each side (the von_p copy read 1.15 times against three units, 1.4 units of reference against the von_n copy's two), boost mirrors of 1:10, and mirrors that return each copy's current to vt or take it out of vd. On the same testbench it gives these rest levels and changes at levels of 1.5 delays, against the circuit before:
+    4. The circuit that went furthest (commits 92d8ce4 and cc52515, drawn in 6611be5 and 4d90d8e) has a long NMOS cascode on the von_n copy, which holds its drain near von_n, a dead zone on each side (the von_p copy read 1.15 times against three units, 1.4 units of reference against the von_n copy's two), boost mirrors of 1:10, and mirrors that return each copy's current to vt or take it out of vd. On the same testbench it gave these rest levels and changes at levels of 1.5 delays, against the present circuit:
 
     ===================  =================  =============  ==============  ===============  ===============
-    condition            von_n rest (V)     von_n change   von_p rest (V)  von_p change     before (change)
+    condition            von_n rest (V)     von_n change   von_p rest (V)  von_p change     present change 
     ===================  =================  =============  ==============  ===============  ===============
     fast, 27 C, 1 uA     0.5112             -12 mV         0.2964          +22 mV           -103, +282 mV
     typical, 1 uA        0.5942             -8 mV          0.3216          +20 mV           -94, +249 mV
@@ -322,11 +322,11 @@ On-levels walking under a continuous input
     fast_hot, 100 nA     0.3116             -20 mV         0.5040          +23 mV           -148, +423 mV
     ===================  =================  =============  ==============  ===============  ===============
 
-    The figures are the change of the mean over the last 10 % of a 6 us run (1 us at 20 uA, 60 us at 100 nA); the circuit before, still walking at the end of each run, ran 0.2 us at the fast process and 20 uA. At the fast process, 27 C and 1 uA, levels of about one delay (42 ns) give -17 mV and +29 mV, and levels of three delays -6 mV and +15 mV. At fast_hot and 100 nA the rest level of von_p is 65 mV lower than before, because the pull-ups' leakage into von_p (about 14 nA) had left XBP with 2 nA of its 16 nA, and the boost now sinks that leakage. The testbench was a script outside the project and was not kept.
+    The figures are the change of the mean over the last 10 % of a 6 us run (1 us at 20 uA, 60 us at 100 nA); the present circuit, still walking at the end of each run, ran 0.2 us at the fast process and 20 uA. At the fast process, 27 C and 1 uA, levels of about one delay (42 ns) give -17 mV and +29 mV, and levels of three delays -6 mV and +15 mV. At fast_hot and 100 nA the rest level of von_p was 65 mV lower than in the present circuit, because the pull-ups' leakage into von_p (about 14 nA) leaves XBP with 2 nA of its 16 nA, and the boost sank that leakage. The testbench was a script outside the project and was not kept.
 
-    With boost mirrors of 1:30 (XPBO four segments of 9 um, XNBO 4.5 um by 4 um) the changes were smaller (+14 mV and -6 mV at the fast process, 27 C and 1 uA, +50 mV and -3 mV at fast_hot and 20 uA), but the dc bench at fast_hot on the schematic gave a ramp current of 10.95 nA with no I_ch against 5 nA (row zero_input), where the circuit before gave 3.57 nA. With no I_ch the replicas starve, von_p floats up on the pull-ups' leakage and XPR leaves the DAC's leakage at pc; the boost mirrors' own leakage at zero V_GS held the on-levels instead. Runs with either mirror made minimal put 4.5 nA of that on XPBO and 2.6 nA on XNBO. At 1:10, with XPBO in eight segments and XNBO 8 um long, the bench gave 4.63 nA at fast_hot and 3.92 nA at slow_hot, and the copy ratio at slow_hot stayed at 1.81 % against 2 %. These dc runs were single ``signoff sim`` runs on the schematic, not kept.
+    With boost mirrors of 1:30 (XPBO four segments of 9 um, XNBO 4.5 um by 4 um) the changes were smaller (+14 mV and -6 mV at the fast process, 27 C and 1 uA, +50 mV and -3 mV at fast_hot and 20 uA), but the dc bench at fast_hot on the schematic gave a ramp current of 10.95 nA with no I_ch against 5 nA (row zero_input), where the present circuit gives 3.57 nA. With no I_ch the replicas starve, von_p floats up on the pull-ups' leakage and XPR leaves the DAC's leakage at pc; the boost mirrors' own leakage at zero V_GS held the on-levels instead, which the 1:10 mirrors avoided. Runs with either mirror made minimal put 4.5 nA of that on XPBO and 2.6 nA on XNBO. At 1:10, with XPBO in eight segments and XNBO 8 um long, the bench gave 4.63 nA at fast_hot and 3.92 nA at slow_hot, and the copy ratio at slow_hot stayed at 1.81 % against 2 %. These dc runs were single ``signoff sim`` runs on the schematic, not kept.
 
-    A reviewer who had no part in the change read the circuit with 1:30 mirrors (commit 92d8ce4) on a testbench of the switch stage of its own, on the schematic, and found five faults that are not fixed yet and are listed in the pending list:
+    A reviewer who had no part in the change read the circuit with 1:30 mirrors (commit 92d8ce4) on a testbench of the switch stage of its own, on the schematic, and found five faults:
 
     1. The boost holds the copy of XBP at 1/1.15 of three units, so XBP carries about 13 % less under a continuous input and the shortfall of the PR units feeding vt lands on vt. At fast_hot and 20 uA with levels of two delays, vt rose 33.5 mV and vh - vl 5.6 % (7.7 % at levels of one delay), so the delay at 20 uA grows with the input rate.
     2. The dead zones are thinner than the copies' mismatch. The copy of XBN and XBN are each 0.5 um by 0.13 um, so their pair has a sigma of 21.6 mV, and a copy reading 3 sigma low turned the von_n boost on at rest: at slow_cold and 20 uA von_n rose 130 mV and vh 63 mV. The copy of XBN already read below the threshold at slow_cold and 20 uA with no mismatch (0.672 against 0.70).
@@ -334,7 +334,9 @@ On-levels walking under a continuous input
     4. Both loops ring with a damping ratio of about 0.15 after a step of the pumped current (von_n at 20 uA, both on-levels at slow_cold and 100 nA to 1 uA). No sustained oscillation was seen.
     5. At fast_hot the boost is not fully off at rest: with psense at 0.105 V at 100 nA, pboost cannot fall below 47 mV, and at 20 uA the return mirror of the von_p copy (drain at 0.83 V against 0.36 V for its diode) puts more into vt than the copy takes.
 
-    The reviewer's runs used the 1:30 mirrors. The 1:10 mirrors lower the loop gain behind fault 4 and the leakage behind fault 5, but the circuit with them was not reread. The fixes named are copies that are large, matched and drawn as several instances with a dead zone set by a mirror ratio, or regulation on the replicas' own currents, and a small standing bias in the boost diodes.
+    The reviewer's runs used the 1:30 mirrors, and the circuit with 1:10 mirrors was not reread. The fixes the reviewer named are copies that are large, matched and drawn as several instances with a dead zone set by a mirror ratio, or regulation on the replicas' own currents, and a small standing bias in the boost diodes.
+
+    On the extraction of that circuit's drawing, ``make walk`` met the rows walk_rise and walk_fall at the fast process (code 2): at levels of three delays the rising and falling delays averaged 38.21 ns and 37.78 ns over the last 40 levels, with von_n moving from 0.505 V to 0.501 V and von_p from 0.306 V to 0.313 V over the 30 us. Its run at levels of 1.5 delays had not finished when the change was taken out. The sign-off run of ``.ci/run`` on commit 8d51925, in a clean clone and sharing the machine with that ``make walk``, failed: the function bench had not finished after 30 minutes at any corner, the sweep at slow_cold stopped at 48 ps of its 2 uA point with a time step too small at the trim pin's source, and the jitter bench at slow_hot found both steering devices off at its hold point (0.19 pA and 1.5 pA against 0.62 nA). Those three failures were not analysed, and with the reviewer's faults open the change was taken back out, so that the present circuit keeps every row it meets. The rows that ran moved little: the rise-to-fall error's mean and 3 sigma reached 6.42 % against 7.99 %, the supply current at 20 uA was 126.9 uA against 114.8 uA, and zero_input at fast_hot 4.68 nA against 3.60 nA.
 
 Records outside CI
 ------------------

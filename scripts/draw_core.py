@@ -678,19 +678,6 @@ def stage(cell, taps, y, devices, tracks, vias):
         drop(cell, taps, net, x, levels[net])
 
 
-def stack_rows(cell, x, y, rows, w, ng):
-    # NMOS rows of ng fingers w wide, 0.21 um apart, so the gates run on through the rows; the strips are
-    # joined on Metal1 and their centres returned with the top edge
-    pitch = w + 0.21
-    for row in range(rows):
-        place(cell, "nmos", x, y + pitch * row, w=f"{w * ng:.3f}u", l="0.13u", ng=ng)
-    top = y + pitch * (rows - 1) + w
-    strips = [x + 0.15 + 0.51 * k for k in range(ng + 1)]
-    for strip in strips:
-        rect(cell, "Metal1", strip - 0.08, y, strip + 0.08, top)
-    return strips, top
-
-
 def steer():
     cell = layout.create_cell("steer")
     width, height = 94.8, 36.0
@@ -724,15 +711,14 @@ def steer():
     via(cell, 1.3, 5.28, 1.7, 5.68)
     well(cell, 1.76, 1.56, 89.84, 5.51, [(2.0, 1.8, 89.6, 2.8)])
 
-    # replicas: XBN from von_n to vd, XBP from vt to von_p in its own tied well; each shares its gate and
-    # source strip with its copy, XNSR on nsource and XPSR on psense
-    place(cell, "nmos", 47.0, 8.0, w="1u", l="0.13u", ng=2)
-    gate_bar(cell, 47.07, 48.0, 8.5)
+    # replicas: XBN from von_n to vd, XBP from vt to von_p in its own tied well
+    place(cell, "nmos", 47.0, 8.0, w="0.5u", l="0.13u", ng=1)
+    gate_bar(cell, 47.07, 47.64, 8.5)
     rect(cell, "Metal1", 47.07, 8.5, 47.23, 8.86)
-    place(cell, "pmos", 51.32, 8.0, w="2.16u", l="0.3u", ng=2)
-    gate_bar(cell, 51.66, 52.91, 9.08)
+    place(cell, "pmos", 52.0, 8.0, w="1.08u", l="0.3u", ng=1)
+    gate_bar(cell, 52.34, 52.91, 9.08)
     rect(cell, "Metal1", 52.75, 9.08, 52.91, 9.44)
-    well(cell, 51.01, 7.69, 54.74, 9.39, [(53.5, 8.0, 54.5, 9.08)])
+    well(cell, 51.69, 7.69, 54.74, 9.39, [(53.5, 8.0, 54.5, 9.08)])
     via(cell, 53.7, 8.2, 54.3, 8.8)
     rect(cell, "Metal2", 53.85, 2.0, 54.15, 8.8)
     via(cell, 53.7, 2.0, 54.3, 2.6)
@@ -740,8 +726,7 @@ def steer():
         via(cell, x - 0.105, y - 0.3, x + 0.105, y + 0.3)
         drop(cell, taps, net, x, y)
     via(cell, 47.555, 8.05, 47.765, 8.45)
-    rect(cell, "Metal2", 47.56, 0.2, 47.93, 7.3)
-    rect(cell, "Metal2", 47.56, 7.3, 47.76, 8.45)
+    rect(cell, "Metal2", 47.56, 0.2, 47.93, 8.45)
 
     # replica sinks, each stack folded into two rows whose strips meet across the gap
     # strips run sg or von_p, then the three inner nodes and VSS
@@ -796,154 +781,6 @@ def steer():
     rect(cell, "Metal4", 73.585, 7.0, 73.795, 9.25)
     rect(cell, "Metal4", 47.56, 7.0, 73.795, 7.3)
     via(cell, 47.56, 6.9, 47.93, 7.3, "Metal2", "Metal4")
-
-    # boosts: NMOS row above the buses with its gate bars below, a VSS tie row over it, then the PMOS row
-    # in one well, gate bars below and well ties above
-    yb, ys, yw = 13.3, 21.6, 23.0
-
-    # nsource from the XNSR strip to XNSC's source, XNSC's gate on von_n
-    via(cell, 48.065, 8.05, 48.275, 8.45)
-    rect(cell, "Metal2", 48.07, 8.05, 48.27, 13.9)
-    via(cell, 48.02, 13.6, 48.32, 13.9)
-    rect(cell, "Metal1", 48.02, 13.6, 50.73, 13.9)
-    place(cell, "nmos", 50.5, yb, w="8u", l="4u", ng=1)
-    gate_bar(cell, 50.84, 54.84, yb, below=True)
-    via(cell, 52.64, yb - 0.5, 53.04, yb - 0.1)
-    drop(cell, taps, "von_n", 52.84, yb - 0.3)
-
-    # psense: XPSD and XPCK in eight rows about a shared VSS strip, XPSM beside them on one gate bar
-    psd, psd_top = stack_rows(cell, 55.9, yb, 8, 0.5, 8)
-    psm, psm_top = stack_rows(cell, 60.78, yb, 8, 0.575, 4)
-    gate_bar(cell, 56.0, 62.82, yb, below=True)
-    rect(cell, "Metal1", psd[0] - 0.08, yb - 0.2, psd[0] + 0.08, yb)
-    via(cell, 51.365, 8.24, 51.575, 8.84)
-    rect(cell, "Metal2", 51.37, 8.24, 51.57, 12.4)
-    via(cell, 51.32, 12.1, 51.62, 12.4)
-    rect(cell, "Metal1", 51.32, 12.1, 56.17, 12.4)
-    rect(cell, "Metal1", 55.93, 12.1, 56.17, yb - 0.2)
-
-    # XPBO in six rows of eight fingers, one finger a segment, from von_p on the left strip to VSS on the right
-    # XPBD is a seventh row of 0.3 um fingers on the same gates, sharing only the VSS strip with XPBO
-    pbo, pbo_top = stack_rows(cell, 64.2, yb, 6, 0.5, 8)
-    ybd = pbo_top + 0.21
-    place(cell, "nmos", 64.2, ybd, w="2.4u", l="0.13u", ng=8)
-    gate_bar(cell, 63.3, 68.5, yb, below=True)
-    for strip in pbo[1:8]:
-        rect(cell, "Metal1", strip - 0.08, ybd, strip + 0.08, ybd + 0.6)
-    via(cell, 63.3, yb - 0.5, 63.7, yb - 0.1)
-    via(cell, pbo[0] - 0.105, yb + 0.05, pbo[0] + 0.105, yb + 0.45)
-    rect(cell, "Metal2", 64.05, STEER_BUSES["von_p"], pbo[0] + 0.105, yb + 0.45)
-
-    # pboost from XPSM's drain strip and the bar up to XPRF
-    via(cell, psm[4] - 0.105, psm_top - 0.47, psm[4] + 0.105, psm_top - 0.07)
-    rect(cell, "Metal2", psm[4] - 0.105, psm_top - 0.42, 63.6, psm_top - 0.12)
-    rect(cell, "Metal2", 63.4, yb - 0.5, 63.6, 20.3)
-    rect(cell, "Metal2", 63.4, 20.0, 66.955, 20.3)
-    rect(cell, "Metal2", 66.745, 20.0, 66.955, yw + 0.9)
-    via(cell, 66.745, yw + 0.1, 66.955, yw + 0.9)
-    rect(cell, "Metal1", pbo[0] - 0.08, ybd, pbo[0] + 0.08, 20.3)
-    via(cell, pbo[0] - 0.105, 19.9, pbo[0] + 0.105, 20.3)
-
-    # XNRD and XNRK on one active, vd at its left end rising on Metal5 to the vd line
-    place(cell, "nmos", 73.54, yb, w="5.36u", l="0.13u", ng=8)
-    nrd = [73.69 + 0.51 * k for k in range(9)]
-    gate_bar(cell, 73.85, 77.85, yb, below=True)
-    rect(cell, "Metal1", nrd[8] - 0.08, yb - 0.2, nrd[8] + 0.08, yb)
-    via(cell, 73.585, yb + 0.05, 73.795, yb + 0.8, "Metal1", "Metal5")
-    rect(cell, "Metal5", 73.585, 8.85, 73.795, yb + 0.8)
-    via(cell, 73.585, 8.85, 73.795, 9.25, "Metal4", "Metal5")
-
-    # XNRF on sg from its bus
-    place(cell, "nmos", 79.0, yb, w="1.88u", l="0.13u", ng=4)
-    nrf = [79.15 + 0.51 * k for k in range(5)]
-    gate_bar(cell, 78.2, 81.1, yb, below=True)
-    for strip in nrf[1:4]:
-        rect(cell, "Metal1", strip - 0.08, yb + 0.47, strip + 0.08, yb + 0.6)
-    via(cell, 78.21, yb - 0.5, 78.61, yb - 0.1)
-    drop(cell, taps, "sg", 78.41, yb - 0.3)
-
-    # VSS tie row, joined to the ring
-    place(cell, "ptap1", 55.6, ys, w="37.9u", l="0.5u")
-    rect(cell, "Metal1", 55.6, ys, 93.8, ys + 0.5)
-    rect(cell, "pSD", 93.4, ys - 0.03, 93.85, ys + 0.53)
-    for strip, bottom in ((psd[4], psd_top), (psm[0], psm_top), (pbo[8], pbo_top), (nrd[4], yb + 0.67),
-                          (nrf[4], yb + 0.47)):
-        rect(cell, "Metal1", strip - 0.08, bottom, strip + 0.08, ys)
-
-    # PMOS row: XNSD, XNSM and XNRE on one active with nsense at both ends, XPCD and XPCM likewise on pcomp
-    place(cell, "pmos", 51.2, yw, w="6u", l="1u", ng=6)
-    nsd = [51.35 + 1.38 * k for k in range(7)]
-    gate_bar(cell, 51.27, 59.71, yw, below=True)
-    place(cell, "pmos", 60.3, yw, w="4u", l="1u", ng=4)
-    pcd = [60.45 + 1.38 * k for k in range(5)]
-    gate_bar(cell, 59.98, 66.05, yw, below=True)
-    for strip in (nsd[0], nsd[6], pcd[0], pcd[4]):
-        rect(cell, "Metal1", strip - 0.08, yw - 0.2, strip + 0.08, yw)
-    for strip in (nsd[1], nsd[3], nsd[5], pcd[1], pcd[3]):
-        rect(cell, "Metal1", strip - 0.08, yw + 1.0, strip + 0.08, yw + 1.4)
-
-    # nsense from XNSC's drain, pcomp from XPCK's
-    via(cell, 54.925, 20.8, 55.135, 21.2)
-    rect(cell, "Metal2", 54.93, 20.8, 55.13, yw - 0.1)
-    via(cell, 54.88, yw - 0.5, 55.18, yw - 0.1)
-    via(cell, psd[8] - 0.105, psd_top - 0.45, psd[8] + 0.105, psd_top - 0.05)
-    rect(cell, "Metal2", psd[8] - 0.1, psd_top - 0.45, psd[8] + 0.1, yw - 0.1)
-    via(cell, 59.98, yw - 0.5, 60.28, yw - 0.1)
-    rect(cell, "Metal1", 60.2, yw - 0.5, pcd[0] + 0.08, yw)
-
-    # XPRF on pb, which rises from the PR units' gate bar
-    place(cell, "pmos", 66.7, yw, w="6u", l=f"{UNIT_L}u", ng=1)
-    gate_bar(cell, 67.04, 77.04, yw, below=True)
-    via(cell, 69.95, 5.28, 70.25, 5.68)
-    rect(cell, "Metal2", 70.0, 5.28, 70.2, yw - 0.1)
-    via(cell, 69.95, yw - 0.5, 70.25, yw - 0.1)
-
-    # boost mirror XNBD over XNBO on one gate, VDD on the left strips
-    # XNBD's drain meets the gate through a second bar above it, clear of XNBO's drain strip
-    xn, ynd = 77.9, yw + 1.71
-    place(cell, "pmos", xn, yw, w="1.5u", l="8u", ng=1)
-    place(cell, "pmos", xn - 0.03, ynd, w="0.15u", l="8u", ng=1)
-    gate_bar(cell, xn + 0.34, xn + 8.34, yw, below=True)
-    gate_bar(cell, xn + 4.0, xn + 8.34, ynd + 0.3)
-    rect(cell, "Metal1", xn + 8.2, ynd + 0.5, xn + 8.64, ynd + 0.66)
-    rect(cell, "Metal1", xn + 8.48, ynd + 0.2, xn + 8.64, ynd + 0.66)
-    rect(cell, "Metal1", xn + 0.04, yw + 1.5, xn + 0.23, ynd + 0.02)
-    via(cell, xn + 8.425, yw + 0.1, xn + 8.635, yw + 0.9)
-    drop(cell, taps, "von_n", xn + 8.53, yw + 0.5)
-
-    # nboost from XNSM and XNRF on Metal5, nreturn from XNRE down to XNRD on Metal3
-    via(cell, nrf[0] - 0.105, yb + 0.03, nrf[0] + 0.105, yb + 0.43)
-    rect(cell, "Metal2", nrf[0] - 0.1, yb + 0.03, nrf[0] + 0.1, yw + 0.75)
-    via(cell, 79.0, yw - 0.5, 79.3, yw - 0.1)
-    via(cell, 79.0, yw + 0.2, 79.3, yw + 0.75, "Metal2", "Metal5")
-    via(cell, nsd[2] - 0.105, yw + 0.1, nsd[2] + 0.105, yw + 0.9, "Metal1", "Metal5")
-    rect(cell, "Metal5", nsd[2] - 0.105, yw + 0.35, 79.3, yw + 0.65)
-    via(cell, nsd[4] - 0.105, yw + 0.1, nsd[4] + 0.105, yw + 0.9, "Metal1", "Metal3")
-    rect(cell, "Metal3", nsd[4] - 0.105, 20.5, nsd[4] + 0.105, yw + 0.9)
-    rect(cell, "Metal3", nsd[4] - 0.105, 20.5, nrd[8] + 0.15, 20.8)
-    via(cell, nrd[8] - 0.15, 20.5, nrd[8] + 0.15, 20.8, "Metal2", "Metal3")
-    rect(cell, "Metal2", nrd[8] - 0.1, yb + 0.1, nrd[8] + 0.1, 20.8)
-    via(cell, nrd[8] - 0.105, yb + 0.1, nrd[8] + 0.105, yb + 0.6)
-
-    # vt from its bus to XPCM on Metal4
-    drop(cell, taps, "vt", 49.7, 22.35)
-    via(cell, 49.55, 21.85, 49.85, 22.35, "Metal2", "Metal4")
-    rect(cell, "Metal4", 49.55, 22.0, pcd[2] + 0.105, 22.3)
-    rect(cell, "Metal4", pcd[2] - 0.105, 22.0, pcd[2] + 0.105, yw + 0.9)
-    via(cell, pcd[2] - 0.105, yw + 0.1, pcd[2] + 0.105, yw + 0.9, "Metal1", "Metal4")
-
-    # well and its ties, joined to the logic row's tie
-    ties = [(51.6, 24.4, 65.9, 25.4), (66.7, 29.4, 87.8, 30.4)]
-    well(cell, 50.4, 22.4, 88.2, 30.64, ties)
-    # pSD across the gaps between the PMOS, which are narrower than the 0.31 um pSD space
-    for x1, x2, y1, y2 in ((59.78, 60.3, -0.3, 1.3), (66.12, 66.7, -0.3, 1.3), (77.38, 77.9, -0.3, 2.235)):
-        rect(cell, "pSD", x1, yw + y1, x2, yw + y2)
-    rect(cell, "Metal1", 49.3, 22.6, 50.3, 25.4)
-    rect(cell, "Metal1", 49.3, 24.4, 51.6, 25.4)
-    rect(cell, "Metal1", 65.4, 24.4, 65.9, 30.4)
-    rect(cell, "Metal1", 65.4, 29.4, 66.7, 30.4)
-    for x1, y1, y2 in ((77.15, yw + 6.0, 29.4), (77.94, ynd + 0.28, 29.4)):
-        rect(cell, "Metal1", x1, y1, x1 + 0.16, y2)
 
     # steering pairs on the left, ramp strips joined between them, with the dump followers beside
     xl, yn, yp = 2.0, 9.0, 21.62
