@@ -303,7 +303,7 @@ Failures met under a continuous input
 On-levels walking under a continuous input
     Every whole-cell bench ran a few input periods of eight delays or more from an operating point, where von_n and von_p sit at their DC levels, so none saw the on-levels move. The walk benches (``benches/walk.py``) drive the whole cell at 1 uA, at the trim's 1.2 V and 27 C and with the code that the production trim picks, with three opening levels of seven delays and then 30 us of levels of 1.5 or three delays. On the extraction of the core as drawn at commit 4fdebf6, at the fast process (code 2, a single ``signoff sim`` run of the walk bench with levels of three delays and a largest step of 0.25 ns), von_n fell from 0.504 V to 0.341 V and von_p rose from 0.314 V to 0.572 V over the 30 us, and the rising and falling delays averaged 37.10 ns and 36.02 ns over the last 40 levels, against 37.6 ns to 42.4 ns.
 
-    Each fall of gate_pr or gate_pd to von_p leaves its gate charge there, and each rise of gate_nr or gate_nd to von_n takes charge out. A testbench of the switch stage alone (steer with ``ramp_bias`` and the divider, IN and cmp from sources, pc and dn fed by current sources, fast process at 27 C and 1 uA, von_n and von_p held by sources at their DC levels) measured 0.31 uA into von_p and 0.13 uA out of von_n at levels of 1.5 delays, 0.15 uA and 0.064 uA at three delays, and 0.46 uA into von_p at levels of one delay. The replicas hold von_p with 3/22 I_ch and von_n with 2/22 I_ch, about 136 nA and 91 nA, and the pumped current scales with I_ch like them, because the shortest level does. Four circuits were tried, and none is kept: the cell is the one of commit 4fdebf6, and the walk rows stay unmet.
+    Each fall of gate_pr or gate_pd to von_p leaves its gate charge there, and each rise of gate_nr or gate_nd to von_n takes charge out. A testbench of the switch stage alone on the schematic (steer with ``ramp_bias`` and the divider, IN and cmp from sources, pc and dn fed by current sources, fast process at 27 C and 1 uA, von_n and von_p held by sources at their DC levels) measured 0.31 uA into von_p and 0.13 uA out of von_n at levels of 1.5 delays, 0.15 uA and 0.064 uA at three delays, and 0.46 uA into von_p at levels of one delay. The replicas hold von_p with 3/22 I_ch and von_n with 2/22 I_ch, about 136 nA and 91 nA, and the pumped current scales with I_ch like them, because the shortest level does. Four circuits were tried, and none is kept: the cell is the one of commit 4fdebf6, and the walk rows stay unmet.
 
     1. XBP's drain on a high-impedance node of its own, read by an inverting stage and a mirror onto von_p, so that the loop gain holds von_p: the loop ran in a relaxation oscillation, with the node swinging from 0 V to 0.65 V and von_p about 80 mV below its DC level on average, because the node's pole lay below the crossover and the sink can only pull down.
     2. A copy of each replica read in a current-mode node against a reference, with the shortfall mirrored 1:30 onto the rail: stable, but the copy of XBN, with its drain on a PMOS diode, read 1.75 times XBN's current at the fast process and 27 C and 0.73 times at slow_cold and 20 uA, so with 2.6 units of reference the von_n boost stood on at rest at slow_cold and lifted vd by 31 mV and von_n by 56 mV.
@@ -336,7 +336,7 @@ On-levels walking under a continuous input
 
     The reviewer's runs used the 1:30 mirrors, and the circuit with 1:10 mirrors was not reread. The fixes the reviewer named are copies that are large, matched and drawn as several instances with a dead zone set by a mirror ratio, or regulation on the replicas' own currents, and a small standing bias in the boost diodes.
 
-    On the extraction of that circuit's drawing, ``make walk`` met the rows walk_rise and walk_fall at the fast process (code 2): at levels of three delays the rising and falling delays averaged 38.21 ns and 37.78 ns over the last 40 levels, with von_n moving from 0.505 V to 0.501 V and von_p from 0.306 V to 0.313 V over the 30 us. Its run at levels of 1.5 delays had not finished when the change was taken out. The sign-off run of ``.ci/run`` on commit 8d51925, in a clean clone and sharing the machine with that ``make walk``, failed: the function bench had not finished after 30 minutes at any corner, the sweep at slow_cold stopped at 48 ps of its 2 uA point with a time step too small at the trim pin's source, and the jitter bench at slow_hot found both steering devices off at its hold point (0.19 pA and 1.5 pA against 0.62 nA). Those three failures were not analysed, and with the reviewer's faults open the change was taken back out, so that the present circuit keeps every row it meets. The rows that ran moved little: the rise-to-fall error's mean and 3 sigma reached 6.42 % against 7.99 %, the supply current at 20 uA was 126.9 uA against 114.8 uA, and zero_input at fast_hot 4.68 nA against 3.60 nA.
+    On the extraction of that circuit's drawing, ``make walk`` met the rows walk_rise and walk_fall at the fast process (code 2): at levels of three delays the rising and falling delays averaged 38.21 ns and 37.78 ns over the last 40 levels, with von_n moving from 0.505 V to 0.501 V and von_p from 0.306 V to 0.313 V over the 30 us. Its run at levels of 1.5 delays had not finished when the change was taken out. The sign-off run of ``.ci/run`` on commit 8d51925, in a clean clone and sharing the machine with that ``make walk``, failed: the function bench had not finished after 30 minutes at any corner, the sweep at slow_cold stopped at 48 ps of its 2 uA point with a time step too small at the trim pin's source, and the jitter bench at slow_hot found both steering devices off at its hold point (0.19 pA and 1.5 pA against 0.62 nA). Those three failures were not analysed, and with the reviewer's faults open the change was taken back out, so that the present circuit keeps every row it meets. The rows that ran in that run (extracted core) moved little: the rise-to-fall error's mean and 3 sigma reached 6.42 % against 7.99 %, the supply current at 20 uA was 126.9 uA against 114.8 uA, and zero_input at fast_hot 4.68 nA against 3.60 nA.
 
 Records outside CI
 ------------------
