@@ -75,13 +75,32 @@ XDF VDD vh dumpn VSS sg13_lv_nmos w=20u l=0.5u ng=1
 XPF VSS VSS dumpp VDD sg13_lv_pmos w=20u l=0.5u ng=1
 
 * on-levels: replicas of XNR and XPR at their density, with their sources on the divider
-* taps vd and vt, so dn sits at vd and pc at vt
-* the discharge replica needs two PR units against the drivers' leakage on von_n at fast_hot,
-* and its current into vd lifts every tap; the charge replica is sunk to VSS through its own mirror
-XBNS1 von_n pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
-XBNS2 von_n pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
-XBN von_n von_n vd VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* taps vd and vt, so dn sits at vd and pc at vt; each replica's drain is read, and a shunt on
+* its rail takes the steering gates' charge, about 0.31 I_ch into von_p and 0.13 I_ch out of
+* von_n at levels of 1.5 delays, so the replica's own current stays within an eighth of it
+
+* discharge side: XBN's current, 2 units, into vd; the rest of the string lifts every tap
+XBN nbc von_n vd VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCBN von_n VDD cap_cmim w=45u l=45u
+* cascode from vt, so XBN works 0.2 V to 0.3 V above vd, as XNR does above dn
+XNC nbd vt nbc VSS sg13_lv_nmos w=8u l=1u ng=4
+* XBN's current read by a PMOS diode and copied twice into nq, against 5 units out of it
+XNDD nbd nbd VDD VDD sg13_lv_pmos w=4u l=1u ng=2
+XNDM nq nbd VDD VDD sg13_lv_pmos w=8u l=1u ng=4
+XNSK1 nq sg nsk1 VSS sg13_lv_nmos w=1.68u l=0.13u ng=3
+XNSK2 nsk1 sg nsk2 VSS sg13_lv_nmos w=1.68u l=0.13u ng=3
+XNSK3 nsk2 sg nsk3 VSS sg13_lv_nmos w=1.68u l=0.13u ng=3
+XNSK4 nsk3 sg VSS VSS sg13_lv_nmos w=1.68u l=0.13u ng=3
+* the unit left over, 4 times on the rail: a fall of XBN's current lifts the shunt's
+* 1.3 squares: lv PMOS leak about 1 nA a square at fast_hot, and with no I_ch 8 squares held
+* von_n at 0.27 V, so the ramp current rose from 3.6 nA to 8.2 nA
+XNGD nq nq VDD VDD sg13_lv_pmos w=0.5u l=1.5u ng=1
+XNSH von_n nq VDD VDD sg13_lv_pmos w=2u l=1.5u ng=1
+* the shunt's 4 units at rest taken out of von_n
+XNDK1 von_n sg ndk1 VSS sg13_lv_nmos w=1.34u l=0.13u ng=2
+XNDK2 ndk1 sg ndk2 VSS sg13_lv_nmos w=1.34u l=0.13u ng=2
+XNDK3 ndk2 sg ndk3 VSS sg13_lv_nmos w=1.34u l=0.13u ng=2
+XNDK4 ndk3 sg VSS VSS sg13_lv_nmos w=1.34u l=0.13u ng=2
 
 * return of one unit from vd
 * with vd eight R_1 units above VSS, the one unit left lifts vl and vh by 23 mV at 20 uA,
@@ -96,14 +115,47 @@ XVK2 vk1 von_v vk2 VSS sg13_lv_nmos w=1u l=0.13u ng=2
 XVK3 vk2 von_v vk3 VSS sg13_lv_nmos w=1u l=0.13u ng=2
 XVK4 vk3 von_v VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2
 
+* charge side: XBP's 3 units out of vt, fed by three PR units
 XBPS1 vt pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 XBPS2 vt pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 XBPS3 vt pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
-XBP von_p von_p vt VDD sg13_lv_pmos w=1.08u l=0.3u ng=1
+XBP prd von_p vt VDD sg13_lv_pmos w=1.08u l=0.3u ng=1
 XCBP von_p VSS cap_cmim w=45u l=45u
+* XBP's current read by a stack diode at 0.3 V to 0.4 V, so XBP works as far below vt as XPR
+* below pc, and copied twice out of pg against 7 PR units
+XRD1 prd prd rd1 VSS sg13_lv_nmos w=2u l=0.13u ng=4
+XRD2 rd1 prd rd2 VSS sg13_lv_nmos w=2u l=0.13u ng=4
+XRD3 rd2 prd rd3 VSS sg13_lv_nmos w=2u l=0.13u ng=4
+XRD4 rd3 prd VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4
+XRM1 pg prd rm1 VSS sg13_lv_nmos w=4u l=0.13u ng=8
+XRM2 rm1 prd rm2 VSS sg13_lv_nmos w=4u l=0.13u ng=8
+XRM3 rm2 prd rm3 VSS sg13_lv_nmos w=4u l=0.13u ng=8
+XRM4 rm3 prd VSS VSS sg13_lv_nmos w=4u l=0.13u ng=8
+XPGS1 pg pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
+XPGS2 pg pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
+XPGS3 pg pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
+XPGS4 pg pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
+XPGS5 pg pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
+XPGS6 pg pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
+XPGS7 pg pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
+* the unit left over, 4 times on the rail: a fall of XBP's current lifts the shunt's
+* 0.13 um segments, so the shunt is off at zero V_GS at fast_hot
+XPGD1 pg pg pgd1 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPGD2 pgd1 pg pgd2 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPGD3 pgd2 pg pgd3 VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPGD4 pgd3 pg VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+XPSH1 von_p pg psh1 VSS sg13_lv_nmos w=2u l=0.13u ng=4
+XPSH2 psh1 pg psh2 VSS sg13_lv_nmos w=2u l=0.13u ng=4
+XPSH3 psh2 pg psh3 VSS sg13_lv_nmos w=2u l=0.13u ng=4
+XPSH4 psh3 pg VSS VSS sg13_lv_nmos w=2u l=0.13u ng=4
+* the shunt's 4 units at rest put into von_p
+XPUS1 von_p pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
+XPUS2 von_p pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
+XPUS3 von_p pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
+XPUS4 von_p pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 
-* sink for the charge replica, fed by three more PR units
-* 0.13 um segments, so it stays off at zero V_GS at fast_hot
+* reference for the discharge side's sinks, fed by three PR units
+* 0.13 um segments, so the sinks stay off at zero V_GS at fast_hot
 XSUS1 sg pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 XSUS2 sg pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 XSUS3 sg pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
@@ -111,9 +163,5 @@ XSD1 sg sg sd1 VSS sg13_lv_nmos w=1u l=0.13u ng=2
 XSD2 sd1 sg sd2 VSS sg13_lv_nmos w=1u l=0.13u ng=2
 XSD3 sd2 sg sd3 VSS sg13_lv_nmos w=1u l=0.13u ng=2
 XSD4 sd3 sg VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2
-XSK1 von_p sg sk1 VSS sg13_lv_nmos w=1u l=0.13u ng=2
-XSK2 sk1 sg sk2 VSS sg13_lv_nmos w=1u l=0.13u ng=2
-XSK3 sk2 sg sk3 VSS sg13_lv_nmos w=1u l=0.13u ng=2
-XSK4 sk3 sg VSS VSS sg13_lv_nmos w=1u l=0.13u ng=2
 
 .ends steer
