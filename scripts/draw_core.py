@@ -678,6 +678,164 @@ def stage(cell, taps, y, devices, tracks, vias):
         drop(cell, taps, net, x, levels[net])
 
 
+def column(cell, x, y, groups, joined=(4,)):
+    # rows of four 0.13 um fingers in series, gates continuous up the column; groups are (finger width,
+    # rows) from the bottom, and only the strips in joined run on from one group into the next
+    rows, cursor = [], y
+    for group, (width, count) in enumerate(groups):
+        for _ in range(count):
+            place(cell, "nmos", x, cursor, w=f"{4 * width:.2f}u", l="0.13u", ng=4)
+            rows.append((cursor, cursor + width, group))
+            cursor += width + 0.21
+    for (_, top, group), (bottom, _, following) in zip(rows, rows[1:]):
+        for index in range(5):
+            if group == following or index in joined:
+                strip = x + 0.15 + 0.51 * index
+                rect(cell, "Metal1", strip - 0.08, top, strip + 0.08, bottom)
+    return rows[-1][1]
+
+
+SHUNT_ROWS = [23.12, 27.56, 32.0]
+
+
+def shunts(cell, taps):
+    # PR units of the shunts, three rows of three in the north-east corner
+    columns = [56.6 + 10.98 * k for k in range(3)]
+    for yu in SHUNT_ROWS:
+        place(cell, "ntap1", columns[0], yu - 1.4, w="33.8u", l="1u")
+        rect(cell, "Metal1", columns[0], yu - 1.4, 90.4, yu - 0.4)
+        for ux in columns:
+            place(cell, "pmos", ux, yu, w=f"{UNIT_W}u", l=f"{UNIT_L}u", ng=1)
+            gate_bar(cell, ux + 0.34, ux + UNIT_L + 0.34, yu + UNIT_W)
+            rect(cell, "Metal1", ux + 0.07, yu - 0.4, ux + 0.23, yu)
+            drain = ux + UNIT_L + 0.53
+            via(cell, drain - 0.105, yu + 0.3, drain + 0.105, yu + 1.7)
+        rect(cell, "Metal1", columns[0] + 0.34, yu + 2.2, columns[2] + UNIT_L + 0.34, yu + 2.36)
+        via(cell, 65.85, yu + 2.2, 66.15, yu + 2.5)
+    rect(cell, "NWell", 56.29, SHUNT_ROWS[0] - 1.64, 90.64, SHUNT_ROWS[-1] + 2.31)
+
+    # drains: pg in the two west columns and the first row, von_p above it in the east column
+    drains = [ux + UNIT_L + 0.53 for ux in columns]
+    for x, bottom in zip(drains[:2], (22.1, SHUNT_ROWS[0] + 0.3)):
+        rect(cell, "Metal2", x - 0.1, bottom, x + 0.1, SHUNT_ROWS[-1] + 1.7)
+    rect(cell, "Metal2", drains[2] - 0.1, SHUNT_ROWS[0] + 0.3, drains[2] + 0.1, SHUNT_ROWS[0] + 1.7)
+    rect(cell, "Metal2", drains[0] - 0.1, SHUNT_ROWS[0] + 0.85, drains[2] + 0.1, SHUNT_ROWS[0] + 1.15)
+    rect(cell, "Metal2", drains[2] - 0.1, SHUNT_ROWS[1] + 0.3, drains[2] + 0.1, SHUNT_ROWS[2] + 1.7)
+    via(cell, drains[2] - 0.15, SHUNT_ROWS[1] + 0.7, drains[2] + 0.15, SHUNT_ROWS[1] + 1.3, "Metal2", "Metal4")
+    rect(cell, "Metal4", drains[2] - 0.15, STEER_BUSES["von_p"], drains[2] + 0.15, SHUNT_ROWS[1] + 1.3)
+    via(cell, drains[2] - 0.15, STEER_BUSES["von_p"], drains[2] + 0.15, STEER_BUSES["von_p"] + 0.3,
+        "Metal3", "Metal4")
+    taps.setdefault("von_p", []).append(drains[2])
+    # lone via pads in this block are grown to the Metal2 and Metal3 minimum area
+    rect(cell, "Metal2", drains[2] - 0.15, STEER_BUSES["von_p"], drains[2] + 0.15, STEER_BUSES["von_p"] + 0.5)
+
+    # pb down the first column to the replica sources' gates, VDD down the east side to their tie
+    rect(cell, "Metal2", 65.9, 5.4, 66.1, SHUNT_ROWS[-1] + 2.5)
+    via(cell, 65.85, 5.4, 66.15, 5.68)
+    rect(cell, "Metal1", 89.0, 1.8, 90.4, 2.8)
+    rect(cell, "Metal1", 90.0, 1.8, 90.4, SHUNT_ROWS[-1] - 0.4)
+
+    # VSS tie under the stacks, joined to the logic row's
+    place(cell, "ptap1", 48.2, 15.4, w="11.4u", l="1u")
+    rect(cell, "Metal1", 47.5, 15.4, 59.6, 16.4)
+
+    # XRM under XRD, gate prd from XBP's drain; pg from XRM onto its Metal3 line
+    base = 16.94
+    top = column(cell, 50.2, base, [(0.5, 8), (0.5, 4)])
+    gate_bar(cell, 50.2, 52.98, top)
+    rect(cell, "Metal1", 50.27, top, 50.43, top + 0.36)
+    via(cell, 52.68, top + 0.2, 52.98, top + 0.5)
+    rect(cell, "Metal2", 52.73, 8.24, 52.93, top + 0.5)
+    rect(cell, "Metal1", 52.31, 16.4, 52.47, base)
+    via(cell, 50.245, 21.7, 50.455, 22.4, "Metal1", "Metal3")
+    rect(cell, "Metal3", 50.245, 22.1, 67.28, 22.4)
+    via(cell, 66.98, 22.1, 67.28, 22.4, "Metal2", "Metal3")
+
+    # XPSH under XPGD, gate pg; XPSH's drain down to von_p
+    top = column(cell, 53.3, base, [(0.5, 4), (0.5, 1)])
+    gate_bar(cell, 53.3, 55.64, top)
+    rect(cell, "Metal1", 53.37, top, 53.53, top + 0.36)
+    for index in range(1, 4):
+        strip = 53.45 + 0.51 * index
+        rect(cell, "Metal1", strip - 0.1, top - 0.5, strip + 0.1, top)
+    via(cell, 54.0, top + 0.2, 54.3, top + 0.5, "Metal1", "Metal3")
+    rect(cell, "Metal3", 54.0, top + 0.2, 54.3, 22.4)
+    rect(cell, "Metal2", 54.0, top + 0.2, 54.3, top + 0.72)
+    rect(cell, "Metal1", 55.41, 16.4, 55.57, base)
+    via(cell, 53.345, 17.1, 53.555, 17.7)
+    drop(cell, taps, "von_p", 53.45, 17.4)
+
+    # XNDK under XNSK, gate sg; XNDK's drain down to von_n, XNSK's onto the nq line
+    top = column(cell, 57.1, base, [(0.67, 2), (0.56, 3)])
+    gate_bar(cell, 57.1, 59.44, top)
+    via(cell, 58.25, top + 0.2, 58.55, top + 0.5)
+    drop(cell, taps, "sg", 58.4, top + 0.35)
+    rect(cell, "Metal1", 59.21, 16.4, 59.37, base)
+    via(cell, 57.145, 17.0, 57.355, 17.6)
+    drop(cell, taps, "von_n", 57.25, 17.3)
+    via(cell, 57.145, 19.1, 57.355, 19.8, "Metal1", "Metal3")
+    rect(cell, "Metal3", 57.145, 19.35, 79.65, 19.65)
+
+    # XNC in two rows, gate vt, nbc strips out to XBN's drain on Metal4 and nbd to the PMOS mirror
+    # it sits 0.44 um below the stacks, since it needs no tie under it and its gate bar must clear the units' tie
+    low = base - 0.44
+    for y in (low, low + 2.21):
+        place(cell, "nmos", 60.0, y, w="4u", l="1u", ng=2)
+    for index in range(3):
+        strip = 60.15 + 1.38 * index
+        rect(cell, "Metal1", strip - 0.08, low + 2.0, strip + 0.08, low + 2.21)
+    top = low + 4.21
+    gate_bar(cell, 60.34, 62.72, top)
+    via(cell, 61.0, top + 0.2, 61.3, top + 0.5, "Metal1", "Metal3")
+    rect(cell, "Metal3", 61.0, 20.3, 61.3, top + 0.5)
+    rect(cell, "Metal2", 61.0, top + 0.2, 61.3, top + 0.7)
+    rect(cell, "Metal3", 54.85, 20.3, 61.3, 20.6)
+    via(cell, 54.85, 20.3, 55.15, 20.6, "Metal2", "Metal3")
+    drop(cell, taps, "vt", 55.0, 20.45)
+    via(cell, 60.045, 17.1, 60.255, 17.8, "Metal1", "Metal4")
+    via(cell, 62.805, 17.2, 63.015, 17.8)
+    rect(cell, "Metal2", 60.045, 17.35, 63.015, 17.65)
+    rect(cell, "Metal4", 60.0, 9.45, 60.3, 17.8)
+    rect(cell, "Metal4", 47.0, 9.45, 60.3, 9.75)
+    via(cell, 47.0, 9.45, 47.3, 9.75, "Metal2", "Metal4")
+    rect(cell, "Metal3", 47.0, 9.45, 47.3, 9.95)
+    rect(cell, "Metal2", 47.05, 8.05, 47.25, 9.75)
+    via(cell, 61.425, 18.0, 61.635, 18.7, "Metal1", "Metal3")
+    rect(cell, "Metal3", 61.425, 18.15, 69.65, 18.45)
+    rect(cell, "Metal3", 69.35, 18.15, 69.65, 19.12)
+
+    # PMOS mirror of XBN's current under the units' first tie: strips VDD, nq, VDD, nbd, VDD, nq, VDD
+    yp, xp = SHUNT_ROWS[0] - 1.8 - UNIT_W, 69.0
+    place(cell, "pmos", xp, yp, w="12u", l="1u", ng=6)
+    gate_bar(cell, xp, xp + 8.24, yp, below=True)
+    via(cell, 69.35, yp - 0.5, 69.65, yp - 0.2, "Metal1", "Metal3")
+    rect(cell, "Metal2", 69.35, yp - 0.7, 69.65, yp - 0.2)
+    strips = [xp + 0.15 + 1.38 * index for index in range(7)]
+    for strip in strips[::2]:
+        rect(cell, "Metal1", strip - 0.08, yp + UNIT_W, strip + 0.08, yp + UNIT_W + 0.4)
+    rect(cell, "Metal1", strips[3] - 0.08, yp - 0.2, strips[3] + 0.08, yp)
+    for strip in (strips[1], strips[5]):
+        via(cell, strip - 0.105, yp + 0.7, strip + 0.105, yp + 1.3)
+    rect(cell, "Metal2", strips[1] - 0.105, yp + 0.85, strips[5] + 0.105, yp + 1.15)
+    rect(cell, "Metal2", strips[1] - 0.1, 19.35, strips[1] + 0.1, yp + 1.15)
+    via(cell, strips[1] - 0.15, 19.35, strips[1] + 0.15, 19.65, "Metal2", "Metal3")
+
+    # XNSH and its diode XNGD on one gate bar, nq from the line; XNSH's drain down to von_n
+    place(cell, "pmos", 79.0, yp, w="2u", l="1.5u", ng=1)
+    place(cell, "pmos", 81.7, yp, w="0.5u", l="1.5u", ng=1)
+    rect(cell, "pSD", 81.18, yp - 0.3, 81.7, yp + 0.8)
+    gate_bar(cell, 79.34, 83.81, yp, below=True)
+    via(cell, 79.35, yp - 0.5, 79.65, yp - 0.2, "Metal1", "Metal3")
+    rect(cell, "Metal2", 79.35, yp - 0.7, 79.65, yp - 0.2)
+    rect(cell, "Metal3", 79.35, 19.35, 79.65, yp - 0.2)
+    rect(cell, "Metal1", 83.65, yp - 0.2, 83.81, yp)
+    rect(cell, "Metal1", 79.07, yp + UNIT_W, 79.23, yp + UNIT_W + 0.4)
+    rect(cell, "Metal1", 81.77, yp + 0.5, 81.93, yp + UNIT_W + 0.4)
+    via(cell, 80.925, yp + 0.3, 81.135, yp + 0.9)
+    drop(cell, taps, "von_n", 81.03, yp + 0.6)
+    rect(cell, "NWell", xp - 0.31, yp - 0.31, 84.2, SHUNT_ROWS[0] - 1.4)
+
+
 def steer():
     cell = layout.create_cell("steer")
     width, height = 94.8, 36.0
@@ -697,8 +855,8 @@ def steer():
     rect(cell, "Metal5", 86.0, 1.9, 95.0, 2.7)
     rect(cell, "Metal5", 93.4, 1.9, 95.0, 11.84)
 
-    # replica sources: eight PR units on pb, drains to vt, von_n and sg
-    units = ["vt"] * 3 + ["von_n"] * 2 + ["sg"] * 3
+    # replica sources: eight PR units on pb, drains to vt, von_p and sg
+    units = ["vt"] * 3 + ["von_p"] * 2 + ["sg"] * 3
     for i, net in enumerate(units):
         x = 2.0 + 10.98 * i
         drain = x + UNIT_L + 0.53
@@ -711,43 +869,45 @@ def steer():
     via(cell, 1.3, 5.28, 1.7, 5.68)
     well(cell, 1.76, 1.56, 89.84, 5.51, [(2.0, 1.8, 89.6, 2.8)])
 
-    # replicas: XBN from von_n to vd, XBP from vt to von_p in its own tied well
+    # replicas: XBN from nbc to vd, XBP from vt to prd in its own tied well, gates on the rails
     place(cell, "nmos", 47.0, 8.0, w="0.5u", l="0.13u", ng=1)
-    gate_bar(cell, 47.07, 47.64, 8.5)
-    rect(cell, "Metal1", 47.07, 8.5, 47.23, 8.86)
+    gate_bar(cell, 47.3, 48.5, 8.5)
+    via(cell, 48.2, 8.7, 48.5, 9.0)
+    drop(cell, taps, "von_n", 48.35, 8.85)
     place(cell, "pmos", 52.0, 8.0, w="1.08u", l="0.3u", ng=1)
-    gate_bar(cell, 52.34, 52.91, 9.08)
-    rect(cell, "Metal1", 52.75, 9.08, 52.91, 9.44)
+    gate_bar(cell, 51.35, 52.91, 9.08)
+    via(cell, 51.35, 9.28, 51.65, 9.58)
+    drop(cell, taps, "von_p", 51.5, 9.43)
     well(cell, 51.69, 7.69, 54.74, 9.39, [(53.5, 8.0, 54.5, 9.08)])
     via(cell, 53.7, 8.2, 54.3, 8.8)
     rect(cell, "Metal2", 53.85, 2.0, 54.15, 8.8)
     via(cell, 53.7, 2.0, 54.3, 2.6)
-    for x, y, net in ((47.15, 8.48, "von_n"), (52.15, 8.54, "vt"), (52.83, 8.54, "von_p")):
-        via(cell, x - 0.105, y - 0.3, x + 0.105, y + 0.3)
-        drop(cell, taps, net, x, y)
+    via(cell, 52.045, 8.24, 52.255, 8.84)
+    drop(cell, taps, "vt", 52.15, 8.54)
+    via(cell, 52.725, 8.24, 52.935, 8.84)
+    via(cell, 47.045, 8.05, 47.255, 8.45)
     via(cell, 47.555, 8.05, 47.765, 8.45)
     rect(cell, "Metal2", 47.56, 0.2, 47.93, 8.45)
 
-    # replica sinks, each stack folded into two rows whose strips meet across the gap
-    # strips run sg or von_p, then the three inner nodes and VSS
-    for x in (60.0, 64.0):
-        for y in (8.0, 9.3):
-            place(cell, "nmos", x, y, w="2u", l="0.13u", ng=4)
-        for i in range(5):
-            rect(cell, "Metal1", x + 0.07 + 0.51 * i, 8.5, x + 0.23 + 0.51 * i, 9.3)
-        via(cell, x + 2.085, 8.05, x + 2.295, 8.45)
-        rect(cell, "Metal2", x + 2.09, 0.3, x + 2.29, 8.45)
-        via(cell, x + 2.04, 0.3, x + 2.34, 0.7)
-    gate_bar(cell, 59.5, 66.0, 8.0, below=True)
-    gate_bar(cell, 60.07, 66.0, 9.8)
+    # reference diode of the sinks, folded into two rows whose strips meet across the gap
+    x = 60.0
+    for y in (8.0, 9.3):
+        place(cell, "nmos", x, y, w="2u", l="0.13u", ng=4)
+    for i in range(5):
+        rect(cell, "Metal1", x + 0.07 + 0.51 * i, 8.5, x + 0.23 + 0.51 * i, 9.3)
+    via(cell, x + 2.085, 8.05, x + 2.295, 8.45)
+    rect(cell, "Metal2", x + 2.09, 0.3, x + 2.29, 8.45)
+    via(cell, x + 2.04, 0.3, x + 2.34, 0.7)
+    gate_bar(cell, 59.5, 62.4, 8.0, below=True)
+    gate_bar(cell, 60.07, 62.4, 9.8)
     rect(cell, "Metal1", 60.07, 7.8, 60.23, 8.0)
     rect(cell, "Metal1", 60.07, 9.8, 60.23, 10.16)
     via(cell, 59.5, 7.4, 59.9, 7.8)
     drop(cell, taps, "sg", 59.7, 7.6)
-    via(cell, 64.045, 9.35, 64.255, 9.75)
-    drop(cell, taps, "von_p", 64.15, 9.55)
 
-    # return of one unit from vd: XVD and XVK folded as the sinks, XVS beside them in the PR units' well
+    shunts(cell, taps)
+
+    # return of one unit from vd: XVD and XVK folded as XSD, XVS beside them in the PR units' well
     # XVK has its VSS strip on the left, which keeps its VSS drop clear of the plate ties
     for x, ground in ((67.0, 2.19), (71.5, 0.15)):
         for y in (8.0, 9.3):
