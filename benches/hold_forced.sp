@@ -53,8 +53,11 @@ xdut in out ich ihy 0 vdd vdd vdd vdd 0 gantry_delay
 * test current onto the ramp, positive into it
 iramp 0 xdut.xcore.ramp {iforce}
 
-* next cell's IN pin, its switch stage, and 5 fF
-xload out 0 aux lq lqb aux 0 0 lvonn lvonp aux aux aux 0 aux 0 steer
+* next cell's IN pin, its switch stage biased by a ramp_bias of its own at 1 uA, and 5 fF
+xload out 0 aux lq lqb aux 0 0 lvonn lvonp lich aux aux 0 aux 0 steer
+xlbias lich lihy aux 0 ramp_bias
+ilich lich 0 1u
+ilihy lihy 0 2u
 cload out 0 5f
 
 * the parked ramp has no DC level of its own, so the operating point holds it at VSS, as after power-up

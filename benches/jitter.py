@@ -104,8 +104,11 @@ def fixture(header, netlist, *, code, input_source, hold_source, control, nodese
         f"vhold ramp 0 {hold_source}",
         "hsense sense 0 vhold 1",
         "",
-        "* next cell's IN pin, its switch stage, and 5 fF",
-        "xload out 0 aux lq lqb aux 0 0 lvonn lvonp aux aux aux 0 aux 0 steer",
+        "* next cell's IN pin, its switch stage biased by a ramp_bias of its own at 1 uA, and 5 fF",
+        "xload out 0 aux lq lqb aux 0 0 lvonn lvonp lich aux aux 0 aux 0 steer",
+        "xlbias lich lihy aux 0 ramp_bias",
+        "ilich lich 0 1u",
+        "ilihy lihy 0 2u",
         "cload out 0 5f",
         "",
         *[".nodeset " + " ".join(f"v({name})={nodesets[name]:.9g}" for name in names[index:index + 8])

@@ -49,7 +49,10 @@ def chain(header, netlist, ich, code, cells, source, control):
             f"xc{index} n{index - 1} n{index} ich{index} ihy{index} {pins} vdd 0 gantry_delay",
         ]
     lines += [
-        f"xload n{cells} 0 aux lq lqb aux 0 0 lvonn lvonp aux aux aux 0 aux 0 steer",
+        f"xload n{cells} 0 aux lq lqb aux 0 0 lvonn lvonp lich aux aux 0 aux 0 steer",
+        "xlbias lich lihy aux 0 ramp_bias",
+        "ilich lich 0 1u",
+        "ilihy lihy 0 2u",
         f"cload n{cells} 0 5f",
         ".control",
         *control,

@@ -75,14 +75,15 @@ XDF VDD vh dumpn VSS sg13_lv_nmos w=20u l=0.5u ng=1
 XPF VSS VSS dumpp VDD sg13_lv_pmos w=20u l=0.5u ng=1
 
 * on-levels: replicas of XNR and XPR at their density, with their sources on the divider
-* taps vd and vt, so dn sits at vd and pc at vt; each replica's drain is read, and a shunt on
-* its rail takes the steering gates' charge, about 0.31 I_ch into von_p and 0.13 I_ch out of
-* von_n at levels of 1.5 delays, so the replica's own current stays within an eighth of it
+* taps vd and vt, so dn sits at vd and pc at vt
+* each replica's drain current is compared with PR units, and four times the difference drives
+* a shunt on its rail; the steering gates' charge (0.31 I_ch into von_p and 0.13 I_ch out of
+* von_n at levels of 1.5 delays) then moves the replica's current by an eighth of that
 
-* discharge side: XBN's current, 2 units, into vd; the rest of the string lifts every tap
+* discharge side: XBN puts its 2 units into vd, which lifts every tap
 XBN nbc von_n vd VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 XCBN von_n VDD cap_cmim w=45u l=45u
-* cascode from vt, so XBN works 0.2 V to 0.3 V above vd, as XNR does above dn
+* cascode from vt, so XBN's drain stays 0.2 V to 0.5 V above vd, as when it was a diode
 XNC nbd vt nbc VSS sg13_lv_nmos w=8u l=1u ng=4
 * XBN's current read by a PMOS diode and copied twice into nq, against 5 units out of it
 XNDD nbd nbd VDD VDD sg13_lv_pmos w=4u l=1u ng=2
@@ -121,8 +122,8 @@ XBPS2 vt pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 XBPS3 vt pb VDD VDD sg13_lv_pmos w=2u l=10u ng=1
 XBP prd von_p vt VDD sg13_lv_pmos w=1.08u l=0.3u ng=1
 XCBP von_p VSS cap_cmim w=45u l=45u
-* XBP's current read by a stack diode at 0.3 V to 0.4 V, so XBP works as far below vt as XPR
-* below pc, and copied twice out of pg against 7 PR units
+* XBP's current read by a stack diode, which leaves XBP 0.2 V to 0.55 V below vt, and copied
+* twice out of pg against 7 PR units
 XRD1 prd prd rd1 VSS sg13_lv_nmos w=2u l=0.13u ng=4
 XRD2 rd1 prd rd2 VSS sg13_lv_nmos w=2u l=0.13u ng=4
 XRD3 rd2 prd rd3 VSS sg13_lv_nmos w=2u l=0.13u ng=4

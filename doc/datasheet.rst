@@ -5,7 +5,7 @@ gantry-delay is a current-controlled delay cell for the delay line of a DLL on I
 
     delay = C_r * m_h * I_hy * R_2 / (k * I_ch) + t_int
 
-A 4-bit trim sets k = (18 + code) / 22 for both ramp currents together. The charge current comes from a PMOS DAC of 2 um by 10 um units, and the discharge current from a second, interleaved DAC through a 1:1 mirror of large 0.13 um NMOS stacks. The whole-cell figures below come from ngspice on the drawn core's reduced extraction, with ``ramp_bias`` and ``out_buffer`` on their schematics, and the comparator and DC rows simulate single blocks on their schematics. The run that made each figure is named beside it.
+A 4-bit trim sets k = (18 + code) / 22 for both ramp currents together. The charge current comes from a PMOS DAC of 2 um by 10 um units, and the discharge current from a second, interleaved DAC through a 1:1 mirror of large 0.13 um NMOS stacks. The steering pairs take their gate levels von_p and von_n from replicas on the divider taps, and a shunt on each rail, driven by four times the difference between its replica's drain current and PR units, takes the steering gates' charge, so the levels hold under a continuous input. The whole-cell figures below come from ngspice on the drawn core's reduced extraction, with ``ramp_bias`` and ``out_buffer`` on their schematics, and the comparator and DC rows simulate single blocks on their schematics. The run that made each figure is named beside it.
 
 Pins
 ----

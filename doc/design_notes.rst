@@ -303,7 +303,7 @@ Failures met under a continuous input
 On-levels walking under a continuous input
     Every whole-cell bench ran a few input periods of eight delays or more from an operating point, where von_n and von_p sit at their DC levels, so none saw the on-levels move. The walk benches (``benches/walk.py``) drive the whole cell at 1 uA, at the trim's 1.2 V and 27 C and with the code that the production trim picks, with three opening levels of seven delays and then 30 us of levels of 1.5 or three delays. On the extraction of the core as drawn at commit 4fdebf6, at the fast process (code 2, a single ``signoff sim`` run of the walk bench with levels of three delays and a largest step of 0.25 ns), von_n fell from 0.504 V to 0.341 V and von_p rose from 0.314 V to 0.572 V over the 30 us, and the rising and falling delays averaged 37.10 ns and 36.02 ns over the last 40 levels, against 37.6 ns to 42.4 ns.
 
-    Each fall of gate_pr or gate_pd to von_p leaves its gate charge there, and each rise of gate_nr or gate_nd to von_n takes charge out. A testbench of the switch stage alone on the schematic (steer with ``ramp_bias`` and the divider, IN and cmp from sources, pc and dn fed by current sources, fast process at 27 C and 1 uA, von_n and von_p held by sources at their DC levels) measured 0.31 uA into von_p and 0.13 uA out of von_n at levels of 1.5 delays, 0.15 uA and 0.064 uA at three delays, and 0.46 uA into von_p at levels of one delay. The replicas hold von_p with 3/22 I_ch and von_n with 2/22 I_ch, about 136 nA and 91 nA, and the pumped current scales with I_ch like them, because the shortest level does. Four circuits were tried, and none is kept: the cell is the one of commit 4fdebf6, and the walk rows stay unmet.
+    Each fall of gate_pr or gate_pd to von_p leaves its gate charge there, and each rise of gate_nr or gate_nd to von_n takes charge out. A testbench of the switch stage alone on the schematic (steer with ``ramp_bias`` and the divider, IN and cmp from sources, pc and dn fed by current sources, fast process at 27 C and 1 uA, von_n and von_p held by sources at their DC levels) measured 0.31 uA into von_p and 0.13 uA out of von_n at levels of 1.5 delays, 0.15 uA and 0.064 uA at three delays, and 0.46 uA into von_p at levels of one delay. The replicas hold von_p with 3/22 I_ch and von_n with 2/22 I_ch, about 136 nA and 91 nA, and the pumped current scales with I_ch like them, because the shortest level does. Four circuits were tried and taken back out before the present one, which is described after them.
 
     1. XBP's drain on a high-impedance node of its own, read by an inverting stage and a mirror onto von_p, so that the loop gain holds von_p: the loop ran in a relaxation oscillation, with the node swinging from 0 V to 0.65 V and von_p about 80 mV below its DC level on average, because the node's pole lay below the crossover and the sink can only pull down.
     2. A copy of each replica read in a current-mode node against a reference, with the shortfall mirrored 1:30 onto the rail: stable, but the copy of XBN, with its drain on a PMOS diode, read 1.75 times XBN's current at the fast process and 27 C and 0.73 times at slow_cold and 20 uA, so with 2.6 units of reference the von_n boost stood on at rest at slow_cold and lifted vd by 31 mV and von_n by 56 mV.
@@ -337,6 +337,31 @@ On-levels walking under a continuous input
     The reviewer's runs used the 1:30 mirrors, and the circuit with 1:10 mirrors was not reread. The fixes the reviewer named are copies that are large, matched and drawn as several instances with a dead zone set by a mirror ratio, or regulation on the replicas' own currents, and a small standing bias in the boost diodes.
 
     On the extraction of that circuit's drawing, ``make walk`` met the rows walk_rise and walk_fall at the fast process (code 2): at levels of three delays the rising and falling delays averaged 38.21 ns and 37.78 ns over the last 40 levels, with von_n moving from 0.505 V to 0.501 V and von_p from 0.306 V to 0.313 V over the 30 us. Its run at levels of 1.5 delays had not finished when the change was taken out. The sign-off run of ``.ci/run`` on commit 8d51925, in a clean clone and sharing the machine with that ``make walk``, failed: the function bench had not finished after 30 minutes at any corner, the sweep at slow_cold stopped at 48 ps of its 2 uA point with a time step too small at the trim pin's source, and the jitter bench at slow_hot found both steering devices off at its hold point (0.19 pA and 1.5 pA against 0.62 nA). Those three failures were not analysed, and with the reviewer's faults open the change was taken back out, so that the present circuit keeps every row it meets. The rows that ran in that run (extracted core) moved little: the rise-to-fall error's mean and 3 sigma reached 6.42 % against 7.99 %, the supply current at 20 uA was 126.9 uA against 114.8 uA, and zero_input at fast_hot 4.68 nA against 3.60 nA.
+
+    The present circuit keeps each replica at its size and current, but its gate no longer sits on its drain. XBP's drain current flows into a stack diode (XRD), which is copied twice out of pg against seven PR units, and the unit left over flows in the diode XPGD. XPSH, four times XPGD, sinks from von_p against four PR units (XPUS) into it. XBN's drain current flows through a cascode from vt (XNC) into a PMOS diode (XNDD), which is copied twice into nq against five units out of it (XNSK), and XNSH, four times the diode XNGD, feeds von_n against four units out of it (XNDK). A pumped current then moves the replica's own current by an eighth of the pumped current, where before it took the whole of it from the replica. Each rail's 45 um capacitor sets the loop's dominant pole. The steady figures below come from single runs of the dc bench's deck outside the project, on the schematic, with the logic held in the charge state and code 7, and with DC currents in place of the pumping (0.3 I_ch into von_p and 0.13 I_ch out of von_n, as at levels of 1.5 delays). No change overshot its final value.
+
+    ===================  ===============  ===============  ============  ==============
+    condition            von_p change     von_n change     vt change     old circuit
+    ===================  ===============  ===============  ============  ==============
+    fast, 27 C, 1 uA     +16.2 mV         -9.6 mV          +2.8 mV       +528, -166 mV
+    fast_hot, 100 nA     +16.2 mV         -15.8 mV         +0.3 mV
+    slow_cold, 100 nA    +9.4 mV          -5.3 mV          +0.3 mV
+    fast_hot, 20 uA      +98.4 mV         -14.0 mV         +54.8 mV
+    slow_cold, 20 uA     +93.6 mV         -13.6 mV         +56.1 mV
+    ===================  ===============  ===============  ============  ==============
+
+    At 20 uA XBP works near the edge of saturation and its shortfall of an eighth of the pumped current comes from the three PR units that feed vt, so vt and the taps rise with the input rate (vh - vl by 16 mV in the last two rows). With XNSH and XNGD at eight and two squares, XNSH's leakage held von_n at 0.27 V with no I_ch at fast_hot, and the dc bench's zero_input rose from 3.6 nA to 8.2 nA. At 1.3 and 0.33 squares it gave 3.60 nA, against 3.57 nA for the old circuit (single dc runs on the schematic).
+
+    The testbench's load steer, with its pb pin at VDD and its on-levels floating, stopped the schematic walk runs with the new circuit at 4.5 us and 11 us with a time step too small at its supply. With its on-levels tied to the rails instead, the trim's reference run at the slow process stopped at 176 ns on the extracted core in the same way. The load now has a ``ramp_bias`` of its own at 1 uA on its pb pin, so its loops hold its on-levels as in a biased cell, and that reference run passes.
+
+    A reviewer who had no part in the change read it against the specification and the architecture on the schematic, with runs of its own (switch stage with both DACs, the mirror and the divider, DC pumping currents, AC loop gain by series voltage injection at the shunts' gates with 5 fF on each inner node, 30 mismatch samples at typical). Both loops showed a phase margin of 77 to 104 degrees and a gain margin of at least 15.3 dB at typical, slow_cold and fast_hot from 100 nA to 20 uA, at rest and under the pumping of levels of one delay, with unity-gain frequencies from 32 kHz (fast_hot, 100 nA) to 5.6 MHz. von_p holds up to 0.9 I_ch of pumping and von_n up to 0.35 I_ch. The reviewer reported these faults, and none of them is fixed:
+
+    1. At 20 uA the taps move with the input rate, because XBP's shortfall lands on vt (vh - vl +5 % at typical with the pumping of levels of three delays, +14.6 % at fast_hot with that of levels of one delay). A copy of XBP's current feeding vt in place of the three PR units would remove it.
+    2. At levels of one delay the rails move more than 10 mV (von_p +27 mV at typical and 1 uA, pc - vt from +3.9 mV to +22.4 mV). A loop factor near 20 would hold them.
+    3. At fast_hot and 100 nA XNDD (four squares, about 4 nA of leakage against a 9 nA share) reads with 57 mV of V_SG, and XNDM copies it 19 % high, so dn sits 21 mV below vd against 15 mV at 1 uA.
+    4. At slow_cold and 20 uA XBP works 42 mV above its saturation voltage, and XNSH and XBPS lose their margin under the pumping of levels of one delay.
+    5. The spread of von_n over mismatch at typical and 1 uA is 18.0 mV against 11.1 mV, and that of dn - vd 14.2 mV against 9.8 mV, because XNSK against XSD sets XBN's current. Larger stacks of several instances would reduce it.
+    6. The architecture states that the cell has no feedback amplifier, and the stability of the two loops is shown only by these runs outside CI.
 
 Records outside CI
 ------------------

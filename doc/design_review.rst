@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was read against the specification before any design work, with hand calculation and no simulation, and the findings R1 to R12 came from that reading. A second reading added the cases S1 and S2. The first cut on transistors was then read as netlists and waveforms, which gave F1 to F11. The plan for the matched, fast-stopping cell (in the design notes) was read by a reviewer who had no part in it and got only the specification, the plan, the netlists and the kit's device data; that reading gave H1 to H5. The cell as built was read the same way, which gave B1 to B5. The drawn cell was read as netlists, sign-off figures and runs of the reader's own, which gave G1 to G8, and the plan for its changes, read by a reviewer who had no part in it, gave P1 to P4. An on-level boost, read by a reviewer who had no part in it on a switch-stage testbench of its own and then taken back out, gave W1.
+The plan was read against the specification before any design work, with hand calculation and no simulation, and the findings R1 to R12 came from that reading. A second reading added the cases S1 and S2. The first cut on transistors was then read as netlists and waveforms, which gave F1 to F11. The plan for the matched, fast-stopping cell (in the design notes) was read by a reviewer who had no part in it and got only the specification, the plan, the netlists and the kit's device data; that reading gave H1 to H5. The cell as built was read the same way, which gave B1 to B5. The drawn cell was read as netlists, sign-off figures and runs of the reader's own, which gave G1 to G8, and the plan for its changes, read by a reviewer who had no part in it, gave P1 to P4. The on-level shunts, read by a reviewer who had no part in them with runs of its own, gave W1.
 
 Each table gives the failing case, its severity, the fix taken, and the test or run that covers it. A row of the sign-off configuration is named by its key; "open" means that the test is not built yet and the finding is listed in ``signoff/pending``.
 
@@ -326,8 +326,8 @@ The plan for the changes above (in the design notes) was read by a reviewer who 
 
 The reviewer found no fault in the supply budget (116 uA at typical, 20 uA and 10 MHz on the present cell), the comparator's resting current, the DC leakage of a stacked XNR (0.83 nA at fast_hot), the tail headroom with ref at vh, and the sum of the 20 uA budget.
 
-Review of the on-level boost (not kept)
---------------------------------------
+Review of the on-level shunts
+-----------------------------
 
 .. list-table::
    :header-rows: 1
@@ -339,10 +339,10 @@ Review of the on-level boost (not kept)
      - Fix
      - Covered by
    * - W1
-     - the boost's copy shortfall moves vh - vl up to 7.7 % at 20 uA; a 3-sigma copy mismatch turns it on at rest; its loops ring (damping 0.15)
-     - high
-     - boost taken out; the on-levels still walk
-     - walk rows (make walk), unmet
+     - at 20 uA XBP's shortfall lands on vt, so vh - vl grows 5 % with levels of three delays; von_n spreads 1.6 times as far over mismatch
+     - medium
+     - none yet
+     - walk rows (make walk); rows delay_20u and rise_fall
 
 Findings from the review tests
 ------------------------------
