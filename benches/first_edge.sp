@@ -53,6 +53,7 @@ cload out 0 5f
 
 * IN starts at the rail where the ramp sits, so q agrees with IN and cmp
 .ic v(xdut.xcore.ramp)={start}
+.nodeset v(xdut.xcore.von_n)=0.55 v(xdut.xcore.von_p)=0.4
 
 .control
 set wr_singlescale

@@ -62,6 +62,7 @@ cload out 0 5f
 
 * the parked ramp has no DC level of its own, so the operating point holds it at VSS, as after power-up
 .ic v(xdut.xcore.ramp)=0
+.nodeset v(xdut.xcore.von_n)=0.55 v(xdut.xcore.von_p)=0.4
 
 .control
 set wr_singlescale

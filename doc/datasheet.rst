@@ -85,6 +85,8 @@ At power-up the gate line of N0 and Nc (about 40 pF) is charged from 0 V by DAC 
      - 0.51
      - 0.62
 
+Under a continuous input each switch of a steering pair leaves its gate charge on von_p or takes it out of von_n, which at levels of 1.5 delays comes to about 0.31 I_ch and 0.13 I_ch. The shunts on the two rails take it, so the on-levels hold within about 20 mV. At the fast process, 1.2 V, 27 C and 1 uA with the trimmed code 2, 30 us of levels of three delays gave 38.14 ns rising and 37.71 ns falling over the last 40 levels, steady from the tenth level on. 30 us of levels of 1.5 delays passed every edge, with 37.76 ns and 37.46 ns over the last 40 levels and von_n and von_p within 18 mV and 22 mV of their levels at the start (rows walk_rise, walk_fall and walk_edges, ``make walk``, single runs on the extracted core of commit 7ee5aeb). At 20 uA a continuous input still lifts the taps, because the charge replica's shortfall of an eighth of the pumped charge comes from the tap vt (design notes).
+
 A level of IN shorter than the delay leaves the ramp part-way, and it parks there until IN returns. The level is swallowed without an OUT edge and shortens the next delay of the same sense by its width, within 3 % of the delay (row short_pulse, 1.55 % at typical and 2.74 % at fast_hot in run ceed530, extracted core, with no value at slow_cold). A clock whose half period is shorter than the delay is therefore divided rather than delayed. The division is not regular yet (see Open items). A DLL built from the cell must therefore acquire from the 20 uA end and keep the delay below half its input period.
 
 Trim
@@ -205,7 +207,7 @@ The core (the ramp capacitor, the switch stage, both DACs with N0 and Nc, the co
 
 CI draws the core, measures the kit's rules LU.b and wide-metal spacing on it with ``scripts/rule_check.py``, extracts it with the sign-off command's Magic flow, and runs the sign-off command on the core's own configuration (``signoff/core.toml``): DRC, LVS, the extraction check, area, a short bench of the drawn core alone at every corner (``benches/core.sp``, one q edge for every IN edge at 1 uA), the wiring bench (``benches/wiring.py``, the wiring capacitance of the stop-path nets, pc and dn in the reduced extraction) and a planted fault, a via left out of the von_p route in the drawing, which LVS catches. Every whole-cell row of the cell's configuration simulates the reduced extraction of the core with ``ramp_bias`` and ``out_buffer`` on their schematics. A second planted fault runs there: the I_ch diode PR with 11 units instead of 22 in ``ramp_bias``, which doubles both ramp currents, so that row trimmed_delay_1u misses.
 
-Magic extracts the core as single fingers with their capacitors. ``scripts/reduce_extracted.py`` merges the parallel fingers into 533 multi-finger devices with summed areas and perimeters and sums the capacitors that join the same two nets, which leaves 3,726. It also grounds couplings between two nodes inside the N0 and Nc stacks, by net name. The present drawing's inner column nodes carry Magic's generated names, so no coupling is grounded, and each inner node couples only to its two neighbours. The sign-off command's extraction check accepts the reduced netlist as matching the schematic and holding at least half of Magic's capacitance.
+Magic extracts the core as single fingers with their capacitors. ``scripts/reduce_extracted.py`` merges the parallel fingers into 559 multi-finger devices with summed areas and perimeters and sums the capacitors that join the same two nets, which leaves 3,873. It also grounds couplings between two nodes inside the N0 and Nc stacks, by net name. The present drawing's inner column nodes carry Magic's generated names, so no coupling is grounded, and each inner node couples only to its two neighbours. The sign-off command's extraction check accepts the reduced netlist as matching the schematic and holding at least half of Magic's capacitance.
 
 The core measures 279.9 um by 189.8 um, 53,107 um2 (the core's own sign-off run on commit db03d82 of the drawing work). The blocks' bounding boxes, read from the drawing, are:
 
@@ -278,7 +280,6 @@ These are unmet or not built, and each is listed in ``signoff/pending`` with its
 * Slopes: the rising ramp is 0.79 % slower than the falling one at slow_hot and 0.74 % at fast_hot against 0.3 %, and +0.07 % at typical. The stop time at 20 uA is 1.97 ns to 2.55 ns against 0.5 ns, and the charge moved at dn or pc over a traverse 0.55 fC to 0.81 fC against 0.1 fC. At slow_cold the edges bench, which gives these three rows, finds no operating point for its capacitance probe of dn and pc.
 * Jitter: 168.6 ps (typical), 166.1 ps (slow_hot) and 224.8 ps (fast_hot), within 250 ps, but no value at slow_cold, where the bench's DC sweep of the held ramp finds no operating point.
 * First edges: at typical and fast_hot the first delay from VSS is 2.10 and 2.29 delays (bound 3), from VDD 3.79 and 4.39 delays (bound 6.5), and the short-pulse error 1.55 % and 2.74 % (limit 3 %); at slow_cold the bench's transient stops with a time step too small at the supply of the testbench's load.
-* Continuous input: each switch of the steering pairs leaves gate charge on the on-levels von_p and von_n, more than their replicas restore at input levels of a few delays, so the on-levels walk over tens of microseconds. At the fast process, 1.2 V, 27 C and 1 uA with the trimmed code 2, 30 us of levels of three delays brought the rising and falling delays to 37.10 ns and 36.02 ns over the last 40 levels against 37.6 ns, with von_n from 0.504 V to 0.341 V and von_p from 0.314 V to 0.572 V (walk bench, ``make walk``, a single run on the extracted core of commit 4fdebf6). An on-level boost met rows walk_rise and walk_fall but was not kept (design notes, on-levels walking under a continuous input).
 * Divided mode at 100 nA and 10 MHz: the division is irregular at every corner.
 * Park: after a park of 32 delays at 1 uA the delays differ by 3.2 % at fast_hot against 1 %, and by 14.7 % after 16 delays at 100 nA against 3 %.
 * The design review's DC checks on copy ratio (6.2 % at fast_hot), trim steps (3.06 %), charge against discharge (0.39 %), the steering levels and saturation margins, the first comparator inverter's rest current (7.19 uA at fast_hot) and the early falling trip (27.7 mV at fast_hot).

@@ -309,10 +309,10 @@ On-levels walking under a continuous input
     2. A copy of each replica read in a current-mode node against a reference, with the shortfall mirrored 1:30 onto the rail: stable, but the copy of XBN, with its drain on a PMOS diode, read 1.75 times XBN's current at the fast process and 27 C and 0.73 times at slow_cold and 20 uA, so with 2.6 units of reference the von_n boost stood on at rest at slow_cold and lifted vd by 31 mV and von_n by 56 mV.
     3. The same with the copy of XBP at a third of its size and its vt draw replaced by fixed PR units: von_p sat 51 mV low at rest at slow_cold and 20 uA, and vt 29 mV high where the copy's current fell short of the units.
 
-    4. The circuit that went furthest (commits 92d8ce4 and cc52515, drawn in 6611be5 and 4d90d8e) has a long NMOS cascode on the von_n copy, which holds its drain near von_n, a dead zone on each side (the von_p copy read 1.15 times against three units, 1.4 units of reference against the von_n copy's two), boost mirrors of 1:10, and mirrors that return each copy's current to vt or take it out of vd. On the same testbench it gave these rest levels and changes at levels of 1.5 delays, against the present circuit:
+    4. The circuit that went furthest (commits 92d8ce4 and cc52515, drawn in 6611be5 and 4d90d8e) has a long NMOS cascode on the von_n copy, which holds its drain near von_n, a dead zone on each side (the von_p copy read 1.15 times against three units, 1.4 units of reference against the von_n copy's two), boost mirrors of 1:10, and mirrors that return each copy's current to vt or take it out of vd. On the same testbench it gave these rest levels and changes at levels of 1.5 delays, against the circuit of commit 4fdebf6:
 
     ===================  =================  =============  ==============  ===============  ===============
-    condition            von_n rest (V)     von_n change   von_p rest (V)  von_p change     present change 
+    condition            von_n rest (V)     von_n change   von_p rest (V)  von_p change     4fdebf6 change 
     ===================  =================  =============  ==============  ===============  ===============
     fast, 27 C, 1 uA     0.5112             -12 mV         0.2964          +22 mV           -103, +282 mV
     typical, 1 uA        0.5942             -8 mV          0.3216          +20 mV           -94, +249 mV
@@ -322,9 +322,9 @@ On-levels walking under a continuous input
     fast_hot, 100 nA     0.3116             -20 mV         0.5040          +23 mV           -148, +423 mV
     ===================  =================  =============  ==============  ===============  ===============
 
-    The figures are the change of the mean over the last 10 % of a 6 us run (1 us at 20 uA, 60 us at 100 nA); the present circuit, still walking at the end of each run, ran 0.2 us at the fast process and 20 uA. At the fast process, 27 C and 1 uA, levels of about one delay (42 ns) give -17 mV and +29 mV, and levels of three delays -6 mV and +15 mV. At fast_hot and 100 nA the rest level of von_p was 65 mV lower than in the present circuit, because the pull-ups' leakage into von_p (about 14 nA) leaves XBP with 2 nA of its 16 nA, and the boost sank that leakage. The testbench was a script outside the project and was not kept.
+    The figures are the change of the mean over the last 10 % of a 6 us run (1 us at 20 uA, 60 us at 100 nA); the circuit of commit 4fdebf6, still walking at the end of each run, ran 0.2 us at the fast process and 20 uA. At the fast process, 27 C and 1 uA, levels of about one delay (42 ns) give -17 mV and +29 mV, and levels of three delays -6 mV and +15 mV. At fast_hot and 100 nA the rest level of von_p was 65 mV lower than in the circuit of commit 4fdebf6, because the pull-ups' leakage into von_p (about 14 nA) leaves XBP with 2 nA of its 16 nA, and the boost sank that leakage. The testbench was a script outside the project and was not kept.
 
-    With boost mirrors of 1:30 (XPBO four segments of 9 um, XNBO 4.5 um by 4 um) the changes were smaller (+14 mV and -6 mV at the fast process, 27 C and 1 uA, +50 mV and -3 mV at fast_hot and 20 uA), but the dc bench at fast_hot on the schematic gave a ramp current of 10.95 nA with no I_ch against 5 nA (row zero_input), where the present circuit gives 3.57 nA. With no I_ch the replicas starve, von_p floats up on the pull-ups' leakage and XPR leaves the DAC's leakage at pc; the boost mirrors' own leakage at zero V_GS held the on-levels instead, which the 1:10 mirrors avoided. Runs with either mirror made minimal put 4.5 nA of that on XPBO and 2.6 nA on XNBO. At 1:10, with XPBO in eight segments and XNBO 8 um long, the bench gave 4.63 nA at fast_hot and 3.92 nA at slow_hot, and the copy ratio at slow_hot stayed at 1.81 % against 2 %. These dc runs were single ``signoff sim`` runs on the schematic, not kept.
+    With boost mirrors of 1:30 (XPBO four segments of 9 um, XNBO 4.5 um by 4 um) the changes were smaller (+14 mV and -6 mV at the fast process, 27 C and 1 uA, +50 mV and -3 mV at fast_hot and 20 uA), but the dc bench at fast_hot on the schematic gave a ramp current of 10.95 nA with no I_ch against 5 nA (row zero_input), where the circuit of commit 4fdebf6 gives 3.57 nA. With no I_ch the replicas starve, von_p floats up on the pull-ups' leakage and XPR leaves the DAC's leakage at pc; the boost mirrors' own leakage at zero V_GS held the on-levels instead, which the 1:10 mirrors avoided. Runs with either mirror made minimal put 4.5 nA of that on XPBO and 2.6 nA on XNBO. At 1:10, with XPBO in eight segments and XNBO 8 um long, the bench gave 4.63 nA at fast_hot and 3.92 nA at slow_hot, and the copy ratio at slow_hot stayed at 1.81 % against 2 %. These dc runs were single ``signoff sim`` runs on the schematic, not kept.
 
     A reviewer who had no part in the change read the circuit with 1:30 mirrors (commit 92d8ce4) on a testbench of the switch stage of its own, on the schematic, and found five faults:
 
@@ -336,7 +336,7 @@ On-levels walking under a continuous input
 
     The reviewer's runs used the 1:30 mirrors, and the circuit with 1:10 mirrors was not reread. The fixes the reviewer named are copies that are large, matched and drawn as several instances with a dead zone set by a mirror ratio, or regulation on the replicas' own currents, and a small standing bias in the boost diodes.
 
-    On the extraction of that circuit's drawing, ``make walk`` met the rows walk_rise and walk_fall at the fast process (code 2): at levels of three delays the rising and falling delays averaged 38.21 ns and 37.78 ns over the last 40 levels, with von_n moving from 0.505 V to 0.501 V and von_p from 0.306 V to 0.313 V over the 30 us. Its run at levels of 1.5 delays had not finished when the change was taken out. The sign-off run of ``.ci/run`` on commit 8d51925, in a clean clone and sharing the machine with that ``make walk``, failed: the function bench had not finished after 30 minutes at any corner, the sweep at slow_cold stopped at 48 ps of its 2 uA point with a time step too small at the trim pin's source, and the jitter bench at slow_hot found both steering devices off at its hold point (0.19 pA and 1.5 pA against 0.62 nA). Those three failures were not analysed, and with the reviewer's faults open the change was taken back out, so that the present circuit keeps every row it meets. The rows that ran in that run (extracted core) moved little: the rise-to-fall error's mean and 3 sigma reached 6.42 % against 7.99 %, the supply current at 20 uA was 126.9 uA against 114.8 uA, and zero_input at fast_hot 4.68 nA against 3.60 nA.
+    On the extraction of that circuit's drawing, ``make walk`` met the rows walk_rise and walk_fall at the fast process (code 2): at levels of three delays the rising and falling delays averaged 38.21 ns and 37.78 ns over the last 40 levels, with von_n moving from 0.505 V to 0.501 V and von_p from 0.306 V to 0.313 V over the 30 us. Its run at levels of 1.5 delays had not finished when the change was taken out. The sign-off run of ``.ci/run`` on commit 8d51925, in a clean clone and sharing the machine with that ``make walk``, failed: the function bench had not finished after 30 minutes at any corner, the sweep at slow_cold stopped at 48 ps of its 2 uA point with a time step too small at the trim pin's source, and the jitter bench at slow_hot found both steering devices off at its hold point (0.19 pA and 1.5 pA against 0.62 nA). Those three failures were not analysed, and with the reviewer's faults open the change was taken back out, so that the circuit kept every row it met. The rows that ran in that run (extracted core) moved little: the rise-to-fall error's mean and 3 sigma reached 6.42 % against 7.99 %, the supply current at 20 uA was 126.9 uA against 114.8 uA, and zero_input at fast_hot 4.68 nA against 3.60 nA.
 
     The present circuit keeps each replica at its size and current, but its gate no longer sits on its drain. XBP's drain current flows into a stack diode (XRD), which is copied twice out of pg against seven PR units, and the unit left over flows in the diode XPGD. XPSH, four times XPGD, sinks from von_p against four PR units (XPUS) into it. XBN's drain current flows through a cascode from vt (XNC) into a PMOS diode (XNDD), which is copied twice into nq against five units out of it (XNSK), and XNSH, four times the diode XNGD, feeds von_n against four units out of it (XNDK). A pumped current then moves the replica's own current by an eighth of the pumped current, where before it took the whole of it from the replica. Each rail's 45 um capacitor sets the loop's dominant pole. The steady figures below come from single runs of the dc bench's deck outside the project, on the schematic, with the logic held in the charge state and code 7, and with DC currents in place of the pumping (0.3 I_ch into von_p and 0.13 I_ch out of von_n, as at levels of 1.5 delays). No change overshot its final value.
 
@@ -352,7 +352,7 @@ On-levels walking under a continuous input
 
     At 20 uA XBP works near the edge of saturation and its shortfall of an eighth of the pumped current comes from the three PR units that feed vt, so vt and the taps rise with the input rate (vh - vl by 16 mV in the last two rows). With XNSH and XNGD at eight and two squares, XNSH's leakage held von_n at 0.27 V with no I_ch at fast_hot, and the dc bench's zero_input rose from 3.6 nA to 8.2 nA. At 1.3 and 0.33 squares it gave 3.60 nA, against 3.57 nA for the old circuit (single dc runs on the schematic).
 
-    The testbench's load steer, with its pb pin at VDD and its on-levels floating, stopped the schematic walk runs with the new circuit at 4.5 us and 11 us with a time step too small at its supply. With its on-levels tied to the rails instead, the trim's reference run at the slow process stopped at 176 ns on the extracted core in the same way. The load now has a ``ramp_bias`` of its own at 1 uA on its pb pin, so its loops hold its on-levels as in a biased cell, and that reference run passes.
+    The testbench's load steer, with its pb pin at VDD and its on-levels floating, stopped the schematic walk runs with the new circuit at 4.5 us and 11 us with a time step too small at its supply. With its on-levels tied to the rails instead, the trim's reference run at the slow process stopped at 176 ns on the extracted core in the same way. The load now has a ``ramp_bias`` of its own at 1 uA on its pb pin, so its loops hold its on-levels as in a biased cell, and that reference run passes. The operating point of the extracted cell then found no solution at typical in the sweep's 200 nA point and in the jitter bench's settling run, even with gmin and source stepping, and both found it once the deck gave von_n and von_p a starting guess (0.55 V and 0.4 V), which every whole-cell deck now carries.
 
     A reviewer who had no part in the change read it against the specification and the architecture on the schematic, with runs of its own (switch stage with both DACs, the mirror and the divider, DC pumping currents, AC loop gain by series voltage injection at the shunts' gates with 5 fF on each inner node, 30 mismatch samples at typical). Both loops showed a phase margin of 77 to 104 degrees and a gain margin of at least 15.3 dB at typical, slow_cold and fast_hot from 100 nA to 20 uA, at rest and under the pumping of levels of one delay, with unity-gain frequencies from 32 kHz (fast_hot, 100 nA) to 5.6 MHz. von_p holds up to 0.9 I_ch of pumping and von_n up to 0.35 I_ch. The reviewer reported these faults, and none of them is fixed:
 
@@ -362,6 +362,8 @@ On-levels walking under a continuous input
     4. At slow_cold and 20 uA XBP works 42 mV above its saturation voltage, and XNSH and XBPS lose their margin under the pumping of levels of one delay.
     5. The spread of von_n over mismatch at typical and 1 uA is 18.0 mV against 11.1 mV, and that of dn - vd 14.2 mV against 9.8 mV, because XNSK against XSD sets XBN's current. Larger stacks of several instances would reduce it.
     6. The architecture states that the cell has no feedback amplifier, and the stability of the two loops is shown only by these runs outside CI.
+
+    On the extraction of the drawing of commit 7ee5aeb, ``make walk``'s two benches met all three walk rows at the fast process with code 2 (single ``signoff sim`` runs with the testbench load's on-levels tied to the rails, the step before the load got its own ``ramp_bias``; on the schematic the levels-of-1.5 bench gave the same figures with either load). At levels of three delays the rising and falling delays averaged 38.14 ns and 37.71 ns over the last 40 levels, against 38.31 ns and 37.83 ns at the start of the run, and they were steady from the tenth level on, with von_n moving from 0.509 V to 0.502 V and von_p from 0.292 V to 0.302 V. At levels of 1.5 delays every one of the 489 OUT edges followed its IN edge, the delays averaged 37.76 ns and 37.46 ns over the last 40 levels, and von_n moved to 0.492 V and von_p to 0.314 V.
 
 Records outside CI
 ------------------

@@ -6,6 +6,10 @@ import re
 
 from gantry import measure, spice, trim
 
+# the on-level loops leave the rails without a DC path of their own, and the operating point
+# failed at typical and 200 nA without a starting guess for them
+RAIL_GUESS = ".nodeset v(xdut.xcore.von_n)=0.55 v(xdut.xcore.von_p)=0.4"
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS = [ROOT / "circuit" / "gantry_delay.sp"]
 NOMINAL_NS_AT_1U = 40.0
@@ -76,6 +80,7 @@ def deck(header, netlist, *, ich, code, source, stop, save, table, step=1e-9, ih
         "",
         "* the parked ramp has no DC level of its own, so the operating point holds it at VSS, as after power-up",
         ".ic v(xdut.xcore.ramp)=0",
+        RAIL_GUESS,
         extra,
         ".control",
         "set wr_singlescale",

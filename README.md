@@ -55,8 +55,8 @@ CI runs `bash .ci/run`, which installs what it uses and runs `make test`. It pas
 | Path | Contents |
 |---|---|
 | `circuit/` | one block a file: `ramp_bias`, `trim_dac` (typed out by `scripts/gen_trim_dac.py`), `ramp_mirror`, `steer`, `comparator`, `divider`, `ramp_cap`, `out_buffer`, and the levels `core` and `gantry_delay`, which only instantiate (`gantry_delay` carries the estimated wire loads outside the drawn core, whose own wiring comes from its extraction) |
-| `benches/` | deck benches (`function`, `hold`, `hold_forced`, `first_edge`, `divide`, and `core` for the drawn core alone) with their post scripts, command benches (`trim`, `sweep`, `mismatch`, `jitter`, `supply`, `edges`, `comparator`, `dc`), and the benches of the records outside CI (`line`, `settle`) |
-| `records/` | the configuration of the records outside CI: the crossing corners and the line and settling benches (`make records`, or `make mismatch-300`, `make line`, `make crossings` and `make settle` one at a time; results in the design notes) |
+| `benches/` | deck benches (`function`, `hold`, `hold_forced`, `first_edge`, `divide`, and `core` for the drawn core alone) with their post scripts, command benches (`trim`, `sweep`, `mismatch`, `jitter`, `supply`, `edges`, `comparator`, `dc`), and the benches of the records outside CI (`line`, `settle`, `walk`) |
+| `records/` | the configuration of the records outside CI: the crossing corners and the line and settling benches (`make records`, or `make mismatch-300`, `make line`, `make crossings`, `make settle` and `make walk` one at a time; results in the design notes) |
 | `gantry/` | running ngspice, edge, delay and ramp measurement, DC figures, the production trim procedure, the jitter integration, edge counting |
 | `scripts/` | the DAC netlist generator, the datasheet plots, the drawing of the core with the kit's PCells (`draw_core.py`), the measurement of the kit's rules LU.b and wide-metal spacing on a GDS (`rule_check.py`), the reduction of the core's extraction for the transient benches (`reduce_extracted.py`) and the layout plot (`plot_layout.py`) |
 | `signoff/` | the locked limits (copied unchanged), the cell's configuration, the drawn core's configuration and the pending list |
