@@ -87,7 +87,7 @@ At power-up the gate line of N0 and Nc (about 40 pF) is charged from 0 V by DAC 
 
 Under a continuous input each switch of a steering pair leaves its gate charge on von_p or takes it out of von_n, which at levels of 1.5 delays comes to about 0.31 I_ch and 0.13 I_ch. The shunts on the two rails take it, so the on-levels hold within about 20 mV. At the fast process, 1.2 V, 27 C and 1 uA with the trimmed code 2, 30 us of levels of three delays gave 38.14 ns rising and 37.71 ns falling over the last 40 levels, steady from the tenth level on. 30 us of levels of 1.5 delays passed every edge, with 37.76 ns and 37.46 ns over the last 40 levels and von_n and von_p within 18 mV and 22 mV of their levels at the start (rows walk_rise, walk_fall and walk_edges, ``make walk``, single runs on the extracted core of commit 7ee5aeb). At 20 uA a continuous input still lifts the taps, because the charge replica's shortfall of an eighth of the pumped charge comes from the tap vt (design notes).
 
-A level of IN shorter than the delay leaves the ramp part-way, and it parks there until IN returns. The level is swallowed without an OUT edge and shortens the next delay of the same sense by its width, within 3 % of the delay (row short_pulse, 1.55 % at typical and 2.74 % at fast_hot in run ceed530, extracted core, with no value at slow_cold). A clock whose half period is shorter than the delay is therefore divided rather than delayed. The division is not regular yet (see Open items). A DLL built from the cell must therefore acquire from the 20 uA end and keep the delay below half its input period.
+A level of IN shorter than the delay leaves the ramp part-way, and it parks there until IN returns. The level is swallowed without an OUT edge and shortens the next delay of the same sense by its width, within 3 % of the delay (row short_pulse, 1.44 % at typical, 2.58 % at slow_cold and 2.63 % at fast_hot in run 4ad1bc7, extracted core). A clock whose half period is shorter than the delay is therefore divided rather than delayed. The division is not regular yet (see Open items). A DLL built from the cell must therefore acquire from the 20 uA end and keep the delay below half its input period.
 
 Trim
 ----
@@ -97,7 +97,7 @@ The production trim runs once per part at 1.2 V and 27 C. It measures one mean d
 Results
 -------
 
-The figures of the table come from ``make test`` on commit ceed530 in a clean clone (run ceed530). The whole-cell rows simulate the drawn core's reduced extraction, with ``ramp_bias`` and ``out_buffer`` on their schematics, and the comparator and DC rows simulate what their benches state. The sign-off command labels every figure of this configuration as schematic, because the configuration is of the models kind, but its netlists hold the extraction of the core. The corners are those of the locked limits: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -30 C, wcs R and C), slow_hot (ss, 1.14 V, 125 C, wcs R and C) and fast_hot (ff, 1.26 V, 125 C, bcs R and C). A blank cell is a corner at which the row is not judged, or a row with a corner that gave no value, which the sign-off leaves out of its table. Those rows are jitter, slopes, stop_20u, charge_dn_pc, first_edge and its figures and short_pulse, each without a value at slow_cold, and their figures at the other corners are given under Open items. Where a bench runs several cases at one corner (forced-current hold, both park times), the cell gives the last case, and every miss is listed in ``signoff/pending`` with its worst figure. The rise-to-fall row gives mean and 3 sigma of 30 mismatch samples, -4.01 % and +7.99 % (mean +1.99 %, sigma 2.00 %). The trimmed delay is measured at 1.2 V and 27 C with each corner's process. The model row is not built.
+The figures of the table come from ``make test`` on commit 4ad1bc7 in a clean clone (run 4ad1bc7). The whole-cell rows simulate the drawn core's reduced extraction, with ``ramp_bias`` and ``out_buffer`` on their schematics, and the comparator and DC rows simulate what their benches state. The sign-off command labels every figure of this configuration as schematic, because the configuration is of the models kind, but its netlists hold the extraction of the core. The corners are those of the locked limits: typical (tt, 1.2 V, 27 C), slow_cold (ss, 1.14 V, -30 C, wcs R and C), slow_hot (ss, 1.14 V, 125 C, wcs R and C) and fast_hot (ff, 1.26 V, 125 C, bcs R and C). A blank cell is a corner at which the row is not judged, or a row with a corner that gave no value, which the sign-off leaves out of its table. That row is jitter, without a value at slow_cold, and its figures at the other corners are given under Open items. Where a bench runs several cases at one corner (forced-current hold, both park times), the cell gives the last case, and every miss is listed in ``signoff/pending`` with its worst figure. The rise-to-fall row gives mean and 3 sigma of 30 mismatch samples, -3.01 % and +7.92 % (mean +2.45 %, sigma 1.82 %). The trimmed delay is measured at 1.2 V and 27 C with each corner's process. The model row is not built.
 
 .. include:: results.rst
 
@@ -187,11 +187,11 @@ The steady delay at 1 uA was 33.2 ns (fast_hot) to 50.4 ns (slow_cold) in the sa
 
 .. figure:: delay_vs_ich.png
 
-   Delay against I_ch at the trimmed code, each corner, run ceed530 (extracted core). slow_cold and slow_hot nearly coincide. The dotted lines are the 4 ns and 200 ns limits.
+   Delay against I_ch at the trimmed code, each corner, run 4ad1bc7 (extracted core). slow_cold and slow_hot nearly coincide. The dotted lines are the 4 ns and 200 ns limits.
 
 .. figure:: rise_fall_mismatch.png
 
-   Rise-to-fall error of the 30 mismatch samples at typical and 1 uA, each trimmed, run ceed530 (extracted core). The dotted lines are the 3 % limits.
+   Rise-to-fall error of the 30 mismatch samples at typical and 1 uA, each trimmed, run 4ad1bc7 (extracted core). The dotted lines are the 3 % limits.
 
 
 The jitter figures are estimates from .noise at fixed operating points, because ngspice has no periodic noise analysis and its devices are silent in transient. The cell is trimmed at the corner's process, 1.2 V and 27 C, and a transient at the corner's own supply and temperature gives each ramp's slope and duration. With the ramp node held at mid-swing by a source, .noise reads the ramp current, once with the charge path conducting and once with the discharge path, and the density is weighted by the ramp's own integration window. With the ramp held where the comparator balances, at each tap in turn, .noise at the comparator's gain node gives the noise of the taps and the comparator, referred to the ramp by the stage's low-frequency gain. Everything is integrated from 10 kHz, since the DLL tracks slower wander. Each delay carries its ramp noise and the noise of both trips, counted as independent, so the estimate errs high.
@@ -278,11 +278,10 @@ These are unmet or not built, and each is listed in ``signoff/pending`` with its
 * Rise-to-fall error: mean +1.99 % and sigma 2.00 % over 30 samples, so mean and 3 sigma reach +7.99 % against 3 %. N0 and Nc set most of the spread (1.94 % alone on the schematic).
 * Stop path: IN to ramp start 0.77 ns to 0.84 ns, crossing to cmp 1.91 ns to 1.97 ns, cmp to ramp stop 0.62 ns to 0.69 ns and cmp to q 0.59 ns to 0.62 ns at the slow corners, against 0.3 ns, 0.5 ns, 0.3 ns and 0.3 ns. q to OUT meets its 0.2 ns. Every stop-path net but two carries 6 fF to 12 fF of wiring against 3 fF, pc 53.9 fF and dn 21.1 fF against 10 fF.
 * Slopes: the rising ramp is 0.79 % slower than the falling one at slow_hot and 0.74 % at fast_hot against 0.3 %, and +0.07 % at typical. The stop time at 20 uA is 1.97 ns to 2.55 ns against 0.5 ns, and the charge moved at dn or pc over a traverse 0.55 fC to 0.81 fC against 0.1 fC. At slow_cold the edges bench, which gives these three rows, finds no operating point for its capacitance probe of dn and pc.
-* Jitter: 168.6 ps (typical), 166.1 ps (slow_hot) and 224.8 ps (fast_hot), within 250 ps, but no value at slow_cold, where the bench's DC sweep of the held ramp finds no operating point.
-* First edges: at typical and fast_hot the first delay from VSS is 2.10 and 2.29 delays (bound 3), from VDD 3.79 and 4.39 delays (bound 6.5), and the short-pulse error 1.55 % and 2.74 % (limit 3 %); at slow_cold the bench's transient stops with a time step too small at the supply of the testbench's load.
+* Jitter: 170.7 ps (typical), 167.9 ps (slow_hot) and 226.4 ps (fast_hot), within 250 ps, but no value at slow_cold, where the bench's settling run finds no operating point (run 4ad1bc7).
 * Divided mode at 100 nA and 10 MHz: the division is irregular at every corner.
 * Park: after a park of 32 delays at 1 uA the delays differ by 3.2 % at fast_hot against 1 %, and by 14.7 % after 16 delays at 100 nA against 3 %.
 * The design review's DC checks on copy ratio (6.2 % at fast_hot), trim steps (3.06 %), charge against discharge (0.39 %), the steering levels and saturation margins, the first comparator inverter's rest current (7.19 uA at fast_hot) and the early falling trip (27.7 mV at fast_hot).
-* A line of four cells at slow_cold and 20 uA does not pass every edge, and a line of eight found no operating point at slow_cold before the pin clamps. The parked ramp has no DC level of its own, so the benches hold it at VSS in their operating point.
+* A line of eight cells found no operating point at slow_cold before the pin clamps, and has not been rerun. A line of four cells at slow_cold and 20 uA passes every edge (run 4ad1bc7). The parked ramp has no DC level of its own, so the benches hold it at VSS in their operating point.
 * The Python model, its planted fault and the trim procedure on the model.
 * The finding T4 of the design review has no row.

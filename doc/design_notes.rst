@@ -365,6 +365,8 @@ On-levels walking under a continuous input
 
     On the extraction of the drawing of commit 7ee5aeb, ``make walk``'s two benches met all three walk rows at the fast process with code 2 (single ``signoff sim`` runs with the testbench load's on-levels tied to the rails, the step before the load got its own ``ramp_bias``; on the schematic the levels-of-1.5 bench gave the same figures with either load). At levels of three delays the rising and falling delays averaged 38.14 ns and 37.71 ns over the last 40 levels, against 38.31 ns and 37.83 ns at the start of the run, and they were steady from the tenth level on, with von_n moving from 0.509 V to 0.502 V and von_p from 0.292 V to 0.302 V. At levels of 1.5 delays every one of the 489 OUT edges followed its IN edge, the delays averaged 37.76 ns and 37.46 ns over the last 40 levels, and von_n moved to 0.492 V and von_p to 0.314 V.
 
+    The sign-off run of ``.ci/run`` on commit 4ad1bc7, in a clean clone with an empty HOME and with the extraction of that drawing, ended SIGNOFF OPEN on both configurations. Every row met before was met again, the supply current at 20 uA and 10 MHz was 134.4 uA against 114.8 uA, zero_input 4.01 nA at slow_hot and 3.67 nA at fast_hot, and the trimmed delay 37.91 ns to 40.12 ns. The first_edge rows and short_pulse, which had no value at slow_cold, were met there with the biased load, and so was line_four, whose line of four cells had lost edges at slow_cold and 20 uA. Its first run, on commit f69076c without the starting guess, was stopped after the sweep at typical and the jitter bench at typical and slow_cold had found no operating point.
+
 Records outside CI
 ------------------
 
@@ -509,7 +511,7 @@ The delay at 20 uA was 5.77 ns against the limit of 4 ns. The comparator took 1.
 On-levels pumped by the pair drivers
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The divide bench (100 nA, 10 MHz input) gave two OUT edges and then none. Each edge of the pair drivers moves a steering gate between its rail and ``von_p`` or ``von_n``, and that gate charge goes into ``von_p`` and out of ``von_n``. At 100 nA the replicas restored them with I_ch / 7 only, about 14 nA, against several tens of nA pumped at 10 MHz. ``von_p`` rose from 0.78 V to 1.06 V within 4 us, Pc left saturation and the ramp stalled. The replica currents were doubled to about I_ch / 3.7. The sweep's runs at 100 nA (two and a half input periods from an operating point) still work, but no longer run at 100 nA has been made, and the divided mode still fails. With this and the comparator's doubled gain stage, the supply current at 20 uA is 145.5 uA in run 615b4f3. A fix needs the rails driven by a buffer whose strength does not scale with I_ch, and is left open.
+The divide bench (100 nA, 10 MHz input) gave two OUT edges and then none. Each edge of the pair drivers moves a steering gate between its rail and ``von_p`` or ``von_n``, and that gate charge goes into ``von_p`` and out of ``von_n``. At 100 nA the replicas restored them with I_ch / 7 only, about 14 nA, against several tens of nA pumped at 10 MHz. ``von_p`` rose from 0.78 V to 1.06 V within 4 us, Pc left saturation and the ramp stalled. The replica currents were doubled to about I_ch / 3.7. The sweep's runs at 100 nA (two and a half input periods from an operating point) still work, but no longer run at 100 nA has been made, and the divided mode still fails. With this and the comparator's doubled gain stage, the supply current at 20 uA is 145.5 uA in run 615b4f3. The on-level shunts (on-levels walking under a continuous input) now take that charge.
 
 Operating point at slow_cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
