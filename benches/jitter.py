@@ -71,7 +71,7 @@ def fixture(header, netlist, *, code, input_source, hold_source, control, nodese
     """Whole cell with its ramp node held by a source, IN driven through a copy of out_buffer."""
     pins = " ".join(f"t{bit}" for bit in (3, 2, 1, 0))
     levels = trim.code_pins(code)
-    nodesets = {"xdut.xcore.von_n": 0.55, "xdut.xcore.von_p": 0.4, **(nodesets or {})}
+    nodesets = {**cell.RAIL_LEVELS, **(nodesets or {})}
     names = sorted(nodesets)
     lines = [
         "gantry-delay jitter bench",

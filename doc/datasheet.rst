@@ -85,7 +85,7 @@ At power-up the gate line of N0 and Nc (about 40 pF) is charged from 0 V by DAC 
      - 0.51
      - 0.62
 
-Under a continuous input each switch of a steering pair leaves its gate charge on von_p or takes it out of von_n, which at levels of 1.5 delays comes to about 0.31 I_ch and 0.13 I_ch. The shunts on the two rails take it, so the on-levels hold within about 20 mV. At the fast process, 1.2 V, 27 C and 1 uA with the trimmed code 2, 30 us of levels of three delays gave 38.14 ns rising and 37.71 ns falling over the last 40 levels, steady from the tenth level on. 30 us of levels of 1.5 delays passed every edge, with 37.76 ns and 37.46 ns over the last 40 levels and von_n and von_p within 18 mV and 22 mV of their levels at the start (rows walk_rise, walk_fall and walk_edges, ``make walk``, single runs on the extracted core of commit 7ee5aeb). At 20 uA a continuous input still lifts the taps, because the charge replica's shortfall of an eighth of the pumped charge comes from the tap vt (design notes).
+Under a continuous input each switch of a steering pair leaves its gate charge on von_p or takes it out of von_n, which at levels of 1.5 delays comes to about 0.31 I_ch and 0.13 I_ch (a switch-stage testbench on the schematic at the fast process, design notes). The shunts on the two rails take it, so the on-levels hold within about 20 mV. At the fast process, 1.2 V, 27 C and 1 uA with the trimmed code 2, 30 us of levels of three delays gave 38.14 ns rising and 37.71 ns falling over the last 40 levels, steady from the tenth level on. 30 us of levels of 1.5 delays passed every edge, with 37.76 ns and 37.46 ns over the last 40 levels and von_n and von_p within 18 mV and 22 mV of their levels at the start (rows walk_rise, walk_fall and walk_edges, ``make walk``, single runs on the extracted core of commit 7ee5aeb). At 20 uA a continuous input still lifts the taps, because the charge replica's shortfall of an eighth of the pumped charge comes from the tap vt (design notes).
 
 A level of IN shorter than the delay leaves the ramp part-way, and it parks there until IN returns. The level is swallowed without an OUT edge and shortens the next delay of the same sense by its width, within 3 % of the delay (row short_pulse, 1.44 % at typical, 2.58 % at slow_cold and 2.63 % at fast_hot in run 4ad1bc7, extracted core). A clock whose half period is shorter than the delay is therefore divided rather than delayed. The division is not regular yet (see Open items). A DLL built from the cell must therefore acquire from the 20 uA end and keep the delay below half its input period.
 
@@ -274,8 +274,8 @@ Open items
 
 These are unmet or not built, and each is listed in ``signoff/pending`` with its figure and the attempts made (design notes). The figures are from run ceed530 on the extracted core unless another run is named.
 
-* Delay at 20 uA: 4.50 ns (fast_hot), 5.06 ns (typical), 5.97 ns (slow_cold) and 6.16 ns (slow_hot) against 4 ns. The tap crossing to cmp alone takes 1.91 ns to 1.97 ns at the slow corners, and the comparator trips in 1.45 ns to 1.53 ns at 120 mV/ns with its tail 65 mV below saturation at slow_cold. Three two-stage comparators were tried and none was kept. The earlier drawing gave 5.06 ns to 7.27 ns (run 0e1d0b5).
-* Rise-to-fall error: mean +1.99 % and sigma 2.00 % over 30 samples, so mean and 3 sigma reach +7.99 % against 3 %. N0 and Nc set most of the spread (1.94 % alone on the schematic).
+* Delay at 20 uA: 4.44 ns (fast_hot), 4.96 ns (typical), 5.68 ns (slow_cold) and 5.93 ns (slow_hot) against 4 ns (run 4ad1bc7). The tap crossing to cmp alone takes 1.91 ns to 1.97 ns at the slow corners, and the comparator trips in 1.45 ns to 1.53 ns at 120 mV/ns with its tail 65 mV below saturation at slow_cold. Three two-stage comparators were tried and none was kept. The earlier drawing gave 5.06 ns to 7.27 ns (run 0e1d0b5).
+* Rise-to-fall error: mean +2.45 % and sigma 1.82 % over 30 samples, so mean and 3 sigma reach +7.92 % against 3 % (run 4ad1bc7). N0 and Nc set most of the spread (1.94 % alone on the schematic).
 * Stop path: IN to ramp start 0.77 ns to 0.84 ns, crossing to cmp 1.91 ns to 1.97 ns, cmp to ramp stop 0.62 ns to 0.69 ns and cmp to q 0.59 ns to 0.62 ns at the slow corners, against 0.3 ns, 0.5 ns, 0.3 ns and 0.3 ns. q to OUT meets its 0.2 ns. Every stop-path net but two carries 6 fF to 12 fF of wiring against 3 fF, pc 53.9 fF and dn 21.1 fF against 10 fF.
 * Slopes: the rising ramp is 0.79 % slower than the falling one at slow_hot and 0.74 % at fast_hot against 0.3 %, and +0.07 % at typical. The stop time at 20 uA is 1.97 ns to 2.55 ns against 0.5 ns, and the charge moved at dn or pc over a traverse 0.55 fC to 0.81 fC against 0.1 fC. At slow_cold the edges bench, which gives these three rows, finds no operating point for its capacitance probe of dn and pc.
 * Jitter: 170.7 ps (typical), 167.9 ps (slow_hot) and 226.4 ps (fast_hot), within 250 ps, but no value at slow_cold, where the bench's settling run finds no operating point (run 4ad1bc7).

@@ -352,7 +352,7 @@ On-levels walking under a continuous input
 
     At 20 uA XBP works near the edge of saturation and its shortfall of an eighth of the pumped current comes from the three PR units that feed vt, so vt and the taps rise with the input rate (vh - vl by 16 mV in the last two rows). With XNSH and XNGD at eight and two squares, XNSH's leakage held von_n at 0.27 V with no I_ch at fast_hot, and the dc bench's zero_input rose from 3.6 nA to 8.2 nA. At 1.3 and 0.33 squares it gave 3.60 nA, against 3.57 nA for the old circuit (single dc runs on the schematic).
 
-    The testbench's load steer, with its pb pin at VDD and its on-levels floating, stopped the schematic walk runs with the new circuit at 4.5 us and 11 us with a time step too small at its supply. With its on-levels tied to the rails instead, the trim's reference run at the slow process stopped at 176 ns on the extracted core in the same way. The load now has a ``ramp_bias`` of its own at 1 uA on its pb pin, so its loops hold its on-levels as in a biased cell, and that reference run passes. The operating point of the extracted cell then found no solution at typical in the sweep's 200 nA point and in the jitter bench's settling run, even with gmin and source stepping, and both found it once the deck gave von_n and von_p a starting guess (0.55 V and 0.4 V), which every whole-cell deck now carries.
+    The testbench's load steer, with its pb pin at VDD and its on-levels floating, stopped the schematic walk runs with the new circuit at 4.5 us and 11 us with a time step too small at its supply. With its on-levels tied to the rails instead, the trim's reference run at the slow process stopped at 176 ns on the extracted core in the same way. The load now has a ``ramp_bias`` of its own at 1 uA on its pb pin, so its loops hold its on-levels as in a biased cell, and that reference run passes. The operating point of the extracted cell then found no solution at typical in the sweep's 200 nA point and in the jitter bench's settling run, even with gmin and source stepping, and both found it once the deck gave von_n and von_p a starting guess (0.55 V and 0.4 V), which every whole-cell deck now carries. Moving the on-level capacitors' bottom plates (XCBN to VSS, XCBP to VDD), so that each loop would start from the side where its shunt is strongest, stopped the schematic function bench at typical at 10.9 us with a time step too small at the load's supply (the load then had its on-levels tied to the rails), and was taken back. The rails settle after power-up at the shunts' standing current, about 12 us at 1 uA by calculation, within the 15 us that N0's gate line takes.
 
     A reviewer who had no part in the change read it against the specification and the architecture on the schematic, with runs of its own (switch stage with both DACs, the mirror and the divider, DC pumping currents, AC loop gain by series voltage injection at the shunts' gates with 5 fF on each inner node, 30 mismatch samples at typical). Both loops showed a phase margin of 77 to 104 degrees and a gain margin of at least 15.3 dB at typical, slow_cold and fast_hot from 100 nA to 20 uA, at rest and under the pumping of levels of one delay, with unity-gain frequencies from 32 kHz (fast_hot, 100 nA) to 5.6 MHz. von_p holds up to 0.9 I_ch of pumping and von_n up to 0.35 I_ch. The reviewer reported these faults, and none of them is fixed:
 

@@ -342,7 +342,7 @@ Review of the on-level shunts
      - at 20 uA XBP's shortfall lands on vt, so vh - vl grows 5 % with levels of three delays; von_n spreads 1.6 times as far over mismatch
      - medium
      - none yet
-     - walk rows (make walk); rows delay_20u and rise_fall
+     - open: no bench runs a continuous input at 20 uA; rise_fall shows the spread
 
 Findings from the review tests
 ------------------------------

@@ -8,7 +8,8 @@ from gantry import measure, spice, trim
 
 # the on-level loops leave the rails without a DC path of their own, and the operating point
 # failed at typical and 200 nA without a starting guess for them
-RAIL_GUESS = ".nodeset v(xdut.xcore.von_n)=0.55 v(xdut.xcore.von_p)=0.4"
+RAIL_LEVELS = {"xdut.xcore.von_n": 0.55, "xdut.xcore.von_p": 0.4}
+RAIL_GUESS = ".nodeset " + " ".join(f"v({name})={level:.9g}" for name, level in RAIL_LEVELS.items())
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 LEVELS = [ROOT / "circuit" / "gantry_delay.sp"]
