@@ -20,22 +20,22 @@ The delay is C_r times the tap difference over k I_ch, plus the comparator, gati
 
 ## Results
 
-Figures from `make test` on commit ceed530 in a clean clone (run ceed530). The whole-cell rows simulate the drawn core's reduced extraction with `ramp_bias` and `out_buffer` on their schematics; the comparator and DC rows simulate what their benches state. The datasheet gives every row at every corner.
+Figures from `make test` on commit 4ad1bc7 in a clean clone (run 4ad1bc7), as in the datasheet's results table. The whole-cell rows simulate the drawn core's reduced extraction with `ramp_bias` and `out_buffer` on their schematics; the comparator and DC rows simulate what their benches state. The datasheet gives every row at every corner.
 
 | Figure | Limit | typical | worst corner | Source | Status |
 |---|---|---|---|---|---|
-| Trimmed delay at 1 uA, 1.2 V, 27 C | 37.6 ns to 42.4 ns | 40.15 ns | 38.08 ns to 40.29 ns over the corners | extracted core | met |
-| Delay at 20 uA | at most 4 ns | 5.06 ns | 6.16 ns (slow_hot) | extracted core | unmet |
-| Delay at 100 nA | at least 200 ns | 334.4 ns | 289.5 ns (fast_hot) | extracted core | met |
+| Trimmed delay at 1 uA, 1.2 V, 27 C | 37.6 ns to 42.4 ns | 39.98 ns | 37.91 ns to 40.12 ns over the corners | extracted core | met |
+| Delay at 20 uA | at most 4 ns | 4.96 ns | 5.93 ns (slow_hot) | extracted core | unmet |
+| Delay at 100 nA | at least 200 ns | 333.7 ns | 289.4 ns (fast_hot) | extracted core | met |
 | Delay monotonic in I_ch | yes | yes | yes at every corner | extracted core | met |
-| Rise-to-fall error at 1 uA, 30 samples | within 3 % | mean +1.99 %, sigma 2.00 % | -4.01 % to +7.99 % as mean and 3 sigma | extracted core | unmet |
-| Estimated rms jitter at 1 uA | at most 250 ps | 168.6 ps | 224.8 ps (fast_hot); no value at slow_cold | extracted core | open |
-| Supply current, 20 uA, 10 MHz | at most 150 uA | 114.8 uA | typical only | extracted core | met |
+| Rise-to-fall error at 1 uA, 30 samples | within 3 % | mean +2.45 %, sigma 1.82 % | -3.01 % to +7.92 % as mean and 3 sigma | extracted core | unmet |
+| Estimated rms jitter at 1 uA | at most 250 ps | 170.7 ps | 226.4 ps (fast_hot); no value at slow_cold | extracted core | open |
+| Supply current, 20 uA, 10 MHz | at most 150 uA | 134.4 uA | typical only | extracted core | met |
 | Function from a supply ramp | every edge | yes | yes at every corner | extracted core | met |
 | Model agreement | within 5 % | not built | | | open |
 | Core area | at most 60,000 um2 | 53,107 um2 (279.9 um by 189.8 um) | | layout | met |
 
-The jitter figure is an estimate from .noise of the ramp sources, the divider and the comparator at both trips. The drawn core's own configuration passes DRC, LVS, the extraction check, its bench at every corner and its planted via fault in the same run, and misses its wiring rows (11.9 fF on a stop-path net against 3 fF, 53.9 fF on pc and 21.1 fF on dn against 10 fF).
+The jitter figure is an estimate from .noise of the ramp sources, the divider and the comparator at both trips. The drawn core's own configuration passes DRC, LVS, the extraction check, its bench at every corner and its planted via fault in the same run, and misses its wiring rows (11.9 fF on a stop-path net against 3 fF, 53.9 fF on pc and 21.1 fF on dn against 10 fF, the figures of run ceed530 in its pending rows).
 
 ## Sign-off
 
